@@ -1,0 +1,45 @@
+# =============================================================================
+# Makefile : Hued modulator build and checks
+# =============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD    := build
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist modulator check test signoff clean
+
+# -----------------------------------------------------------------------------
+# Default: netlist every leaf, then the modulator at tt
+# -----------------------------------------------------------------------------
+all: netlist modulator
+
+netlist: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem, so it gets a home of its own under build/
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem $(BUILD)/home/.xschem
+	HOME=$(abspath $(BUILD)/home) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	    --tcl 'set undo_type memory' -o $(BUILD)/xschem -N $*.spice $<
+	@test -s $@
+
+modulator: netlist
+	signoff sim signoff/hued.toml modulator_dc --corner tt
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+clean:
+	rm -rf $(BUILD)

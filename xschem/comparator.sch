@@ -1,0 +1,174 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {comparator: double-tail latch and SR latch} -400 -420 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -360 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -330 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -300 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -400 -270 0 0 {name=p4 lab=inn}
+C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=latch}
+C {devices/opin.sym} -400 -210 0 0 {name=p6 lab=q}
+C {devices/opin.sym} -400 -180 0 0 {name=p7 lab=qb}
+T {input pair, W*L >= 4 um2 for offset} 40 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l1 lab=fp}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l2 lab=tail1}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l3 lab=inp}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l4 lab=vss}
+T {input pair, W*L >= 4 um2 for offset} 440 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M2 L=1 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l5 lab=fn}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l6 lab=tail1}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l7 lab=inn}
+C {devices/lab_pin.sym} 420 200 0 0 {name=l8 lab=vss}
+T {preamp tail, sets the integration rate} 40 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l9 lab=tail1}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l10 lab=vss}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l11 lab=latch}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l12 lab=vss}
+T {precharge, small to keep fp light} 40 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l14 lab=fp}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l15 lab=latch}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l16 lab=vdd}
+T {precharge, small to keep fn light} 440 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l18 lab=fn}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l19 lab=latch}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=vdd}
+T {reset and injection of the preamp output} 840 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l21 lab=outp}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l23 lab=fp}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l24 lab=vss}
+T {reset and injection of the preamp output} 1240 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l25 lab=outn}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l27 lab=fn}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l28 lab=vss}
+T {cross-coupled pair, minimum length for speed} 840 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l29 lab=outp}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l31 lab=outn}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l32 lab=vss}
+T {cross-coupled pair, minimum length for speed} 1240 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l33 lab=outn}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l35 lab=outp}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l36 lab=vss}
+T {cross-coupled pair, twice the nmos width} 840 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l37 lab=tail2}
+C {devices/lab_pin.sym} 820 230 0 0 {name=l38 lab=outp}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l39 lab=outn}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l40 lab=vdd}
+T {cross-coupled pair, twice the nmos width} 1240 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l41 lab=tail2}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l42 lab=outn}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l43 lab=outp}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l44 lab=vdd}
+T {latch tail, wide for a fast pull-up} 840 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M12 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l46 lab=tail2}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l47 lab=latch_b}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l48 lab=vdd}
+T {clock inverter for the latch tail} 40 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l50 lab=latch_b}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l51 lab=latch}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l52 lab=vdd}
+T {clock inverter for the latch tail} 40 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l53 lab=latch_b}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l54 lab=vss}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l55 lab=latch}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l56 lab=vss}
+T {set pull-down, overrides the pmos below} 440 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l57 lab=hold_p}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l59 lab=outp}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l60 lab=vss}
+T {reset pull-down, overrides the pmos below} 840 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l61 lab=hold_n}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l62 lab=vss}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l63 lab=outn}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l64 lab=vss}
+T {hold inverter, weaker than the pull-down} 440 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l66 lab=hold_p}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l67 lab=hold_n}
+C {devices/lab_pin.sym} 420 1000 0 0 {name=l68 lab=vdd}
+T {hold inverter} 440 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l69 lab=hold_p}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l71 lab=hold_n}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l72 lab=vss}
+T {hold inverter, weaker than the pull-down} 840 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 970 0 0 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 820 1030 0 0 {name=l74 lab=hold_n}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l75 lab=hold_p}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l76 lab=vdd}
+T {hold inverter} 840 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l77 lab=hold_n}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l79 lab=hold_p}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l80 lab=vss}
+T {output buffer for the decoder load} 440 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l81 lab=vdd}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l82 lab=q}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l83 lab=hold_p}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l84 lab=vdd}
+T {output buffer for the decoder load} 440 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1570 0 0 {name=l85 lab=q}
+C {devices/lab_pin.sym} 420 1630 0 0 {name=l86 lab=vss}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l87 lab=hold_p}
+C {devices/lab_pin.sym} 420 1600 0 0 {name=l88 lab=vss}
+T {output buffer for the decoder load} 840 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1370 0 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 820 1430 0 0 {name=l90 lab=qb}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l91 lab=hold_n}
+C {devices/lab_pin.sym} 820 1400 0 0 {name=l92 lab=vdd}
+T {output buffer for the decoder load} 840 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1570 0 0 {name=l93 lab=qb}
+C {devices/lab_pin.sym} 820 1630 0 0 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l95 lab=hold_n}
+C {devices/lab_pin.sym} 820 1600 0 0 {name=l96 lab=vss}
+T {estimated wire load} 1240 980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1000 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1200 970 0 0 {name=l97 lab=fp}
+C {devices/lab_pin.sym} 1200 1030 0 0 {name=l98 lab=vss}
+T {estimated wire load} 1340 980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 1000 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1300 970 0 0 {name=l99 lab=fn}
+C {devices/lab_pin.sym} 1300 1030 0 0 {name=l100 lab=vss}
+T {estimated wire load} 1440 980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 1000 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 970 0 0 {name=l101 lab=outp}
+C {devices/lab_pin.sym} 1400 1030 0 0 {name=l102 lab=vss}
+T {estimated wire load} 1540 980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 1000 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1500 970 0 0 {name=l103 lab=outn}
+C {devices/lab_pin.sym} 1500 1030 0 0 {name=l104 lab=vss}
