@@ -42,38 +42,38 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l18 lab=fn}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l19 lab=latch}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=vdd}
-T {reset and injection of the preamp output} 840 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {wide, holds the outputs until the preamp has gain} 840 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M6 L=0.3 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l21 lab=outp}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l23 lab=fp}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l24 lab=vss}
-T {reset and injection of the preamp output} 1240 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {wide, holds the outputs until the preamp has gain} 1240 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M7 L=0.3 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l25 lab=outn}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l27 lab=fn}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l28 lab=vss}
 T {cross-coupled pair, minimum length for speed} 840 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l29 lab=outp}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l31 lab=outn}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l32 lab=vss}
 T {cross-coupled pair, minimum length for speed} 1240 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l33 lab=outn}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l35 lab=outp}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l36 lab=vss}
 T {cross-coupled pair, twice the nmos width} 840 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l37 lab=tail2}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l38 lab=outp}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l39 lab=outn}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l40 lab=vdd}
 T {cross-coupled pair, twice the nmos width} 1240 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l41 lab=tail2}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l42 lab=outn}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l43 lab=outp}
@@ -160,15 +160,15 @@ T {estimated wire load} 1240 980 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 1000 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1200 970 0 0 {name=l97 lab=fp}
 C {devices/lab_pin.sym} 1200 1030 0 0 {name=l98 lab=vss}
-T {estimated wire load} 1340 980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 1000 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1300 970 0 0 {name=l99 lab=fn}
-C {devices/lab_pin.sym} 1300 1030 0 0 {name=l100 lab=vss}
-T {estimated wire load} 1440 980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 1000 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 970 0 0 {name=l101 lab=outp}
-C {devices/lab_pin.sym} 1400 1030 0 0 {name=l102 lab=vss}
-T {estimated wire load} 1540 980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1000 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1500 970 0 0 {name=l103 lab=outn}
-C {devices/lab_pin.sym} 1500 1030 0 0 {name=l104 lab=vss}
+T {estimated wire load} 1490 980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1450 1000 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1450 970 0 0 {name=l99 lab=fn}
+C {devices/lab_pin.sym} 1450 1030 0 0 {name=l100 lab=vss}
+T {estimated wire load} 1740 980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 1000 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1700 970 0 0 {name=l101 lab=outp}
+C {devices/lab_pin.sym} 1700 1030 0 0 {name=l102 lab=vss}
+T {estimated wire load} 1990 980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1950 1000 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1950 970 0 0 {name=l103 lab=outn}
+C {devices/lab_pin.sym} 1950 1030 0 0 {name=l104 lab=vss}

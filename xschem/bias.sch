@@ -1,0 +1,69 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias: mirrors of the bench current and vcmi} -400 -360 0 0 0.4 0.4 {}
+T {10 uA in, 20 uA to each ota, vcmi near 0.5 V} -400 -320 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -230 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -200 0 0 {name=p3 lab=ibias}
+C {devices/opin.sym} -400 -170 0 0 {name=p4 lab=ibias1}
+C {devices/opin.sym} -400 -140 0 0 {name=p5 lab=ibias2}
+C {devices/opin.sym} -400 -110 0 0 {name=p6 lab=vcmi}
+T {input diode, one 10 uA unit, long L so the outputs track it over the ota pin swing} 360 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 L=4 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l1 lab=ibias}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l2 lab=ibias}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l4 lab=vss}
+T {ibias1, two units sink 20 uA from the ota diode} 760 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M2 L=4 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l5 lab=ibias1}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l6 lab=ibias}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 120 0 0 {name=M3 L=4 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 90 0 0 {name=l9 lab=ibias1}
+C {devices/lab_pin.sym} 780 120 0 0 {name=l10 lab=ibias}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 820 120 0 0 {name=l12 lab=vss}
+T {ibias2, two units sink 20 uA from the ota diode} 1160 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=4 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=ibias2}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=ibias}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=M5 L=4 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 90 0 0 {name=l17 lab=ibias2}
+C {devices/lab_pin.sym} 1180 120 0 0 {name=l18 lab=ibias}
+C {devices/lab_pin.sym} 1220 150 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 1220 120 0 0 {name=l20 lab=vss}
+T {vcmi branch, one unit turned up by a wide lvt pmos mirror so the nmos stays saturated at 1.62 V} 1560 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M6 L=4 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l21 lab=vcm_p}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=ibias}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 120 0 0 {name=M7 L=4 W=20 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 90 0 0 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 1580 120 0 0 {name=l26 lab=vcm_p}
+C {devices/lab_pin.sym} 1620 150 0 0 {name=l27 lab=vcm_p}
+C {devices/lab_pin.sym} 1620 120 0 0 {name=l28 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 240 0 0 {name=M8 L=4 W=20 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 210 0 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 1580 240 0 0 {name=l30 lab=vcm_p}
+C {devices/lab_pin.sym} 1620 270 0 0 {name=l31 lab=vcmi}
+C {devices/lab_pin.sym} 1620 240 0 0 {name=l32 lab=vdd}
+T {vcmi load, 10 uA through about 50 kohm, MIM keeps it quiet under top-plate resets} 1960 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R1 W=1 L=152 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=l33 lab=vcmi}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l35 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 120 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 90 0 0 {name=l36 lab=vcmi}
+C {devices/lab_pin.sym} 2000 150 0 0 {name=l37 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 240 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 210 0 0 {name=l38 lab=vcmi}
+C {devices/lab_pin.sym} 2000 270 0 0 {name=l39 lab=vss}
