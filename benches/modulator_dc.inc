@@ -1,0 +1,54 @@
+* =============================================================================
+* modulator_dc.inc : whole modulator from power-up, shared stimulus
+* =============================================================================
+*
+* vdd, the references, vcm, the bench current and the input ramp up together
+* from zero, so no p+ diffusion is forward-biased into an unpowered well. The
+* clock runs from t = 0 with its amplitude following vdd.
+
+.include spice/mim_units.spice
+.include spice/integrator1.spice
+.include spice/integrator2.spice
+.include spice/quantizer.spice
+.include spice/modulator.spice
+
+.param t_ramp = 1u
+.param t_cycle = 50n
+.param t_stop = {320 * t_cycle + 0.5n}
+
+* -----------------------------------------------------------------------------
+* Supply and references
+* -----------------------------------------------------------------------------
+vsupply vdd_pin 0 pwl(0 0 {t_ramp} {vdd})
+rsupply vdd_pin vdd 0.2
+vrefp_src vrefp_pin 0 pwl(0 0 {t_ramp} {vrefp})
+rrefp     vrefp_pin vrefp 20
+vrefn_src vrefn_pin 0 pwl(0 0 {t_ramp} {vrefn})
+rrefn     vrefn_pin vrefn 20
+vcm_src   vcm_pin 0 pwl(0 0 {t_ramp} {vcm})
+rcm       vcm_pin vcm 100
+
+* bench current, 10 uA into the bias block
+ibench vdd ibias pwl(0 0 {t_ramp} 10u)
+
+* -----------------------------------------------------------------------------
+* Input, dc_fs of full scale (1 V differential)
+* -----------------------------------------------------------------------------
+vinp_src inp_pin 0 pwl(0 0 {t_ramp} {vcm + dc_fs / 2})
+rinp     inp_pin inp 200
+vinn_src inn_pin 0 pwl(0 0 {t_ramp} {vcm - dc_fs / 2})
+rinn     inn_pin inn 200
+
+* -----------------------------------------------------------------------------
+* Clock, 20 MHz, high in phase 1
+* -----------------------------------------------------------------------------
+vclk_unit clk_unit 0 pulse(0 1 0 200p 200p 24.8n {t_cycle})
+bclk      clk_pin 0 v = v(vdd_pin) * v(clk_unit)
+rclk      clk_pin clk 100
+
+* -----------------------------------------------------------------------------
+* Circuit
+* -----------------------------------------------------------------------------
+xdut vdd 0 inp inn vrefp vrefn vcm ibias clk up dn modulator
+cload_up up 0 20f
+cload_dn dn 0 20f

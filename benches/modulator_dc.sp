@@ -1,0 +1,31 @@
+* modulator_dc : whole modulator from power-up, DC input at +0.25 FS
+
+* =============================================================================
+* Parameters
+* =============================================================================
+* The post script is told the same level (--input) and checks it in the waveform.
+.param dc_fs = 0.25
+
+* =============================================================================
+* Stimulus and DUT
+* =============================================================================
+.include benches/modulator_dc.inc
+
+* =============================================================================
+* Run
+* =============================================================================
+* Looser than the other benches: the mean over 256 cycles does not need
+* reltol=1e-4, which more than doubles the run time. KLU is safe here because
+* the deck runs no .noise.
+.option reltol=1e-3 klu
+.tran 1n {t_stop} 0 5n
+
+.control
+save v(clk) v(up) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+run
+rusage totaltime
+set wr_singlescale
+set wr_vecnames
+wrdata waveform.txt v(clk) v(up) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.endc
+.end

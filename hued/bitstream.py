@@ -1,0 +1,174 @@
+# =============================================================================
+# bitstream.py : bitstream mean and power from a modulator waveform
+# =============================================================================
+"""Reads the waveform that benches/modulator_dc.sp writes with wrdata and
+prints the bitstream mean over the last measured cycles and the supply power.
+
+A code is v = up - dn, read at each falling clock edge, about 20 ns after the
+decision, as the decimator reads it."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("time", "v(clk)", "v(up)", "v(dn)", "v(inp)", "v(inn)",
+           "v(vrefp)", "v(vrefn)", "i(vsupply)")
+INPUT_TOLERANCE_FS = 0.005
+
+
+class WaveformError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    mean_fs: float
+    mean_error_fs: float
+    power_mw: float
+    input_fs: float
+    plus_codes: int
+    zero_codes: int
+    minus_codes: int
+
+
+# -----------------------------------------------------------------------------
+# Reading
+# -----------------------------------------------------------------------------
+def read_waveform(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"no waveform at {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise WaveformError(f"{path} holds no data")
+
+    names = lines[0].split()
+    for name in COLUMNS:
+        if name not in names:
+            raise WaveformError(f"{path} has no column {name}")
+    try:
+        rows = [[float(field) for field in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise WaveformError(f"{path}: unreadable line ({error})") from None
+    if any(len(row) != len(names) for row in rows):
+        raise WaveformError(f"{path}: a line has the wrong number of fields")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+# -----------------------------------------------------------------------------
+# Edges and codes
+# -----------------------------------------------------------------------------
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level, by linear interpolation."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def codes_at(time, up, dn, threshold, at):
+    up_bits = np.interp(at, time, up) > threshold
+    dn_bits = np.interp(at, time, dn) > threshold
+    return up_bits.astype(int) - dn_bits.astype(int)
+
+
+def average(time, signal, start, stop):
+    """Time average of signal from start to stop (trapezoidal)."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, signal)], signal[inside],
+                        [np.interp(stop, time, signal)]))
+    return np.trapezoid(v, t) / (stop - start)
+
+
+# -----------------------------------------------------------------------------
+# Measurement
+# -----------------------------------------------------------------------------
+def measure(wave, vdd, expected_fs, settle=64, cycles=256):
+    time = wave["time"]
+    half = vdd / 2
+
+    # window: the last whole cycles, bounded by rising clock edges
+    rises = crossings(time, wave["v(clk)"], half, rising=True)
+    if len(rises) < cycles + 1:
+        raise WaveformError(f"{len(rises)} rising clock edges, {cycles + 1} needed")
+    start, stop = rises[-1 - cycles], rises[-1]
+    period = (stop - start) / cycles
+    if start < (settle - 0.5) * period:
+        raise WaveformError(f"the window starts at {start:.3e} s, before {settle} settling cycles")
+
+    falls = crossings(time, wave["v(clk)"], half, rising=False)
+    falls = falls[(falls > start) & (falls < stop)]
+    if len(falls) != cycles:
+        raise WaveformError(f"{len(falls)} falling clock edges in the window, {cycles} expected")
+    codes = codes_at(time, wave["v(up)"], wave["v(dn)"], half, falls)
+
+    scale = wave["v(vrefp)"] - wave["v(vrefn)"]
+    input_fs = average(time, (wave["v(inp)"] - wave["v(inn)"]) / scale, start, stop)
+    if abs(input_fs - expected_fs) > INPUT_TOLERANCE_FS:
+        raise WaveformError(f"input is {input_fs:.4f} FS in the waveform, {expected_fs} FS stated")
+
+    # the supply source's current is negative while it delivers power
+    power_mw = -average(time, wave["i(vsupply)"], start, stop) * vdd * 1e3
+
+    mean = float(np.mean(codes))
+    return Result(mean_fs=mean,
+                  mean_error_fs=abs(mean - expected_fs),
+                  power_mw=power_mw,
+                  input_fs=input_fs,
+                  plus_codes=int(np.sum(codes == 1)),
+                  zero_codes=int(np.sum(codes == 0)),
+                  minus_codes=int(np.sum(codes == -1)))
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="bitstream mean and power of modulator_dc")
+    parser.add_argument("--input", type=float, required=True, help="DC input in FS")
+    parser.add_argument("--waveform", default="waveform.txt")
+    parser.add_argument("--settle", type=int, default=64)
+    parser.add_argument("--cycles", type=int, default=256)
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        print("bitstream: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 2
+
+    try:
+        wave = read_waveform(Path(folder) / args.waveform)
+        result = measure(wave, float(vdd), args.input, args.settle, args.cycles)
+    except WaveformError as error:
+        print(f"bitstream: {error}", file=sys.stderr)
+        return 1
+
+    print(f"mean_fs = {result.mean_fs:.5f}")
+    print(f"mean_error_fs = {result.mean_error_fs:.5f}")
+    print(f"input_fs = {result.input_fs:.5f}")
+    print(f"power_mw = {result.power_mw:.4f}")
+    print(f"plus_codes = {result.plus_codes}")
+    print(f"zero_codes = {result.zero_codes}")
+    print(f"minus_codes = {result.minus_codes}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

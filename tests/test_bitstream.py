@@ -1,0 +1,162 @@
+# =============================================================================
+# test_bitstream.py : bitstream mean and power on synthetic waveforms
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from hued import bitstream
+from hued.bitstream import WaveformError
+
+VDD = 1.8
+PERIOD = 50e-9
+CYCLES = 320
+HEADER = "time v(clk) v(up) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) i(vsupply)"
+
+
+def make_wave(codes, current=-1.5e-3, input_fs=0.25, edge=0.2e-9, decision=5e-9):
+    """A waveform whose code in cycle k is codes[k], decided 5 ns after clk rises."""
+    time = np.arange(0, len(codes) * PERIOD + 0.5e-9, 0.1e-9)
+    phase = np.mod(time, PERIOD)
+    clk = np.clip(np.minimum(phase / edge, (PERIOD / 2 - phase) / edge + 1), 0, 1) * VDD
+
+    # the code of cycle k holds from its decision to the next one
+    index = np.clip(np.floor((time - decision) / PERIOD).astype(int), -1, len(codes) - 1)
+    held = np.where(index >= 0, np.asarray(codes)[np.maximum(index, 0)], 0)
+    up = np.where(held == 1, VDD, 0.0)
+    dn = np.where(held == -1, VDD, 0.0)
+
+    ones = np.ones_like(time)
+    supply = current * ones if np.isscalar(current) else current(time)
+    return {"time": time, "v(clk)": clk, "v(up)": up, "v(dn)": dn,
+            "v(inp)": (0.9 + input_fs / 2) * ones, "v(inn)": (0.9 - input_fs / 2) * ones,
+            "v(vrefp)": 1.4 * ones, "v(vrefn)": 0.4 * ones, "i(vsupply)": supply}
+
+
+def write_wave(path, wave):
+    columns = np.column_stack([wave[name] for name in HEADER.split()])
+    np.savetxt(path, columns, header=HEADER, comments="")
+
+
+def quarter_codes():
+    return [1, 0, 0, 0] * (CYCLES // 4)
+
+
+# -----------------------------------------------------------------------------
+# Known answers
+# -----------------------------------------------------------------------------
+def test_mean_of_a_quarter_pattern():
+    result = bitstream.measure(make_wave(quarter_codes()), VDD, 0.25)
+    assert result.mean_fs == pytest.approx(0.25, abs=1e-12)
+    assert result.mean_error_fs == pytest.approx(0.0, abs=1e-12)
+    assert (result.plus_codes, result.zero_codes, result.minus_codes) == (64, 192, 0)
+
+
+def test_swapped_up_and_dn_reads_negative():
+    wave = make_wave(quarter_codes())
+    wave["v(up)"], wave["v(dn)"] = wave["v(dn)"], wave["v(up)"]
+    result = bitstream.measure(wave, VDD, 0.25)
+    assert result.mean_fs == pytest.approx(-0.25, abs=1e-12)
+    assert result.mean_error_fs == pytest.approx(0.5, abs=1e-12)
+
+
+def test_codes_are_read_at_the_falling_edge():
+    # before the window sits a -1 and the window ends on +1, so reading at the
+    # rising edge, one cycle late, would shift the mean by 2/256
+    codes = [0] * CYCLES
+    codes[CYCLES - 257] = -1
+    codes[-1] = 1
+    codes[-2] = 1
+    result = bitstream.measure(make_wave(codes, input_fs=0.0), VDD, 0.0)
+    assert result.mean_fs == pytest.approx(2 / 256, abs=1e-12)
+
+
+def test_negative_input():
+    codes = [-1, 0, 0, 0] * (CYCLES // 4)
+    result = bitstream.measure(make_wave(codes, input_fs=-0.25), VDD, -0.25)
+    assert result.mean_fs == pytest.approx(-0.25, abs=1e-12)
+    assert result.mean_error_fs == pytest.approx(0.0, abs=1e-12)
+
+
+def test_power_of_a_constant_current():
+    result = bitstream.measure(make_wave(quarter_codes(), current=-1.5e-3), VDD, 0.25)
+    assert result.power_mw == pytest.approx(2.7, rel=1e-6)
+
+
+def test_power_averages_a_pulsed_current():
+    # 1 mA always, 4 mA more for the first 10 ns of each cycle: 1.8 mA mean
+    def current(time):
+        return -1e-3 - 4e-3 * (np.mod(time, PERIOD) < 10e-9)
+    result = bitstream.measure(make_wave(quarter_codes(), current=current), VDD, 0.25)
+    assert result.power_mw == pytest.approx(1.8 * 1.8, rel=2e-3)
+
+
+# -----------------------------------------------------------------------------
+# Bad input
+# -----------------------------------------------------------------------------
+def test_stated_input_must_match_the_waveform():
+    with pytest.raises(WaveformError, match="input"):
+        bitstream.measure(make_wave(quarter_codes(), input_fs=-0.25), VDD, 0.25)
+
+
+def test_short_record_fails():
+    with pytest.raises(WaveformError):
+        bitstream.measure(make_wave(quarter_codes()[:200]), VDD, 0.25)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no waveform"):
+        bitstream.read_waveform(tmp_path / "waveform.txt")
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "waveform.txt"
+    path.write_text("time v(clk) v(up)\n0 0 0\n1e-9 1 0\n2e-9 1 0\n")
+    with pytest.raises(WaveformError, match="no column"):
+        bitstream.read_waveform(path)
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "waveform.txt"
+    write_wave(path, make_wave(quarter_codes()))
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace(" ", " x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match="unreadable"):
+        bitstream.read_waveform(path)
+
+
+def test_truncated_line_fails(tmp_path):
+    path = tmp_path / "waveform.txt"
+    write_wave(path, make_wave(quarter_codes()))
+    lines = path.read_text().splitlines()
+    lines[50] = " ".join(lines[50].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match="number of fields"):
+        bitstream.read_waveform(path)
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    write_wave(tmp_path / "waveform.txt", make_wave(quarter_codes()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert bitstream.main(["--input", "0.25"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["mean_error_fs"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(printed["power_mw"]) == pytest.approx(2.7, rel=1e-3)
+
+
+def test_main_fails_without_a_waveform(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert bitstream.main(["--input", "0.25"]) != 0
+
+
+def test_main_fails_without_vdd(tmp_path, monkeypatch):
+    write_wave(tmp_path / "waveform.txt", make_wave(quarter_codes()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert bitstream.main(["--input", "0.25"]) != 0
