@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 420 170 0 0 {name=l5 lab=fn}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l6 lab=tail1}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l7 lab=inn}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l8 lab=vss}
-T {preamp tail, sets the integration rate} 40 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {preamp tail, long and narrow so fp and fn fall over about 1 ns while the latch stage is already on} 40 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3 L=0.5 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l9 lab=tail1}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l11 lab=latch}
@@ -84,78 +84,114 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l46 lab=tail2}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l47 lab=latch_b}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l48 lab=vdd}
-T {clock inverter for the latch tail} 40 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {clock inverter, weak pull-up and strong pull-down so latch_b falls before the preamp starts} 40 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l50 lab=latch_b}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l51 lab=latch}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l52 lab=vdd}
-T {clock inverter for the latch tail} 40 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {clock inverter, strong pull-down so the latch tail is on early} 40 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l53 lab=latch_b}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l55 lab=latch}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l56 lab=vss}
-T {set pull-down, overrides the pmos below} 440 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 770 0 0 {name=l57 lab=hold_p}
-C {devices/lab_pin.sym} 420 830 0 0 {name=l58 lab=vss}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l59 lab=outp}
-C {devices/lab_pin.sym} 420 800 0 0 {name=l60 lab=vss}
-T {reset pull-down, overrides the pmos below} 840 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 770 0 0 {name=l61 lab=hold_n}
-C {devices/lab_pin.sym} 820 830 0 0 {name=l62 lab=vss}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l63 lab=outn}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l64 lab=vss}
-T {hold inverter, weaker than the pull-down} 440 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 970 0 0 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 420 1030 0 0 {name=l66 lab=hold_p}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l67 lab=hold_n}
-C {devices/lab_pin.sym} 420 1000 0 0 {name=l68 lab=vdd}
-T {hold inverter} 440 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1170 0 0 {name=l69 lab=hold_p}
-C {devices/lab_pin.sym} 420 1230 0 0 {name=l70 lab=vss}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l71 lab=hold_n}
-C {devices/lab_pin.sym} 420 1200 0 0 {name=l72 lab=vss}
-T {hold inverter, weaker than the pull-down} 840 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 970 0 0 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 820 1030 0 0 {name=l74 lab=hold_n}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l75 lab=hold_p}
-C {devices/lab_pin.sym} 820 1000 0 0 {name=l76 lab=vdd}
-T {hold inverter} 840 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1170 0 0 {name=l77 lab=hold_n}
-C {devices/lab_pin.sym} 820 1230 0 0 {name=l78 lab=vss}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l79 lab=hold_p}
-C {devices/lab_pin.sym} 820 1200 0 0 {name=l80 lab=vss}
-T {output buffer for the decoder load} 440 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1370 0 0 {name=l81 lab=vdd}
-C {devices/lab_pin.sym} 420 1430 0 0 {name=l82 lab=q}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l83 lab=hold_p}
-C {devices/lab_pin.sym} 420 1400 0 0 {name=l84 lab=vdd}
-T {output buffer for the decoder load} 440 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1570 0 0 {name=l85 lab=q}
-C {devices/lab_pin.sym} 420 1630 0 0 {name=l86 lab=vss}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l87 lab=hold_p}
-C {devices/lab_pin.sym} 420 1600 0 0 {name=l88 lab=vss}
-T {output buffer for the decoder load} 840 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1370 0 0 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 820 1430 0 0 {name=l90 lab=qb}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l91 lab=hold_n}
-C {devices/lab_pin.sym} 820 1400 0 0 {name=l92 lab=vdd}
-T {output buffer for the decoder load} 840 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1570 0 0 {name=l93 lab=qb}
-C {devices/lab_pin.sym} 820 1630 0 0 {name=l94 lab=vss}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l95 lab=hold_n}
-C {devices/lab_pin.sym} 820 1600 0 0 {name=l96 lab=vss}
+T {strong pull-up, so a common level on outp and outn up to about 0.55 vdd leaves the latch as it was} 440 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l120 lab=vdd}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l121 lab=outp}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l122 lab=set_b}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l123 lab=vdd}
+T {strong pull-up, so a common level on outp and outn up to about 0.55 vdd leaves the latch as it was} 440 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l124 lab=set_b}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l125 lab=outp}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 420 1000 0 0 {name=l127 lab=vss}
+T {strong pull-up, so a common level on outp and outn up to about 0.55 vdd leaves the latch as it was} 840 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l129 lab=outn}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l130 lab=reset_b}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l131 lab=vdd}
+T {strong pull-up, so a common level on outp and outn up to about 0.55 vdd leaves the latch as it was} 840 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 970 0 0 {name=l132 lab=reset_b}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l133 lab=outn}
+C {devices/lab_pin.sym} 820 1030 0 0 {name=l134 lab=vss}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l135 lab=vss}
+T {NAND latch, no ratioed fight} 440 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l136 lab=vdd}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l137 lab=set_b}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l138 lab=hold_n}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l139 lab=vdd}
+T {NAND latch, no ratioed fight} 440 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l140 lab=vdd}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l141 lab=hold_p}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l142 lab=hold_n}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l143 lab=vdd}
+T {NAND latch, no ratioed fight} 440 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1570 0 0 {name=l144 lab=hold_n}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l145 lab=set_b}
+C {devices/lab_pin.sym} 420 1630 0 0 {name=l146 lab=stack_n}
+C {devices/lab_pin.sym} 420 1600 0 0 {name=l147 lab=vss}
+T {NAND latch, no ratioed fight} 440 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1770 0 0 {name=l148 lab=stack_n}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l149 lab=hold_p}
+C {devices/lab_pin.sym} 420 1830 0 0 {name=l150 lab=vss}
+C {devices/lab_pin.sym} 420 1800 0 0 {name=l151 lab=vss}
+T {NAND latch, no ratioed fight} 840 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l152 lab=vdd}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l153 lab=reset_b}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l154 lab=hold_p}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l155 lab=vdd}
+T {NAND latch, no ratioed fight} 840 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1370 0 0 {name=l156 lab=vdd}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l157 lab=hold_n}
+C {devices/lab_pin.sym} 820 1430 0 0 {name=l158 lab=hold_p}
+C {devices/lab_pin.sym} 820 1400 0 0 {name=l159 lab=vdd}
+T {NAND latch, no ratioed fight} 840 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1570 0 0 {name=l160 lab=hold_p}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l161 lab=reset_b}
+C {devices/lab_pin.sym} 820 1630 0 0 {name=l162 lab=stack_p}
+C {devices/lab_pin.sym} 820 1600 0 0 {name=l163 lab=vss}
+T {NAND latch, no ratioed fight} 840 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1770 0 0 {name=l164 lab=stack_p}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l165 lab=hold_n}
+C {devices/lab_pin.sym} 820 1830 0 0 {name=l166 lab=vss}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l167 lab=vss}
+T {output buffer for the decoder load} 440 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=M27 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1970 0 0 {name=l168 lab=vdd}
+C {devices/lab_pin.sym} 380 2000 0 0 {name=l169 lab=hold_p}
+C {devices/lab_pin.sym} 420 2030 0 0 {name=l170 lab=q}
+C {devices/lab_pin.sym} 420 2000 0 0 {name=l171 lab=vdd}
+T {output buffer for the decoder load} 440 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2170 0 0 {name=l172 lab=q}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=l173 lab=hold_p}
+C {devices/lab_pin.sym} 420 2230 0 0 {name=l174 lab=vss}
+C {devices/lab_pin.sym} 420 2200 0 0 {name=l175 lab=vss}
+T {output buffer for the decoder load} 840 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=M29 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1970 0 0 {name=l176 lab=vdd}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=l177 lab=hold_n}
+C {devices/lab_pin.sym} 820 2030 0 0 {name=l178 lab=qb}
+C {devices/lab_pin.sym} 820 2000 0 0 {name=l179 lab=vdd}
+T {output buffer for the decoder load} 840 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2200 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2170 0 0 {name=l180 lab=qb}
+C {devices/lab_pin.sym} 780 2200 0 0 {name=l181 lab=hold_n}
+C {devices/lab_pin.sym} 820 2230 0 0 {name=l182 lab=vss}
+C {devices/lab_pin.sym} 820 2200 0 0 {name=l183 lab=vss}
 T {estimated wire load} 1240 980 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 1000 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1200 970 0 0 {name=l97 lab=fp}
