@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist modulator check test signoff clean
+.PHONY: all netlist modulator plots check test signoff clean
 
 # -----------------------------------------------------------------------------
 # Default: netlist every leaf, then the modulator at tt
@@ -29,6 +29,12 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 
 modulator: netlist
 	signoff sim signoff/hued.toml modulator_dc --corner tt
+
+# states and codes of the last tt run, committed as doc/modulator_dc_tt.png
+plots:
+	$(PYTHON) -m hued.plot_states \
+	    $(BUILD)/signoff/hued.sim.modulator_dc/spec/modulator_dc/tt/waveform.txt \
+	    doc/modulator_dc_tt.png --title "modulator_dc, tt, +0.25 FS, schematic"
 
 # -----------------------------------------------------------------------------
 # Checks

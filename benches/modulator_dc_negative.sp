@@ -14,11 +14,11 @@
 * =============================================================================
 * Run
 * =============================================================================
-* Looser than the other benches: the mean over 256 cycles does not need
-* reltol=1e-4, which more than doubles the run time. KLU is safe here because
-* the deck runs no .noise.
+* reltol=1e-3 and KLU halve the run time, and the deck runs no .noise, which
+* KLU breaks. The 0.25 ns step limit is needed: with a 5 ns limit the solver
+* strides over the latch edge and corrupts the comparators' decisions.
 .option reltol=1e-3 klu
-.tran 1n {t_stop} 0 5n
+.tran 0.1n {t_stop} 0 0.25n
 
 .control
 save v(clk) v(up) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)

@@ -5,7 +5,9 @@
 prints the bitstream mean over the last measured cycles and the supply power.
 
 A code is v = up - dn, read at each falling clock edge, about 20 ns after the
-decision, as the decimator reads it."""
+decision, as the decimator reads it. x2 is read at the same edge, where it
+still holds the level that the quantizer judged, so each code can be checked
+against it."""
 
 import argparse
 import os
@@ -16,8 +18,10 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "v(clk)", "v(up)", "v(dn)", "v(inp)", "v(inn)",
-           "v(vrefp)", "v(vrefn)", "i(vsupply)")
+           "v(vrefp)", "v(vrefn)", "i(vsupply)", "v(xdut.x2p)", "v(xdut.x2n)")
 INPUT_TOLERANCE_FS = 0.005
+THRESHOLD_FS = 0.25
+GUARD_FS = 0.01
 
 
 class WaveformError(Exception):
@@ -33,6 +37,7 @@ class Result:
     plus_codes: int
     zero_codes: int
     minus_codes: int
+    decision_errors: int
 
 
 # -----------------------------------------------------------------------------
@@ -87,6 +92,14 @@ def codes_at(time, up, dn, threshold, at):
     return up_bits.astype(int) - dn_bits.astype(int)
 
 
+def decision_errors(codes, x2_fs, threshold=THRESHOLD_FS, guard=GUARD_FS):
+    """Codes that disagree with x2 read at the same edge. x2 within the guard
+    band of either threshold is not judged."""
+    wanted = np.where(x2_fs > threshold, 1, np.where(x2_fs < -threshold, -1, 0))
+    clear = np.abs(np.abs(x2_fs) - threshold) > guard
+    return int(np.sum((codes != wanted) & clear))
+
+
 def average(time, signal, start, stop):
     """Time average of signal from start to stop (trapezoidal)."""
     inside = (time > start) & (time < stop)
@@ -119,6 +132,7 @@ def measure(wave, vdd, expected_fs, settle=64, cycles=256):
     codes = codes_at(time, wave["v(up)"], wave["v(dn)"], half, falls)
 
     scale = wave["v(vrefp)"] - wave["v(vrefn)"]
+    x2_fs = np.interp(falls, time, (wave["v(xdut.x2p)"] - wave["v(xdut.x2n)"]) / scale)
     input_fs = average(time, (wave["v(inp)"] - wave["v(inn)"]) / scale, start, stop)
     if abs(input_fs - expected_fs) > INPUT_TOLERANCE_FS:
         raise WaveformError(f"input is {input_fs:.4f} FS in the waveform, {expected_fs} FS stated")
@@ -133,7 +147,8 @@ def measure(wave, vdd, expected_fs, settle=64, cycles=256):
                   input_fs=input_fs,
                   plus_codes=int(np.sum(codes == 1)),
                   zero_codes=int(np.sum(codes == 0)),
-                  minus_codes=int(np.sum(codes == -1)))
+                  minus_codes=int(np.sum(codes == -1)),
+                  decision_errors=decision_errors(codes, x2_fs))
 
 
 # -----------------------------------------------------------------------------
@@ -167,6 +182,7 @@ def main(argv=None):
     print(f"plus_codes = {result.plus_codes}")
     print(f"zero_codes = {result.zero_codes}")
     print(f"minus_codes = {result.minus_codes}")
+    print(f"decision_errors = {result.decision_errors}")
     return 0
 
 

@@ -11,11 +11,12 @@ from hued.bitstream import WaveformError
 VDD = 1.8
 PERIOD = 50e-9
 CYCLES = 320
-HEADER = "time v(clk) v(up) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) i(vsupply)"
+HEADER = "time v(clk) v(up) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) i(vsupply) v(xdut.x2p) v(xdut.x2n)"
 
 
-def make_wave(codes, current=-1.5e-3, input_fs=0.25, edge=0.2e-9, decision=5e-9):
-    """A waveform whose code in cycle k is codes[k], decided 5 ns after clk rises."""
+def make_wave(codes, current=-1.5e-3, input_fs=0.25, edge=0.2e-9, decision=5e-9, x2=None):
+    """A waveform whose code in cycle k is codes[k], decided 5 ns after clk rises
+    on an x2 of x2[k] (by default 0.5 FS times the code)."""
     time = np.arange(0, len(codes) * PERIOD + 0.5e-9, 0.1e-9)
     phase = np.mod(time, PERIOD)
     clk = np.clip(np.minimum(phase / edge, (PERIOD / 2 - phase) / edge + 1), 0, 1) * VDD
@@ -26,11 +27,17 @@ def make_wave(codes, current=-1.5e-3, input_fs=0.25, edge=0.2e-9, decision=5e-9)
     up = np.where(held == 1, VDD, 0.0)
     dn = np.where(held == -1, VDD, 0.0)
 
+    # x2 of cycle k holds through phase 1 of cycle k
+    states = 0.5 * np.asarray(codes, dtype=float) if x2 is None else np.asarray(x2)
+    cycle = np.clip(np.floor(time / PERIOD).astype(int), 0, len(codes) - 1)
+    x2_diff = states[cycle]
+
     ones = np.ones_like(time)
     supply = current * ones if np.isscalar(current) else current(time)
     return {"time": time, "v(clk)": clk, "v(up)": up, "v(dn)": dn,
             "v(inp)": (0.9 + input_fs / 2) * ones, "v(inn)": (0.9 - input_fs / 2) * ones,
-            "v(vrefp)": 1.4 * ones, "v(vrefn)": 0.4 * ones, "i(vsupply)": supply}
+            "v(vrefp)": 1.4 * ones, "v(vrefn)": 0.4 * ones, "i(vsupply)": supply,
+            "v(xdut.x2p)": 0.9 + x2_diff / 2, "v(xdut.x2n)": 0.9 - x2_diff / 2}
 
 
 def write_wave(path, wave):
@@ -89,6 +96,41 @@ def test_power_averages_a_pulsed_current():
         return -1e-3 - 4e-3 * (np.mod(time, PERIOD) < 10e-9)
     result = bitstream.measure(make_wave(quarter_codes(), current=current), VDD, 0.25)
     assert result.power_mw == pytest.approx(1.8 * 1.8, rel=2e-3)
+
+
+def test_decisions_that_match_x2_count_no_error():
+    result = bitstream.measure(make_wave(quarter_codes()), VDD, 0.25)
+    assert result.decision_errors == 0
+
+
+def test_decision_errors_count_each_wrong_code():
+    # three codes disagree with x2: +1 on x2 = 0.1 FS, 0 on 0.4 FS, 0 on -0.4 FS
+    codes = quarter_codes()
+    x2 = 0.5 * np.asarray(codes, dtype=float)
+    x2[-10], x2[-20], x2[-30] = 0.1, 0.4, -0.4
+    codes[-10], codes[-20], codes[-30] = 1, 0, 0
+    result = bitstream.measure(make_wave(codes, x2=x2), VDD, 0.25)
+    assert result.decision_errors == 3
+
+
+def test_decision_errors_scale_with_the_reference():
+    # x2 is 0.3 V: 0.3 FS against a 1 V reference, above the threshold, but
+    # 0.15 FS against a 2 V reference, below it; the check must use vrefp - vrefn
+    codes = [1, 0, 0, 0] * (CYCLES // 4)
+    x2 = np.where(np.asarray(codes) == 1, 0.3, 0.0)
+    wave = make_wave(codes, x2=x2)
+    assert bitstream.measure(wave, VDD, 0.25).decision_errors == 0
+    wave["v(vrefp)"] = wave["v(vrefp)"] * 0 + 1.9
+    wave["v(vrefn)"] = wave["v(vrefn)"] * 0 - 0.1
+    wave["v(inp)"] = wave["v(inp)"] * 0 + 0.9 + 0.25
+    wave["v(inn)"] = wave["v(inn)"] * 0 + 0.9 - 0.25
+    assert bitstream.measure(wave, VDD, 0.25).decision_errors == 64
+
+
+def test_decisions_inside_the_guard_band_are_not_judged():
+    assert bitstream.decision_errors(np.array([0, 1]), np.array([0.255, 0.245])) == 0
+    assert bitstream.decision_errors(np.array([0, 1]), np.array([0.265, 0.235])) == 2
+    assert bitstream.decision_errors(np.array([0, -1]), np.array([-0.265, -0.235])) == 2
 
 
 # -----------------------------------------------------------------------------
