@@ -2,7 +2,9 @@
 # Makefile : Hued modulator build and checks
 # =============================================================================
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := build
@@ -11,7 +13,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist modulator plots check test signoff clean
+.PHONY: all netlist modulator plots records check test signoff clean
 
 # -----------------------------------------------------------------------------
 # Default: netlist every leaf, then the modulator at tt
@@ -35,6 +37,11 @@ plots:
 	$(PYTHON) -m hued.plot_states \
 	    $(BUILD)/signoff/hued.sim.modulator_dc/spec/modulator_dc/tt/waveform.txt \
 	    doc/modulator_dc_tt.png --title "modulator_dc, tt, +0.25 FS, schematic"
+
+# benches with printed figures and no row, which signoff run leaves out
+RECORDS := ota_characterize ota_noise clockgen_timing bias_check dac_logic_check
+records: netlist
+	signoff sim signoff/hued.toml $(RECORDS) --corner tt,ss_cold,ff_hot
 
 # -----------------------------------------------------------------------------
 # Checks

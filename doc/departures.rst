@@ -1,0 +1,120 @@
+..
+   ============================================================================
+   departures.rst : where the first cut departs from the plan
+   ============================================================================
+
+=================================
+Departures from the plan
+=================================
+
+The first cut follows the architecture in its blocks, ports, capacitor values
+and timing. The points below differ from it or fill a gap in it, each with
+its reason.
+
+1. Circuit
+==========
+
+1.1 Zero code alternates between the DAC halves
+-----------------------------------------------
+The plan's ``dac_logic`` had one zero-code output pair (``dac_z``,
+``dac_z_b``). For v = 0 the two halves of each split capacitor go to opposite
+references, so a mismatch between the halves adds a charge that only the
+zero code carries. At -6 dBFS a 0.2% half mismatch gives a second harmonic
+near -73.5 dBc. ``dac_logic`` therefore has two zero-code outputs,
+``dac_za`` and ``dac_zb``, and a toggle flip-flop that changes state at the
+end of every zero-code cycle and picks which half goes to vrefp. The error
+then alternates in sign from one zero code to the next and is shaped to first
+order. The ports of ``dac_logic`` are
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - up, dn
+     - in
+     - quantizer outputs, v = up - dn (up = dn = 1 reads as zero)
+   * - p2d
+     - in
+     - DAC phase
+   * - dac_p, dac_p_b
+     - out
+     - v = +1 during p2d, and complement
+   * - dac_n, dac_n_b
+     - out
+     - v = -1 during p2d, and complement
+   * - dac_za, dac_za_b
+     - out
+     - v = 0 during p2d with the toggle low: half a to vrefp on the positive side
+   * - dac_zb, dac_zb_b
+     - out
+     - v = 0 during p2d with the toggle high: half b to vrefp on the positive side
+
+1.2 Cs2a returns through the references
+---------------------------------------
+The plan left open where the bottom plates of Cs2a go in phase 2. No switch
+may work at mid-rail, so Cs2a is split in halves like Cs1, and in phase 2
+(p2d) one half goes to vrefp and the other to vrefn on each side. The average
+of the two is vcm, so the branch transfers C (x1p - x1n) differentially. A
+mismatch of the halves only adds a constant offset at the second integrator.
+
+1.3 Capacitor units
+-------------------
+The integrators are built from one 125 fF cap_mim_m3_1 unit (W = L = 7.76 um):
+Cs1 is 2 x 6 units a side, Ci1 24, Cs2a and Cs2b 2 x 1, Ci2 4. The threshold
+networks use their own 25 fF unit (W = L = 3.375 um), 8 for Cx and 1 for Cr.
+
+1.4 Current over the block budgets
+----------------------------------
+Each amplifier draws about 0.73 mA at tt against its 0.65 mA line, and the
+clock generator with ``dac_logic`` about 0.24 mA against 0.15 mA. The clock
+lines alone cost about C V f = 8 x 0.6 pF x 1.8 V x 20 MHz, or 0.17 mA. The
+whole modulator is measured by ``modulator_dc`` against the 5 mW limit.
+
+2. Verification
+===============
+
+2.1 Negative DC input
+---------------------
+At +0.25 FS the loop never uses the -1 code, so a fault in the negative DAC
+path would pass ``modulator_dc``. ``modulator_dc_negative`` runs the same
+bench at -0.25 FS, and its row ``dc_mean_negative`` holds it to the same
+0.02 FS at tt. It is a row of the project's own configuration.
+
+2.2 Common-mode loop gain
+-------------------------
+The common-mode feedback loop closes inside the amplifier, so it cannot be
+broken at the amplifier's pins with a Tian probe. The integrator loop benches
+break it at the CMFB pair's input by driving vcm with an AC source, one
+voltage run at a point that is unilateral to within a few percent, and take
+the error of the pair's tail impedance out with the 100 Hz value. The
+differential loop uses the two-run Tian probe.
+
+2.3 Solver settings of the whole modulator
+------------------------------------------
+The block benches run with reltol = 1e-4. The two whole-modulator benches use
+reltol = 1e-3 and the KLU solver, which more than halve the run time, and
+limit the time step to 0.25 ns so that the latch edge and the regeneration
+are resolved. Neither bench runs ``.noise``, which KLU breaks in this ngspice.
+The step limit was chosen from hand runs of the ``modulator_dc`` deck cut to
+4 us at tt, with the codes of the last 30 cycles checked against x2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - Wrong decisions in 30 cycles
+     - CPU time for 4 us
+   * - 5 ns
+     - 7 (first comparator)
+     - about 1.5 min
+   * - 0.5 ns
+     - 1
+     - 3.6 min
+   * - 0.25 ns
+     - 0
+     - 4.2 min
+
+The ``loop_decisions`` row holds every run of ``modulator_dc`` to no wrong
+decision, so a step that is too coarse fails in CI.

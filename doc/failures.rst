@@ -1,0 +1,151 @@
+..
+   ============================================================================
+   failures.rst : design failures met on the first cut, cause and fix
+   ============================================================================
+
+======================
+Hued design failures
+======================
+
+Each failure below was seen in a simulation of the first cut. The bench and
+corner that showed it are named, with the cause and the fix that was made.
+
+1. Comparator
+=============
+
+1.1 Offset over the limit in the first cut
+------------------------------------------
+With the latch-stage reset NMOS at W/L = 1/0.15 um and the cross-coupled pair
+at 1/0.15 and 2/0.15 um, the offset sigma was 9.5 mV (upper) and 8.7 mV
+(lower) over 30 samples (``quantizer_offset``, tt). The kit's threshold
+mismatch is about 2.4 times larger for short, narrow devices, so the latch
+stage dominated the input pair. The reset NMOS is now 4/0.3 um and the
+cross-coupled pair 2/0.15 and 4/0.15 um, which gives 4.6 and 5.5 mV.
+
+1.2 Long cross-coupled pair too slow
+------------------------------------
+A cross-coupled pair at L = 0.5 um with 4/0.5 um reset devices took 6.4 ns
+to decide at ss_cold (``quantizer_decision``). The pair went back to minimum
+length.
+
+1.3 Transient stopped at ss_cold
+--------------------------------
+Runs with ``tran 10p`` stopped with "timestep too small" just as latch began
+to fall. Thousands of equal 10 ps steps left the time about 2.5e-21 s short of
+the pulse breakpoint, which forced a step below an attosecond. A maximum step
+of 100 ps (``tran 20p 95n 0 100p``) cured it.
+
+1.4 Floating node in the first SR latch
+---------------------------------------
+The series node of the first NOR latch floated to 1.81 V on a 1.62 V supply.
+A ratioed set-reset latch, in which no node floats, replaced it.
+
+1.5 Second stage lost the input difference
+-------------------------------------------
+Inside the whole modulator the first stage (tail 4/0.15 um) discharged both
+preamplifier nodes to ground in about 0.5 ns, about as fast as the latch
+stage's tail turned on. The latch stage then sat with both outputs near 0.8 V
+and no input difference left. The first-stage tail is now 1/0.5 um, so the
+preamplifier nodes fall over about 1.5 ns, and the internal latch_b inverter
+is skewed so that the latch stage is powered before the preamplifier starts.
+
+1.6 SR latch flipped by a mid-level common mode
+-----------------------------------------------
+With both latch-stage outputs near 0.8 V, both set and reset pull-downs of the
+ratioed SR latch conducted, and the one on the high side won against its weak
+PMOS. The latch therefore tended to flip to the opposite of its last state, a
+decision that depended on history. Two inverters now drive a cross-coupled
+NAND latch, which holds its state up to a common level of 1.0 V at tt and
+ss_cold (``quantizer_decision`` now also counts wrong decisions after the same
+and the opposite previous decision).
+
+1.7 Decisions corrupted by the time step of the whole-modulator bench
+---------------------------------------------------------------------
+``modulator_dc`` first ran with ``.tran 1n`` and a 5 ns maximum step at
+reltol = 1e-3. The simulator strode over the 0.1 ns latch edge and the
+regeneration in two or three steps and rang from point to point, which picked
+the decision. In 256 cycles at tt, 55 decisions did not match x2, by up to
+90 mV. A 4 us run of the same circuit with a 0.25 ns maximum step made none.
+The deck now limits the step as recorded in ``doc/runtime.rst``.
+
+2. Amplifier
+============
+
+2.1 CMFB pair starved at ss_cold
+--------------------------------
+A PMOS common-mode sense pair with its gates at 0.9 V left its tail current
+source about 0.1 V at 1.62 V (``integrator1_loop``, ss_cold). The pair is now
+an lvt NMOS pair with PMOS loads.
+
+2.2 Nulling resistor too large
+------------------------------
+A res_high_po of W = 0.35 um and L = 1 um is about 2 kohm, because the 720 ohm
+head resistance dominates at that length. The zero fell to about 50 MHz and
+moved the phase-1 crossover to 340 MHz (``integrator1_loop``, tt). The
+resistor is now W = 1.41 um, L = 1.6 um, about 650 ohm.
+
+2.3 Common-mode phase margin of 40 degrees
+------------------------------------------
+A 100 kohm sense resistor driving a wide pair gate made a pole near 16 MHz,
+and the gate node of the long sinks was slow (``integrator1_loop``, tt). The
+sense resistors are now 50 kohm, the pair is 10 um wide, and a 2:1 mirror runs
+the sink diode at twice the controlled-sink current.
+
+2.4 Output common mode 100 mV low at ff_hot
+-------------------------------------------
+The diode-loaded CMFB amplifier has little gain, so channel-length modulation
+of the L = 1 um PMOS mirrors showed as a common-mode offset. The mirrors are
+now L = 2 um and the fixed sink is re-centred. The output common mode is 0.875
+to 0.918 V over the three corners (``integrator1_loop``).
+
+2.5 Noise bandwidth read as 470 MHz
+-----------------------------------
+In ``.noise`` a series source at the input leaves a capacitive floor 13 dB
+down up to 10 GHz, which inflated the integrated bandwidth. The closed-loop
+noise bandwidth is now the integral of abs(T/(1+T))^2 from the Tian loop gain
+(``ota_noise``).
+
+3. Switches, clocks and bias
+============================
+
+3.1 Slow clock edges at ss_cold
+-------------------------------
+With an 8/16 um final stage the clock generator's rising edges took 668 ps at
+ss_cold, because the PMOS is weak at -40 C and 1.62 V (``clockgen_timing``).
+The final stage is now 11/40 um with 3.5/8 um pre-drivers.
+
+3.2 Phase 1 short at ss_cold
+----------------------------
+p1 was 21.8 ns wide at ss_cold and the p2-to-p1 gap was 0.5 ns longer than
+the p1-to-p2 gap, because the latch delay resistor loaded the phase-1 delay
+chain output. The RC is now fed from the first stage of the p1d driver.
+
+3.3 p1d lag under 0.3 ns at ff_hot
+----------------------------------
+With L = 0.35 um delay inverters, p1d fell only 0.25 ns after p1 at ff_hot.
+The delay inverters are now L = 0.45 um (0.36 ns at ff_hot).
+
+3.4 vcmi low and supply dependent
+---------------------------------
+vcmi was 0.33 V at tt and moved from 0.43 to 0.54 V over supply at ss_cold.
+The pfet_01v8 mirror needed a source-gate voltage near 1.4 V at ss_cold, which
+pushed the NMOS mirror device out of saturation (``bias_check``). The mirror is
+now pfet_01v8_lvt, W = 20 um, L = 4 um.
+
+3.5 vcmi slow from power-up
+---------------------------
+With 5.5 pF of decoupling vcmi was still 16 mV from its final value 2 us
+after the ramp at ss_cold. The decoupling is now two 30 x 30 um MIM devices
+(3.6 pF), which brings it within 1.7 mV (``bias_check``).
+
+3.6 Unit switch too weak
+------------------------
+The first unit transmission gate (W = 2 um NMOS, 4 um PMOS) gave 7.6 kohm at
+its worst at ss_cold, so four units would be 1.9 kohm against the 2 kohm
+target for the input switch. The NMOS is now W = 3 um (6.6 kohm a unit, 1.66
+kohm for four, ``switch_ron`` at ss_cold).
+
+3.7 dac_logic bench stopped on a small time step
+------------------------------------------------
+The sequence check aborted with "timestep too small" under ``uic`` with the
+default maximum step. The deck now sets a 100 ps maximum step.

@@ -1,0 +1,131 @@
+# Hued
+
+Hued is a second-order, fully differential, discrete-time delta-sigma
+modulator for the diagnostics block of an optical transceiver on SKY130. It
+digitises laser bias, received power, supply and temperature. It samples at
+20 MHz with an oversampling ratio of 128 for a 78 kHz band, runs from 1.62 to
+1.98 V and from -40 to 105 C, and takes a full scale of +/-1 V differential
+from a bench reference. Its 1.5-bit quantizer is built from two double-tail
+latched comparators, which keep their speed at 1.62 V, slow and cold, where a
+StrongARM latch's four-high stack does not. A SystemVerilog sinc3 decimator by
+128 is planned to follow it.
+
+## 1. Block diagram
+
+The loop has a feed-forward branch from the input into the second integrator,
+so the first integrator carries almost no signal.
+
+```
+ inp,inn ──┬─────────────────────────────┐  b2 = c2 = 1/2
+           │ a1 = 1/2                    v
+           └─> [integrator1] ─x1─ a2 ─> [integrator2] ─x2─> [quantizer] ─up,dn─┬─> (sinc3 decimator, planned)
+                    ^                        ^                                  │
+                    └──── three-level split-capacitor DAC <── [dac_logic] <─────┘
+ clk ──> [clockgen] ──> p1 p1d p2 p2d latch           ibias ──> [bias] ──> ibias1 ibias2 vcmi
+```
+
+The loop equations, with v = up - dn and all four coefficients 1/2, are
+
+    x1[n+1] = x1[n] + a1 (u[n] - v[n])
+    x2[n+1] = x2[n] + a2 x1[n] + b2 u[n] - c2 v[n]
+    v[n]    = +1 if x2[n] > 0.25, -1 if x2[n] < -0.25, else 0
+
+## 2. Results
+
+The table gives every row of the specification with its figure from
+`signoff run signoff/hued.toml` (the bench is named in the last column) at the
+corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot
+(1.98 V, 105 C, low R and C). Every figure is from the schematic, since no
+block is drawn yet. The switch figures come from `signoff sim
+signoff/hued.toml switch_ron --corner tt,ss_cold,ff_hot`.
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| decision_time (ns) | at most 4, extracted | 1.09 | 1.29 | 1.06 | quantizer_decision |
+| offset_sigma_upper (mV) | at most 8 | 3.68 (30 samples) | | | quantizer_offset |
+| offset_sigma_lower (mV) | at most 8 | 3.19 (30 samples) | | | quantizer_offset |
+| integrator1_phase_margin (deg) | at least 55 | 80.1 | 90.3 | 72.5 | integrator1_loop |
+| integrator1_cm_phase_margin (deg) | at least 55 | 65.0 | 67.0 | 63.0 | integrator1_loop |
+| integrator2_phase_margin (deg) | at least 55 | 85.4 | 90.5 | 79.7 | integrator2_loop |
+| integrator2_cm_phase_margin (deg) | at least 55 | 65.8 | 67.5 | 63.9 | integrator2_loop |
+| dc_mean_typical, dc_mean (FS) | at most 0.02 | 0.0000 | 0.0039 | 0.0000 | modulator_dc |
+| power (mW) | at most 5 at tt | 2.83 | (2.43) | (3.28) | modulator_dc |
+| sndr (dB) | at least 78 (stretch 84) | not built | | | model |
+| model_agreement (FS) | at most 0.01 | not built | | | model_dc |
+| decimator rows | | not built | | | decimator, decimator_flow |
+
+The project's configuration adds the rows below, which guard the loop and the
+switches that the specification's rows rest on.
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| dc_mean_negative (FS), at -0.25 FS | at most 0.02 | 0.0000 | | | modulator_dc_negative |
+| loop_decisions, codes that disagree with x2 | 0 | 0 | 0 | 0 | modulator_dc |
+| switch_input_ron (ohm) | at most 2000 | 469 | 1661 | 315 | switch_ron |
+| switch_x1_ron, switch_x2_ron (ohm) | at most 10000 | 1877 | 6646 | 1260 | switch_ron |
+
+Decision time is held on the extracted layout by the specification. The
+quantizer is not drawn yet, so that row stands open in `signoff/pending` with
+the schematic figure above. Power in parentheses is printed at the other
+corners and not judged there. The states and codes of the tt run are plotted
+in [doc/modulator_dc_tt.png](doc/modulator_dc_tt.png), which `make plots`
+(`hued/plot_states.py`) writes from the waveform that `make` leaves.
+
+The modulator's noise is not simulated in transient. The first amplifier's
+noise is an estimate from `.noise` in [doc/noise.rst](doc/noise.rst), and it
+is over its budget lines.
+
+## 3. Ports
+
+The modulator's ports are listed below.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | in | differential input, full scale +/-1 V around vcm |
+| vrefp, vrefn | in | bench reference, 1.4 and 0.4 V |
+| vcm | in | output common mode of both amplifiers, 0.9 V |
+| ibias | in | bench current, 10 uA into the pin |
+| clk | in | 20 MHz clock, high in phase 1 |
+| up, dn | out | quantizer outputs, v = up - dn, held from the decision early in phase 1 until the next one |
+
+## 4. Build and check
+
+The project needs ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3
+with numpy, scipy, pytest and matplotlib (`requirements.txt`), and the
+sign-off tool `signoff`. `signoff` is the project's sign-off: it runs the
+benches at the three corners and with mismatch, and holds each figure to the
+specification's limits in `signoff/hued.limits.toml`. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
+listed in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | netlists every xschem cell, then runs `modulator_dc` at tt and prints its figures |
+| `make check` | runs the pytest tests and `signoff run` on every configuration in `signoff/` |
+| `make records` | runs the benches that print figures for the record with no row (amplifier gain and slew, noise estimate, clock timing, bias, DAC decode) at the three corners |
+| `signoff sim signoff/hued.toml BENCH --corner tt` | one bench at one corner |
+
+`.ci/run` installs what the checks use and calls `make check`.
+
+## 5. Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells: ota, comparator, tgate, clockgen, bias, dac_logic |
+| `spice/` | levels above the leaves: integrator1, integrator2, quantizer, modulator, MIM unit arrays |
+| `benches/` | ngspice decks, one for each row or printed figure |
+| `hued/` | measurement code (the bitstream post script) |
+| `tests/` | pytest tests of the measurement code |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | design review, design failures, departures from the plan, noise and run time |
+
+The design documents are [doc/design_review.rst](doc/design_review.rst),
+[doc/departures.rst](doc/departures.rst), [doc/failures.rst](doc/failures.rst),
+[doc/noise.rst](doc/noise.rst) and [doc/runtime.rst](doc/runtime.rst).
+
+## 6. Open items
+
+Every row that is not met or not built yet stands in `signoff/pending` with its
+reason, and CI prints that list. The model, the decimator, the quantizer's
+layout and the planted faults are not built yet.
