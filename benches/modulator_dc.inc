@@ -16,6 +16,12 @@
 .param t_cycle = 50n
 .param t_stop = {320 * t_cycle + 0.5n}
 
+* reltol=1e-3 and KLU halve the run time, and these decks run no .noise, which
+* KLU breaks. The 0.25 ns step limit is needed: with a 5 ns limit the solver
+* strides over the latch edge and corrupts the comparators' decisions.
+.option reltol=1e-3 klu
+.tran 0.1n {t_stop} 0 0.25n
+
 * -----------------------------------------------------------------------------
 * Supply and references
 * -----------------------------------------------------------------------------

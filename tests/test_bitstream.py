@@ -158,22 +158,24 @@ def test_missing_column_fails(tmp_path):
         bitstream.read_waveform(path)
 
 
-def test_garbled_line_fails(tmp_path):
+def damaged_wave(tmp_path, damage):
+    """A waveform file whose line 50 is passed through damage."""
     path = tmp_path / "waveform.txt"
     write_wave(path, make_wave(quarter_codes()))
     lines = path.read_text().splitlines()
-    lines[50] = lines[50].replace(" ", " x", 1)
+    lines[50] = damage(lines[50])
     path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_garbled_line_fails(tmp_path):
+    path = damaged_wave(tmp_path, lambda line: line.replace(" ", " x", 1))
     with pytest.raises(WaveformError, match="unreadable"):
         bitstream.read_waveform(path)
 
 
 def test_truncated_line_fails(tmp_path):
-    path = tmp_path / "waveform.txt"
-    write_wave(path, make_wave(quarter_codes()))
-    lines = path.read_text().splitlines()
-    lines[50] = " ".join(lines[50].split()[:-1])
-    path.write_text("\n".join(lines) + "\n")
+    path = damaged_wave(tmp_path, lambda line: " ".join(line.split()[:-1]))
     with pytest.raises(WaveformError, match="number of fields"):
         bitstream.read_waveform(path)
 
