@@ -13,7 +13,7 @@ ibench   vdd      ibias    dc 10u   pwl(0 0 1u 10u)
 * ------------------------------------------------------------------------------
 * Bias block
 * ------------------------------------------------------------------------------
-xdut     vdd 0 ibias ibias1 ibias2 vcmi bias
+xdut     vdd 0 ibias ibias1 ibias2 vcmi hued_bias
 
 * ------------------------------------------------------------------------------
 * Amplifier bias pins

@@ -14,7 +14,7 @@ rclk     clk_src  clk      100
 * ------------------------------------------------------------------------------
 * Clock generator
 * ------------------------------------------------------------------------------
-xdut     vdd 0 clk p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b latch clockgen
+xdut     vdd 0 clk p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b latch hued_clockgen
 
 * ------------------------------------------------------------------------------
 * Switch loads, 0.6 pF per phase line and 50 fF on latch

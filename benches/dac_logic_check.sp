@@ -34,7 +34,7 @@ rp2d     p2d_src  p2d      200
 * ------------------------------------------------------------------------------
 * DAC logic and its switch loads, about 0.2 pF each
 * ------------------------------------------------------------------------------
-xdut     vdd 0 up dn p2d dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b dac_logic
+xdut     vdd 0 up dn p2d dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b hued_dac_logic
 xc1      dac_p    0        sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2      dac_p_b  0        sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3      dac_n    0        sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -32,16 +32,16 @@ ib2    ibias2 vss    20u
 xci     vin   vout  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcsa    topa  bota  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsb    topb  botb  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xp1a    vdd vss topa vcmi vdd vss tgate
-xp1b    vdd vss topb vcmi vdd vss tgate
-xp2a    vdd vss topa vin  vss vdd tgate
-xp2b    vdd vss topb vin  vss vdd tgate
-xp1da   vdd vss bota u    vdd vss tgate
-xp1db   vdd vss botb u    vdd vss tgate
-xdaca   vdd vss bota vref vss vdd tgate
-xdacb   vdd vss botb vref vss vdd tgate
-xx2a    vdd vss vout cxa  vss vdd tgate
-xx2b    vdd vss vout cxb  vss vdd tgate
+xp1a    vdd vss topa vcmi vdd vss hued_tgate
+xp1b    vdd vss topb vcmi vdd vss hued_tgate
+xp2a    vdd vss topa vin  vss vdd hued_tgate
+xp2b    vdd vss topb vin  vss vdd hued_tgate
+xp1da   vdd vss bota u    vdd vss hued_tgate
+xp1db   vdd vss botb u    vdd vss hued_tgate
+xdaca   vdd vss bota vref vss vdd hued_tgate
+xdacb   vdd vss botb vref vss vdd hued_tgate
+xx2a    vdd vss vout cxa  vss vdd hued_tgate
+xx2b    vdd vss vout cxb  vss vdd hued_tgate
 xwin    vin   vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends sample_half
@@ -53,20 +53,20 @@ xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xci     vin   vout  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcsa    topa  bota  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsb    topb  botb  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xp1a    vdd vss topa vcmi vss vdd tgate
-xp1b    vdd vss topb vcmi vss vdd tgate
-xp2a    vdd vss topa vin  vdd vss tgate
-xp2b    vdd vss topb vin  vdd vss tgate
-xp1da   vdd vss bota u    vss vdd tgate
-xp1db   vdd vss botb u    vss vdd tgate
-xdaca   vdd vss bota vref vdd vss tgate
-xdacb   vdd vss botb vref vdd vss tgate
-xx2a    vdd vss vout cxa  vdd vss tgate
+xp1a    vdd vss topa vcmi vss vdd hued_tgate
+xp1b    vdd vss topb vcmi vss vdd hued_tgate
+xp2a    vdd vss topa vin  vdd vss hued_tgate
+xp2b    vdd vss topb vin  vdd vss hued_tgate
+xp1da   vdd vss bota u    vss vdd hued_tgate
+xp1db   vdd vss botb u    vss vdd hued_tgate
+xdaca   vdd vss bota vref vdd vss hued_tgate
+xdacb   vdd vss botb vref vdd vss hued_tgate
+xx2a    vdd vss vout cxa  vdd vss hued_tgate
 xcxa    cxa   sidea sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xra     vdd vss sidea vref vdd vss tgate
-xx2b    vdd vss vout cxb  vdd vss tgate
+xra     vdd vss sidea vref vdd vss hued_tgate
+xx2b    vdd vss vout cxb  vdd vss hued_tgate
 xcxb    cxb   sideb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xrb     vdd vss sideb vref vdd vss tgate
+xrb     vdd vss sideb vref vdd vss hued_tgate
 xwin    vin   vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends integrate_half
@@ -78,18 +78,18 @@ xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xci     vin   vout  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 xcsa    top   bota  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
 xcsb    top   botb  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-xp1a    vdd vss top  vcmi vdd vss tgate
-xp1b    vdd vss top  vcmi vdd vss tgate
-xp2a    vdd vss top  vin  vss vdd tgate
-xp2b    vdd vss top  vin  vss vdd tgate
-xp1da   vdd vss bota u    vdd vss tgate
-xp1db   vdd vss botb u    vdd vss tgate
-xdaca   vdd vss bota vref vss vdd tgate
-xdacb   vdd vss botb vref vss vdd tgate
-xx1     vdd vss vout bot2 vdd vss tgate
+xp1a    vdd vss top  vcmi vdd vss hued_tgate
+xp1b    vdd vss top  vcmi vdd vss hued_tgate
+xp2a    vdd vss top  vin  vss vdd hued_tgate
+xp2b    vdd vss top  vin  vss vdd hued_tgate
+xp1da   vdd vss bota u    vdd vss hued_tgate
+xp1db   vdd vss botb u    vdd vss hued_tgate
+xdaca   vdd vss bota vref vss vdd hued_tgate
+xdacb   vdd vss botb vref vss vdd hued_tgate
+xx1     vdd vss vout bot2 vdd vss hued_tgate
 xcs2    top2  bot2  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xt2a    vdd vss top2 vcmi vdd vss tgate
-xt2b    vdd vss top2 vcmi vss vdd tgate
+xt2a    vdd vss top2 vcmi vdd vss hued_tgate
+xt2b    vdd vss top2 vcmi vss vdd hued_tgate
 xwin    vin   vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends sample_half
@@ -100,17 +100,17 @@ xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xci     vin   vout  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 xcsa    top   bota  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
 xcsb    top   botb  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-xp1a    vdd vss top  vcmi vss vdd tgate
-xp1b    vdd vss top  vcmi vss vdd tgate
-xp2a    vdd vss top  vin  vdd vss tgate
-xp2b    vdd vss top  vin  vdd vss tgate
-xp1da   vdd vss bota u    vss vdd tgate
-xp1db   vdd vss botb u    vss vdd tgate
-xdaca   vdd vss bota vref vdd vss tgate
-xdacb   vdd vss botb vref vdd vss tgate
-xx1     vdd vss vout bot2 vss vdd tgate
+xp1a    vdd vss top  vcmi vss vdd hued_tgate
+xp1b    vdd vss top  vcmi vss vdd hued_tgate
+xp2a    vdd vss top  vin  vdd vss hued_tgate
+xp2b    vdd vss top  vin  vdd vss hued_tgate
+xp1da   vdd vss bota u    vss vdd hued_tgate
+xp1db   vdd vss botb u    vss vdd hued_tgate
+xdaca   vdd vss bota vref vdd vss hued_tgate
+xdacb   vdd vss botb vref vdd vss hued_tgate
+xx1     vdd vss vout bot2 vss vdd hued_tgate
 xcs2    top2  bot2  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xt2a    vdd vss top2 vcmi vdd vss tgate
+xt2a    vdd vss top2 vcmi vdd vss hued_tgate
 xwin    vin   vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends integrate_half
@@ -118,7 +118,7 @@ xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * ----------------------------------------------------------------------------
 * Phase 1 loop
 * ----------------------------------------------------------------------------
-xota1  vdd vss inp1 inn1 outp1 outn1 vcm1 ibias1 ota
+xota1  vdd vss inp1 inn1 outp1 outn1 vcm1 ibias1 hued_ota
 xnp1   vdd vss inn1 netp1 vcmi u vrefp sample_half
 xnn1   vdd vss inp1 netn1 vcmi u vrefn sample_half
 rbp1   inp1 vcmi 1g
@@ -131,7 +131,7 @@ iinn1  0 outn1 dc 0 ac 0
 * ----------------------------------------------------------------------------
 * Phase 2 loop
 * ----------------------------------------------------------------------------
-xota2  vdd vss inp2 inn2 outp2 outn2 vcm2 ibias2 ota
+xota2  vdd vss inp2 inn2 outp2 outn2 vcm2 ibias2 hued_ota
 xnp2   vdd vss inn2 netp2 vcmi u vrefp integrate_half
 xnn2   vdd vss inp2 netn2 vcmi u vrefn integrate_half
 rbp2   inp2 vcmi 1g

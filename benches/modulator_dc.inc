@@ -6,11 +6,11 @@
 * from zero, so no p+ diffusion is forward-biased into an unpowered well. The
 * clock runs from t = 0 with its amplitude following vdd.
 
-.include spice/mim_units.spice
-.include spice/integrator1.spice
-.include spice/integrator2.spice
-.include spice/quantizer.spice
-.include spice/modulator.spice
+.include spice/hued_mim_units.spice
+.include spice/hued_integrator1.spice
+.include spice/hued_integrator2.spice
+.include spice/hued_quantizer.spice
+.include spice/hued_modulator.spice
 
 .param t_ramp = 1u
 .param t_cycle = 50n
@@ -55,6 +55,6 @@ rclk      clk_pin clk 100
 * -----------------------------------------------------------------------------
 * Circuit
 * -----------------------------------------------------------------------------
-xdut vdd 0 inp inn vrefp vrefn vcm ibias clk up dn modulator
+xdut vdd 0 inp inn vrefp vrefn vcm ibias clk up dn hued_modulator
 cload_up up 0 20f
 cload_dn dn 0 20f

@@ -28,7 +28,7 @@ rstepneg stepneg refneg 100
 * ----------------------------------------------------------------------------
 * Amplifier alone, 1.5 pF per side
 * ----------------------------------------------------------------------------
-xotaa  vdd vss ina vcmi outpa outna vcma ibiasa ota
+xotaa  vdd vss ina vcmi outpa outna vcma ibiasa hued_ota
 vid    ina vcmi dc 0 ac 1
 xloada outpa vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xloadb outna vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
@@ -40,22 +40,22 @@ xloadb outna vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xci     vin   vout  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 xcsa    top   bota  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
 xcsb    top   botb  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-xp1a    vdd vss top  vcmi vss vdd tgate
-xp1b    vdd vss top  vcmi vss vdd tgate
-xp2a    vdd vss top  vin  vdd vss tgate
-xp2b    vdd vss top  vin  vdd vss tgate
-xp1da   vdd vss bota u    vss vdd tgate
-xp1db   vdd vss botb u    vss vdd tgate
-xdaca   vdd vss bota vref vdd vss tgate
-xdacb   vdd vss botb vref vdd vss tgate
-xx1     vdd vss vout bot2 vss vdd tgate
+xp1a    vdd vss top  vcmi vss vdd hued_tgate
+xp1b    vdd vss top  vcmi vss vdd hued_tgate
+xp2a    vdd vss top  vin  vdd vss hued_tgate
+xp2b    vdd vss top  vin  vdd vss hued_tgate
+xp1da   vdd vss bota u    vss vdd hued_tgate
+xp1db   vdd vss botb u    vss vdd hued_tgate
+xdaca   vdd vss bota vref vdd vss hued_tgate
+xdacb   vdd vss botb vref vdd vss hued_tgate
+xx1     vdd vss vout bot2 vss vdd hued_tgate
 xcs2    top2  bot2  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xt2a    vdd vss top2 vcmi vdd vss tgate
+xt2a    vdd vss top2 vcmi vdd vss hued_tgate
 xwin    vin   vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends integrate_half
 
-xotab  vdd vss inpb innb outpb outnb vcmb ibiasb ota
+xotab  vdd vss inpb innb outpb outnb vcmb ibiasb hued_ota
 xnpb   vdd vss innb outpb vcmi u refpos integrate_half
 xnnb   vdd vss inpb outnb vcmi u refneg integrate_half
 rbpb   inpb vcmi 1g

@@ -3,7 +3,7 @@
 * quantizer_decision.sp : decisions of both comparators, real clock phases
 * =============================================================================
 
-.include spice/quantizer.spice
+.include spice/hued_quantizer.spice
 
 * -----------------------------------------------------------------------------
 * Supplies and references
@@ -22,7 +22,7 @@ rrefn   vrefn_s vrefn 50
 * Phase 1 of cycle k starts at 25 ns + k * 50 ns.
 vclk    clk_s 0   pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 rclk    clk_s clk 100
-xclock  vdd 0 clk p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b latch clockgen
+xclock  vdd 0 clk p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b latch hued_clockgen
 
 * integrator switch loads, about 0.6 pF per phase line
 xcl_p1    p1    0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -57,8 +57,8 @@ rx2n    x2n_s x2n 1k
 * -----------------------------------------------------------------------------
 * Quantizer and its load
 * -----------------------------------------------------------------------------
-xdut  vddq 0 x2p x2n vrefp vrefn p1d p1d_b p2 p2_b p2d p2d_b latch up dn quantizer
-xdac  vdd 0 up dn p2d dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b dac_logic
+xdut  vddq 0 x2p x2n vrefp vrefn p1d p1d_b p2 p2_b p2d p2d_b latch up dn hued_quantizer
+xdac  vdd 0 up dn p2d dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b hued_dac_logic
 
 * DAC switch loads, about 0.2 pF per line
 xcl_dp   dac_p    0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10

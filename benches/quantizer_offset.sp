@@ -3,7 +3,7 @@
 * quantizer_offset.sp : offset of both comparators
 * =============================================================================
 
-.include spice/quantizer.spice
+.include spice/hued_quantizer.spice
 
 * -----------------------------------------------------------------------------
 * Supply and references
@@ -46,7 +46,7 @@ rlatch   latch_s latch  100
 * -----------------------------------------------------------------------------
 * Quantizer and its load
 * -----------------------------------------------------------------------------
-xdut vdd 0 x2p x2n vrefp vrefn p1d p1d_b p2 p2_b p2d p2d_b latch up dn quantizer
+xdut vdd 0 x2p x2n vrefp vrefn p1d p1d_b p2 p2_b p2d p2d_b latch up dn hued_quantizer
 cup up 0 10f
 cdn dn 0 10f
 

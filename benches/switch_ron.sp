@@ -24,22 +24,22 @@ vlevel   level    0        0.9
 * Input switch onto Cs1
 * ------------------------------------------------------------------------------
 vin_b    in_b     level    -5m
-xin1     vdd 0 level in_b en en_b tgate
-xin2     vdd 0 level in_b en en_b tgate
-xin3     vdd 0 level in_b en en_b tgate
-xin4     vdd 0 level in_b en en_b tgate
+xin1     vdd 0 level in_b en en_b hued_tgate
+xin2     vdd 0 level in_b en en_b hued_tgate
+xin3     vdd 0 level in_b en en_b hued_tgate
+xin4     vdd 0 level in_b en en_b hued_tgate
 
 * ------------------------------------------------------------------------------
 * x1 switch onto Cs2a
 * ------------------------------------------------------------------------------
 vx1_b    x1_b     level    -5m
-xx1      vdd 0 level x1_b en en_b tgate
+xx1      vdd 0 level x1_b en en_b hued_tgate
 
 * ------------------------------------------------------------------------------
 * x2 switch onto Cx
 * ------------------------------------------------------------------------------
 vx2_b    x2_b     level    -5m
-xx2      vdd 0 level x2_b en en_b tgate
+xx2      vdd 0 level x2_b en en_b hued_tgate
 
 * ------------------------------------------------------------------------------
 * Sweep and figures

@@ -16,15 +16,15 @@ its reason.
 
 1.1 Zero code alternates between the DAC halves
 -----------------------------------------------
-The plan's ``dac_logic`` had one zero-code output pair (``dac_z``,
+The plan's ``hued_dac_logic`` had one zero-code output pair (``dac_z``,
 ``dac_z_b``). For v = 0 the two halves of each split capacitor go to opposite
 references, so a mismatch between the halves adds a charge that only the
 zero code carries. At -6 dBFS a 0.2% half mismatch gives a second harmonic
-near -73.5 dBc. ``dac_logic`` therefore has two zero-code outputs,
+near -73.5 dBc. ``hued_dac_logic`` therefore has two zero-code outputs,
 ``dac_za`` and ``dac_zb``, and a toggle flip-flop that changes state at the
 end of every zero-code cycle and picks which half goes to vrefp. The error
 then alternates in sign from one zero code to the next and is shaped to first
-order. The ports of ``dac_logic`` are
+order. The ports of ``hued_dac_logic`` are
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,7 @@ networks use their own 25 fF unit (W = L = 3.375 um), 8 for Cx and 1 for Cr.
 1.4 Current over the block budgets
 ----------------------------------
 Each amplifier draws about 0.73 mA at tt against its 0.65 mA line, and the
-clock generator with ``dac_logic`` about 0.24 mA against 0.15 mA. The clock
+clock generator with ``hued_dac_logic`` about 0.24 mA against 0.15 mA. The clock
 lines alone cost about C V f = 8 x 0.6 pF x 1.8 V x 20 MHz, or 0.17 mA. The
 whole modulator is measured by ``modulator_dc`` against the 5 mW limit.
 

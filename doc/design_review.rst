@@ -94,10 +94,10 @@ them stands in ``signoff/pending``.
        -73.5 dBc, under the 78 dB SNDR limit, while a model without capacitor
        mismatch still shows about 84 dB.
      - serious
-     - ``dac_logic`` swaps the roles of the two halves at each successive zero
+     - ``hued_dac_logic`` swaps the roles of the two halves at each successive zero
        code with a toggle flip-flop (``dac_za`` and ``dac_zb``), which shapes
        the error to first order.
-     - ``dac_logic`` sequence check. Half-capacitor mismatch in the model and
+     - ``hued_dac_logic`` sequence check. Half-capacitor mismatch in the model and
        the ``sndr`` row (*later*).
    * - 9
      - At +0.25 FS the loop settles to an 8-cycle pattern of two +1 codes and

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ota: folded-cascode Miller amplifier with CMFB} -400 -460 0 0 0.4 0.4 {}
+T {hued_ota: folded-cascode Miller amplifier with CMFB} -400 -460 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=inp}

@@ -8,7 +8,7 @@
 * top plates. In phase 1 Cx goes to vrefn and Cr swings by 1 V, which puts the
 * trip points at x2p - x2n = +0.25 V (up) and -0.25 V (dn).
 
-.subckt quantizer vdd vss x2p x2n vrefp vrefn p1d p1d_b p2 p2_b p2d p2d_b
+.subckt hued_quantizer vdd vss x2p x2n vrefp vrefn p1d p1d_b p2 p2_b p2d p2d_b
 + latch up dn
 
 * -----------------------------------------------------------------------------
@@ -26,11 +26,11 @@ xcx_up8 top_up botx_up sky130_fd_pr__cap_mim_m3_1 W=3.375 L=3.375 MF=1
 xcr_up  top_up botr_up sky130_fd_pr__cap_mim_m3_1 W=3.375 L=3.375 MF=1
 
 * switches
-xtop_up   vdd vss top_up  vrefp p2   p2_b   tgate
-xtrack_up vdd vss botx_up x2p   p2d  p2d_b  tgate
-xhold_up  vdd vss botx_up vrefn p1d  p1d_b  tgate
-xref2_up  vdd vss botr_up vrefn p2d  p2d_b  tgate
-xref1_up  vdd vss botr_up vrefp p1d  p1d_b  tgate
+xtop_up   vdd vss top_up  vrefp p2   p2_b   hued_tgate
+xtrack_up vdd vss botx_up x2p   p2d  p2d_b  hued_tgate
+xhold_up  vdd vss botx_up vrefn p1d  p1d_b  hued_tgate
+xref2_up  vdd vss botr_up vrefn p2d  p2d_b  hued_tgate
+xref1_up  vdd vss botr_up vrefp p1d  p1d_b  hued_tgate
 
 * Cx and Cr, negative side
 xcx_un1 top_un botx_un sky130_fd_pr__cap_mim_m3_1 W=3.375 L=3.375 MF=1
@@ -44,14 +44,14 @@ xcx_un8 top_un botx_un sky130_fd_pr__cap_mim_m3_1 W=3.375 L=3.375 MF=1
 xcr_un  top_un botr_un sky130_fd_pr__cap_mim_m3_1 W=3.375 L=3.375 MF=1
 
 * switches
-xtop_un   vdd vss top_un  vrefp p2   p2_b   tgate
-xtrack_un vdd vss botx_un x2n   p2d  p2d_b  tgate
-xhold_un  vdd vss botx_un vrefn p1d  p1d_b  tgate
-xref2_un  vdd vss botr_un vrefp p2d  p2d_b  tgate
-xref1_un  vdd vss botr_un vrefn p1d  p1d_b  tgate
+xtop_un   vdd vss top_un  vrefp p2   p2_b   hued_tgate
+xtrack_un vdd vss botx_un x2n   p2d  p2d_b  hued_tgate
+xhold_un  vdd vss botx_un vrefn p1d  p1d_b  hued_tgate
+xref2_un  vdd vss botr_un vrefp p2d  p2d_b  hued_tgate
+xref1_un  vdd vss botr_un vrefn p1d  p1d_b  hued_tgate
 
 * The positive top plate falls with x2p, so it feeds the inverting input.
-xcmp_u vdd vss top_un top_up latch up up_b comparator
+xcmp_u vdd vss top_un top_up latch up up_b hued_comparator
 
 * -----------------------------------------------------------------------------
 * Lower threshold network (-0.25 V)
@@ -68,11 +68,11 @@ xcx_lp8 top_lp botx_lp sky130_fd_pr__cap_mim_m3_1 W=3.375 L=3.375 MF=1
 xcr_lp  top_lp botr_lp sky130_fd_pr__cap_mim_m3_1 W=3.375 L=3.375 MF=1
 
 * switches
-xtop_lp   vdd vss top_lp  vrefp p2   p2_b   tgate
-xtrack_lp vdd vss botx_lp x2p   p2d  p2d_b  tgate
-xhold_lp  vdd vss botx_lp vrefn p1d  p1d_b  tgate
-xref2_lp  vdd vss botr_lp vrefp p2d  p2d_b  tgate
-xref1_lp  vdd vss botr_lp vrefn p1d  p1d_b  tgate
+xtop_lp   vdd vss top_lp  vrefp p2   p2_b   hued_tgate
+xtrack_lp vdd vss botx_lp x2p   p2d  p2d_b  hued_tgate
+xhold_lp  vdd vss botx_lp vrefn p1d  p1d_b  hued_tgate
+xref2_lp  vdd vss botr_lp vrefp p2d  p2d_b  hued_tgate
+xref1_lp  vdd vss botr_lp vrefn p1d  p1d_b  hued_tgate
 
 * Cx and Cr, negative side
 xcx_ln1 top_ln botx_ln sky130_fd_pr__cap_mim_m3_1 W=3.375 L=3.375 MF=1
@@ -86,13 +86,13 @@ xcx_ln8 top_ln botx_ln sky130_fd_pr__cap_mim_m3_1 W=3.375 L=3.375 MF=1
 xcr_ln  top_ln botr_ln sky130_fd_pr__cap_mim_m3_1 W=3.375 L=3.375 MF=1
 
 * switches
-xtop_ln   vdd vss top_ln  vrefp p2   p2_b   tgate
-xtrack_ln vdd vss botx_ln x2n   p2d  p2d_b  tgate
-xhold_ln  vdd vss botx_ln vrefn p1d  p1d_b  tgate
-xref2_ln  vdd vss botr_ln vrefn p2d  p2d_b  tgate
-xref1_ln  vdd vss botr_ln vrefp p1d  p1d_b  tgate
+xtop_ln   vdd vss top_ln  vrefp p2   p2_b   hued_tgate
+xtrack_ln vdd vss botx_ln x2n   p2d  p2d_b  hued_tgate
+xhold_ln  vdd vss botx_ln vrefn p1d  p1d_b  hued_tgate
+xref2_ln  vdd vss botr_ln vrefn p2d  p2d_b  hued_tgate
+xref1_ln  vdd vss botr_ln vrefp p1d  p1d_b  hued_tgate
 
-xcmp_l vdd vss top_lp top_ln latch dn dn_b comparator
+xcmp_l vdd vss top_lp top_ln latch dn dn_b hued_comparator
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads
@@ -113,4 +113,4 @@ cw_latch   latch vss 10f
 cw_up      up    vss 5f
 cw_dn      dn    vss 5f
 
-.ends quantizer
+.ends hued_quantizer

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tgate: lvt transmission gate, one unit} -200 -260 0 0 0.4 0.4 {}
+T {hued_tgate: lvt transmission gate, one unit} -200 -260 0 0 0.4 0.4 {}
 T {unit size; wider switches repeat the instance} -200 -220 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -160 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 -130 0 0 {name=p2 lab=vss}

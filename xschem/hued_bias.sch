@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: mirrors of the bench current and vcmi} -400 -360 0 0 0.4 0.4 {}
+T {hued_bias: mirrors of the bench current and vcmi} -400 -360 0 0 0.4 0.4 {}
 T {10 uA in, 20 uA to each ota, vcmi near 0.5 V} -400 -320 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -230 0 0 {name=p2 lab=vss}

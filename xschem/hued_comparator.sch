@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: double-tail latch and SR latch} -400 -420 0 0 0.4 0.4 {}
+T {hued_comparator: double-tail latch and SR latch} -400 -420 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -360 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -330 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -300 0 0 {name=p3 lab=inp}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dac_logic: three-level DAC decode} -400 -360 0 0 0.4 0.4 {}
+T {hued_dac_logic: three-level DAC decode} -400 -360 0 0 0.4 0.4 {}
 T {gated by p2d, zero code alternates between split halves} -400 -320 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -230 0 0 {name=p2 lab=vss}

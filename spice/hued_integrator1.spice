@@ -1,0 +1,93 @@
+* =============================================================================
+* integrator1.spice : first integrator, split-cap three-level DAC
+* =============================================================================
+*
+* Per side Cs1 = 2 x 0.75 pF halves and Ci1 = 3 pF, so a1 = 1/2. Both halves
+* sample u in phase 1 and move to the DAC level in phase 2. For v = 0 one half
+* goes to vrefp and the other to vrefn, and dac_za or dac_zb picks which.
+
+.subckt hued_integrator1 vdd vss inp inn x1p x1n vrefp vrefn vcm vcmi ibias
++ p1 p1_b p1d p1d_b p2 p2_b
++ dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b
+
+* -----------------------------------------------------------------------------
+* Amplifier
+* -----------------------------------------------------------------------------
+* The positive-side network sums at the inverting input, whose output is x1p.
+xota vdd vss sumn sump x1p x1n vcm ibias hued_ota
+
+* -----------------------------------------------------------------------------
+* Positive side
+* -----------------------------------------------------------------------------
+* sampling caps and integrating cap
+xcs_pa top_p bot_pa hued_mim_x6
+xcs_pb top_p bot_pb hued_mim_x6
+xci_p  sump  x1p    hued_mim_x24
+
+* input switches, two units a half
+xin_pa1 vdd vss inp bot_pa p1d p1d_b hued_tgate
+xin_pa2 vdd vss inp bot_pa p1d p1d_b hued_tgate
+xin_pb1 vdd vss inp bot_pb p1d p1d_b hued_tgate
+xin_pb2 vdd vss inp bot_pb p1d p1d_b hued_tgate
+
+* DAC switches
+xdac_pa1 vdd vss vrefp bot_pa dac_p  dac_p_b  hued_tgate
+xdac_pa2 vdd vss vrefp bot_pa dac_za dac_za_b hued_tgate
+xdac_pa3 vdd vss vrefn bot_pa dac_n  dac_n_b  hued_tgate
+xdac_pa4 vdd vss vrefn bot_pa dac_zb dac_zb_b hued_tgate
+xdac_pb1 vdd vss vrefp bot_pb dac_p  dac_p_b  hued_tgate
+xdac_pb2 vdd vss vrefp bot_pb dac_zb dac_zb_b hued_tgate
+xdac_pb3 vdd vss vrefn bot_pb dac_n  dac_n_b  hued_tgate
+xdac_pb4 vdd vss vrefn bot_pb dac_za dac_za_b hued_tgate
+
+* top plate switches, two units each
+xtop_p1 vdd vss top_p vcmi p1 p1_b hued_tgate
+xtop_p2 vdd vss top_p vcmi p1 p1_b hued_tgate
+xtop_p3 vdd vss top_p sump p2 p2_b hued_tgate
+xtop_p4 vdd vss top_p sump p2 p2_b hued_tgate
+
+* -----------------------------------------------------------------------------
+* Negative side
+* -----------------------------------------------------------------------------
+* sampling caps and integrating cap
+xcs_na top_n bot_na hued_mim_x6
+xcs_nb top_n bot_nb hued_mim_x6
+xci_n  sumn  x1n    hued_mim_x24
+
+* input switches, two units a half
+xin_na1 vdd vss inn bot_na p1d p1d_b hued_tgate
+xin_na2 vdd vss inn bot_na p1d p1d_b hued_tgate
+xin_nb1 vdd vss inn bot_nb p1d p1d_b hued_tgate
+xin_nb2 vdd vss inn bot_nb p1d p1d_b hued_tgate
+
+* DAC switches, mirror of the positive side
+xdac_na1 vdd vss vrefn bot_na dac_p  dac_p_b  hued_tgate
+xdac_na2 vdd vss vrefn bot_na dac_za dac_za_b hued_tgate
+xdac_na3 vdd vss vrefp bot_na dac_n  dac_n_b  hued_tgate
+xdac_na4 vdd vss vrefp bot_na dac_zb dac_zb_b hued_tgate
+xdac_nb1 vdd vss vrefn bot_nb dac_p  dac_p_b  hued_tgate
+xdac_nb2 vdd vss vrefn bot_nb dac_zb dac_zb_b hued_tgate
+xdac_nb3 vdd vss vrefp bot_nb dac_n  dac_n_b  hued_tgate
+xdac_nb4 vdd vss vrefp bot_nb dac_za dac_za_b hued_tgate
+
+* top plate switches, two units each
+xtop_n1 vdd vss top_n vcmi p1 p1_b hued_tgate
+xtop_n2 vdd vss top_n vcmi p1 p1_b hued_tgate
+xtop_n3 vdd vss top_n sumn p2 p2_b hued_tgate
+xtop_n4 vdd vss top_n sumn p2 p2_b hued_tgate
+
+* -----------------------------------------------------------------------------
+* Estimated wire loads
+* -----------------------------------------------------------------------------
+cw_sump sump   vss 15f
+cw_sumn sumn   vss 15f
+cw_topp top_p  vss 10f
+cw_topn top_n  vss 10f
+cw_bpa  bot_pa vss 40f
+cw_bpb  bot_pb vss 40f
+cw_bna  bot_na vss 40f
+cw_bnb  bot_nb vss 40f
+cw_x1p  x1p    vss 20f
+cw_x1n  x1n    vss 20f
+
+.ends hued_integrator1

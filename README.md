@@ -77,7 +77,9 @@ is over its budget lines.
 
 ## 3. Ports
 
-The modulator's ports are listed below.
+The modulator's top cell is `hued_modulator`. Every cell carries the prefix
+`hued_`, so that a chip holding other IP sees no clash of subcircuit names.
+Its ports are listed below.
 
 | port | direction | function |
 |---|---|---|
@@ -112,8 +114,8 @@ listed in `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: ota, comparator, tgate, clockgen, bias, dac_logic |
-| `spice/` | levels above the leaves: integrator1, integrator2, quantizer, modulator, MIM unit arrays |
+| `xschem/` | leaf cells: hued_ota, hued_comparator, hued_tgate, hued_clockgen, hued_bias, hued_dac_logic |
+| `spice/` | levels above the leaves: hued_integrator1, hued_integrator2, hued_quantizer, hued_modulator, MIM unit arrays (hued_mim_unit and its multiples) |
 | `benches/` | ngspice decks, one for each row or printed figure |
 | `hued/` | measurement code (the bitstream post script) |
 | `tests/` | pytest tests of the measurement code |
