@@ -3,6 +3,10 @@
 * integrator1_loop.sp : first amplifier loop gain, both phases
 * ============================================================================
 
+.include spice/hued_mim_units.spice
+.include spice/hued_integrator1.spice
+.include spice/hued_integrator2.spice
+
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
@@ -16,6 +20,8 @@ vrns   vrns   0  {vrefn}
 rrn    vrns   vrefn  100
 vus    vus    0  {vcm}
 ru     vus    u      100
+vcms   vcms   0  {vcm}
+rcm    vcms   vcm    100
 vcm1s  vcm1s  0  {vcm}
 rcm1   vcm1s  vcm1   100
 vcm2s  vcm2s  0  {vcm}
@@ -24,59 +30,20 @@ ib1    ibias1 vss    20u
 ib2    ibias2 vss    20u
 
 * ----------------------------------------------------------------------------
-* Network halves (positive side shown, negative side mirrored)
-* ----------------------------------------------------------------------------
-* Phase 1: Cs1 top plates on vcmi, Cs1 bottom plates on u, the output
-* samples onto the next stage's Cs2a.
-.subckt sample_half vdd vss vin vout vcmi u vref
-xci     vin   vout  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcsa    top   bota  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-xcsb    top   botb  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-xp1a    vdd vss top  vcmi vdd vss hued_tgate
-xp1b    vdd vss top  vcmi vdd vss hued_tgate
-xp2a    vdd vss top  vin  vss vdd hued_tgate
-xp2b    vdd vss top  vin  vss vdd hued_tgate
-xp1da   vdd vss bota u    vdd vss hued_tgate
-xp1db   vdd vss botb u    vdd vss hued_tgate
-xdaca   vdd vss bota vref vss vdd hued_tgate
-xdacb   vdd vss botb vref vss vdd hued_tgate
-xx1     vdd vss vout bot2 vdd vss hued_tgate
-xcs2    top2  bot2  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xt2a    vdd vss top2 vcmi vdd vss hued_tgate
-xt2b    vdd vss top2 vcmi vss vdd hued_tgate
-xwin    vin   vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-.ends sample_half
-
-* Phase 2: Cs1 top plates on the amplifier input, bottom plates on the
-* references, the output drives Ci1 alone.
-.subckt integrate_half vdd vss vin vout vcmi u vref
-xci     vin   vout  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcsa    top   bota  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-xcsb    top   botb  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-xp1a    vdd vss top  vcmi vss vdd hued_tgate
-xp1b    vdd vss top  vcmi vss vdd hued_tgate
-xp2a    vdd vss top  vin  vdd vss hued_tgate
-xp2b    vdd vss top  vin  vdd vss hued_tgate
-xp1da   vdd vss bota u    vss vdd hued_tgate
-xp1db   vdd vss botb u    vss vdd hued_tgate
-xdaca   vdd vss bota vref vdd vss hued_tgate
-xdacb   vdd vss botb vref vdd vss hued_tgate
-xx1     vdd vss vout bot2 vss vdd hued_tgate
-xcs2    top2  bot2  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xt2a    vdd vss top2 vcmi vdd vss hued_tgate
-xwin    vin   vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-.ends integrate_half
-
-* ----------------------------------------------------------------------------
 * Phase 1 loop
 * ----------------------------------------------------------------------------
-xota1  vdd vss inp1 inn1 outp1 outn1 vcm1 ibias1 hued_ota
-xnp1   vdd vss inn1 netp1 vcmi u vrefp sample_half
-xnn1   vdd vss inp1 netn1 vcmi u vrefn sample_half
-rbp1   inp1 vcmi 1g
-rbn1   inn1 vcmi 1g
+* The product's own networks with their phase lines tied: Cs1 samples u, the
+* output drives Ci1 and the next stage's Cs2a. The next stage's summing nodes
+* sit on vcmi and its outputs on vcm, as its own amplifier holds them.
+xota1  vdd vss sumn1 sump1 outp1 outn1 vcm1 ibias1 hued_ota1
+xnet1  vdd vss u u sump1 sumn1 netp1 netn1 vrefp vrefn vcmi
++ vdd vss vdd vss vss vdd
++ vss vdd vss vdd vss vdd vss vdd hued_integrator1_network
+xnext1 vdd vss u u vcmi vcmi netp1 netn1 vcm vcm vrefp vrefn vcmi
++ vdd vss vdd vss vss vdd vss vdd
++ vss vdd vss vdd vss vdd vss vdd hued_integrator2_network
+rbp1   sump1 vcmi 1g
+rbn1   sumn1 vcmi 1g
 vinp1  netp1 outp1 dc 0 ac 0
 vinn1  netn1 outn1 dc 0 ac 0
 iinp1  0 outp1 dc 0 ac 0
@@ -85,11 +52,17 @@ iinn1  0 outn1 dc 0 ac 0
 * ----------------------------------------------------------------------------
 * Phase 2 loop
 * ----------------------------------------------------------------------------
-xota2  vdd vss inp2 inn2 outp2 outn2 vcm2 ibias2 hued_ota
-xnp2   vdd vss inn2 netp2 vcmi u vrefp integrate_half
-xnn2   vdd vss inp2 netn2 vcmi u vrefn integrate_half
-rbp2   inp2 vcmi 1g
-rbn2   inn2 vcmi 1g
+* Cs1 on the summing nodes with its bottom plates on the DAC level for v = +1
+* (dac_p), the output on Ci1 with the next stage's Cs2a switched away.
+xota2  vdd vss sumn2 sump2 outp2 outn2 vcm2 ibias2 hued_ota1
+xnet2  vdd vss u u sump2 sumn2 netp2 netn2 vrefp vrefn vcmi
++ vss vdd vss vdd vdd vss
++ vdd vss vss vdd vss vdd vss vdd hued_integrator1_network
+xnext2 vdd vss u u vcmi vcmi netp2 netn2 vcm vcm vrefp vrefn vcmi
++ vss vdd vss vdd vdd vss vdd vss
++ vdd vss vss vdd vss vdd vss vdd hued_integrator2_network
+rbp2   sump2 vcmi 1g
+rbn2   sumn2 vcmi 1g
 vinp2  netp2 outp2 dc 0 ac 0
 vinn2  netn2 outn2 dc 0 ac 0
 iinp2  0 outp2 dc 0 ac 0

@@ -3,10 +3,15 @@
 * integrator2_loop.sp : second amplifier loop gain, both phases
 * ============================================================================
 
+.include spice/hued_mim_units.spice
+.include spice/hued_integrator2.spice
+.include spice/hued_quantizer.spice
+
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
 vdd    vdd    0  {vdd}
+vddq   vddq   0  {vdd}
 vss    vss    0  0
 vcmis  vcmis  0  0.5
 rcmi   vcmis  vcmi   100
@@ -16,6 +21,8 @@ vrns   vrns   0  {vrefn}
 rrn    vrns   vrefn  100
 vus    vus    0  {vcm}
 ru     vus    u      100
+vcms   vcms   0  {vcm}
+rcm    vcms   vcm    100
 vcm1s  vcm1s  0  {vcm}
 rcm1   vcm1s  vcm1   100
 vcm2s  vcm2s  0  {vcm}
@@ -24,105 +31,20 @@ ib1    ibias1 vss    20u
 ib2    ibias2 vss    20u
 
 * ----------------------------------------------------------------------------
-* Network halves (positive side shown, negative side mirrored)
-* ----------------------------------------------------------------------------
-* Phase 1: Cs2a and Cs2b top plates on vcmi, bottom plates on x1 and u, the
-* threshold networks are switched away and the output carries its wiring.
-.subckt sample_half vdd vss vin vout vcmi u vref
-xci     vin   vout  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcsa    topa  bota  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsb    topb  botb  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xp1a    vdd vss topa vcmi vdd vss hued_tgate
-xp1b    vdd vss topb vcmi vdd vss hued_tgate
-xp2a    vdd vss topa vin  vss vdd hued_tgate
-xp2b    vdd vss topb vin  vss vdd hued_tgate
-xp1da   vdd vss bota u    vdd vss hued_tgate
-xp1db   vdd vss botb u    vdd vss hued_tgate
-xdaca   vdd vss bota vref vss vdd hued_tgate
-xdacb   vdd vss botb vref vss vdd hued_tgate
-xx2a    vdd vss vout cxa  vss vdd hued_tgate
-xx2b    vdd vss vout cxb  vss vdd hued_tgate
-xwin    vin   vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-.ends sample_half
-
-* Phase 2: Cs2a and Cs2b top plates on the amplifier input, bottom plates on
-* the references, the output drives Ci2 and both threshold networks (Cx with
-* its comparator-side plate reset to vrefp).
-.subckt integrate_half vdd vss vin vout vcmi u vref
-xci     vin   vout  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcsa    topa  bota  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsb    topb  botb  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xp1a    vdd vss topa vcmi vss vdd hued_tgate
-xp1b    vdd vss topb vcmi vss vdd hued_tgate
-xp2a    vdd vss topa vin  vdd vss hued_tgate
-xp2b    vdd vss topb vin  vdd vss hued_tgate
-xp1da   vdd vss bota u    vss vdd hued_tgate
-xp1db   vdd vss botb u    vss vdd hued_tgate
-xdaca   vdd vss bota vref vdd vss hued_tgate
-xdacb   vdd vss botb vref vdd vss hued_tgate
-xx2a    vdd vss vout cxa  vdd vss hued_tgate
-xcxa    cxa   sidea sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xra     vdd vss sidea vref vdd vss hued_tgate
-xx2b    vdd vss vout cxb  vdd vss hued_tgate
-xcxb    cxb   sideb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xrb     vdd vss sideb vref vdd vss hued_tgate
-xwin    vin   vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-.ends integrate_half
-
-* ----------------------------------------------------------------------------
-* Phase 1: Cs1 top plates on vcmi, Cs1 bottom plates on u, the output
-* samples onto the next stage's Cs2a.
-.subckt sample_half vdd vss vin vout vcmi u vref
-xci     vin   vout  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcsa    top   bota  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-xcsb    top   botb  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-xp1a    vdd vss top  vcmi vdd vss hued_tgate
-xp1b    vdd vss top  vcmi vdd vss hued_tgate
-xp2a    vdd vss top  vin  vss vdd hued_tgate
-xp2b    vdd vss top  vin  vss vdd hued_tgate
-xp1da   vdd vss bota u    vdd vss hued_tgate
-xp1db   vdd vss botb u    vdd vss hued_tgate
-xdaca   vdd vss bota vref vss vdd hued_tgate
-xdacb   vdd vss botb vref vss vdd hued_tgate
-xx1     vdd vss vout bot2 vdd vss hued_tgate
-xcs2    top2  bot2  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xt2a    vdd vss top2 vcmi vdd vss hued_tgate
-xt2b    vdd vss top2 vcmi vss vdd hued_tgate
-xwin    vin   vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-.ends sample_half
-
-* Phase 2: Cs1 top plates on the amplifier input, bottom plates on the
-* references, the output drives Ci1 alone.
-.subckt integrate_half vdd vss vin vout vcmi u vref
-xci     vin   vout  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcsa    top   bota  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-xcsb    top   botb  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-xp1a    vdd vss top  vcmi vss vdd hued_tgate
-xp1b    vdd vss top  vcmi vss vdd hued_tgate
-xp2a    vdd vss top  vin  vdd vss hued_tgate
-xp2b    vdd vss top  vin  vdd vss hued_tgate
-xp1da   vdd vss bota u    vss vdd hued_tgate
-xp1db   vdd vss botb u    vss vdd hued_tgate
-xdaca   vdd vss bota vref vdd vss hued_tgate
-xdacb   vdd vss botb vref vdd vss hued_tgate
-xx1     vdd vss vout bot2 vss vdd hued_tgate
-xcs2    top2  bot2  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xt2a    vdd vss top2 vcmi vdd vss hued_tgate
-xwin    vin   vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-.ends integrate_half
-
-* ----------------------------------------------------------------------------
 * Phase 1 loop
 * ----------------------------------------------------------------------------
-xota1  vdd vss inp1 inn1 outp1 outn1 vcm1 ibias1 hued_ota
-xnp1   vdd vss inn1 netp1 vcmi u vrefp sample_half
-xnn1   vdd vss inp1 netn1 vcmi u vrefn sample_half
-rbp1   inp1 vcmi 1g
-rbn1   inn1 vcmi 1g
+* The product's own networks with their phase lines tied: Cs2a samples x1
+* (held at vcm) and Cs2b samples u, the output drives Ci2 and the quantizer's
+* open track switches. The quantizer runs from its own supply so that the
+* printed current is the amplifier's.
+xota1  vdd vss sumn1 sump1 outp1 outn1 vcm1 ibias1 hued_ota
+xnet1  vdd vss u u sump1 sumn1 vcm vcm netp1 netn1 vrefp vrefn vcmi
++ vdd vss vdd vss vss vdd vss vdd
++ vss vdd vss vdd vss vdd vss vdd hued_integrator2_network
+xquant1 vddq vss netp1 netn1 vrefp vrefn
++ vddq vss vss vddq vss vddq vss up1 dn1 hued_quantizer
+rbp1   sump1 vcmi 1g
+rbn1   sumn1 vcmi 1g
 vinp1  netp1 outp1 dc 0 ac 0
 vinn1  netn1 outn1 dc 0 ac 0
 iinp1  0 outp1 dc 0 ac 0
@@ -131,11 +53,17 @@ iinn1  0 outn1 dc 0 ac 0
 * ----------------------------------------------------------------------------
 * Phase 2 loop
 * ----------------------------------------------------------------------------
-xota2  vdd vss inp2 inn2 outp2 outn2 vcm2 ibias2 hued_ota
-xnp2   vdd vss inn2 netp2 vcmi u vrefp integrate_half
-xnn2   vdd vss inp2 netn2 vcmi u vrefn integrate_half
-rbp2   inp2 vcmi 1g
-rbn2   inn2 vcmi 1g
+* Cs2a and Cs2b on the summing nodes, their bottom plates on the references
+* and the DAC level for v = +1 (dac_p). The output drives Ci2 and both
+* threshold networks, whose comparator-side plates are held at vrefp.
+xota2  vdd vss sumn2 sump2 outp2 outn2 vcm2 ibias2 hued_ota
+xnet2  vdd vss u u sump2 sumn2 vcm vcm netp2 netn2 vrefp vrefn vcmi
++ vss vdd vss vdd vdd vss vdd vss
++ vdd vss vss vdd vss vdd vss vdd hued_integrator2_network
+xquant2 vddq vss netp2 netn2 vrefp vrefn
++ vss vddq vddq vss vddq vss vss up2 dn2 hued_quantizer
+rbp2   sump2 vcmi 1g
+rbn2   sumn2 vcmi 1g
 vinp2  netp2 outp2 dc 0 ac 0
 vinn2  netn2 outn2 dc 0 ac 0
 iinp2  0 outp2 dc 0 ac 0

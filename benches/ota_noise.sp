@@ -3,6 +3,10 @@
 * ota_noise.sp : first amplifier noise estimate from .noise
 * ============================================================================
 
+.include spice/hued_mim_units.spice
+.include spice/hued_integrator1.spice
+.include spice/hued_integrator2.spice
+
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
@@ -20,13 +24,15 @@ vcmas  vcmas  0  {vcm}
 rcma   vcmas  vcma   100
 vcmbs  vcmbs  0  {vcm}
 rcmb   vcmbs  vcmb   100
+vcms   vcms   0  {vcm}
+rcm    vcms   vcm    100
 iba    ibiasa vss    20u
 ibb    ibiasb vss    20u
 
 * ----------------------------------------------------------------------------
 * Amplifier alone, 1.5 pF per side
 * ----------------------------------------------------------------------------
-xotaa  vdd vss ina vcmi outpa outna vcma ibiasa hued_ota
+xotaa  vdd vss ina vcmi outpa outna vcma ibiasa hued_ota1
 vid    ina vcmi dc 0 ac 1
 xloada outpa vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xloadb outna vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
@@ -34,30 +40,17 @@ xloadb outna vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 * ----------------------------------------------------------------------------
 * Phase-2 integrator1, for the closed-loop noise bandwidth
 * ----------------------------------------------------------------------------
-.subckt integrate_half vdd vss vin vout vcmi u vref
-xci     vin   vout  sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-xcsa    top   bota  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-xcsb    top   botb  sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
-xp1a    vdd vss top  vcmi vss vdd hued_tgate
-xp1b    vdd vss top  vcmi vss vdd hued_tgate
-xp2a    vdd vss top  vin  vdd vss hued_tgate
-xp2b    vdd vss top  vin  vdd vss hued_tgate
-xp1da   vdd vss bota u    vss vdd hued_tgate
-xp1db   vdd vss botb u    vss vdd hued_tgate
-xdaca   vdd vss bota vref vdd vss hued_tgate
-xdacb   vdd vss botb vref vdd vss hued_tgate
-xx1     vdd vss vout bot2 vss vdd hued_tgate
-xcs2    top2  bot2  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xt2a    vdd vss top2 vcmi vdd vss hued_tgate
-xwin    vin   vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwout   vout  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-.ends integrate_half
-
-xotab  vdd vss inpb innb outpb outnb vcmb ibiasb hued_ota
-xnpb   vdd vss innb netpb vcmi u vrefp integrate_half
-xnnb   vdd vss inpb netnb vcmi u vrefn integrate_half
-rbpb   inpb vcmi 1g
-rbnb   innb vcmi 1g
+* The product's own networks in phase 2, with the DAC level for v = +1, as in
+* integrator1_loop.
+xotab  vdd vss sumnb sumpb outpb outnb vcmb ibiasb hued_ota1
+xnetb  vdd vss u u sumpb sumnb netpb netnb vrefp vrefn vcmi
++ vss vdd vss vdd vdd vss
++ vdd vss vss vdd vss vdd vss vdd hued_integrator1_network
+xnextb vdd vss u u vcmi vcmi netpb netnb vcm vcm vrefp vrefn vcmi
++ vss vdd vss vdd vdd vss vdd vss
++ vdd vss vss vdd vss vdd vss vdd hued_integrator2_network
+rbpb   sumpb vcmi 1g
+rbnb   sumnb vcmi 1g
 vinpb  netpb outpb dc 0 ac 0
 vinnb  netnb outnb dc 0 ac 0
 iinpb  0 outpb dc 0 ac 0

@@ -4,17 +4,30 @@
 *
 * Per side Cs1 = 2 x 0.75 pF halves and Ci1 = 3 pF, so a1 = 1/2. Both halves
 * sample u in phase 1 and move to the DAC level in phase 2. For v = 0 one half
-* goes to vrefp and the other to vrefn, and dac_za or dac_zb picks which.
+* goes to vrefp and the other to vrefn, and dac_za or dac_zb picks which. The
+* amplifier is hued_ota1, the low-noise variant, because its noise enters the
+* loop unshaped.
 
 .subckt hued_integrator1 vdd vss inp inn x1p x1n vrefp vrefn vcm vcmi ibias
 + p1 p1_b p1d p1d_b p2 p2_b
 + dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b
 
-* -----------------------------------------------------------------------------
-* Amplifier
-* -----------------------------------------------------------------------------
 * The positive-side network sums at the inverting input, whose output is x1p.
-xota vdd vss sumn sump x1p x1n vcm ibias hued_ota
+xota vdd vss sumn sump x1p x1n vcm ibias hued_ota1
+xnet vdd vss inp inn sump sumn x1p x1n vrefp vrefn vcmi
++ p1 p1_b p1d p1d_b p2 p2_b
++ dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b hued_integrator1_network
+
+.ends hued_integrator1
+
+* =============================================================================
+* Capacitors and switches around the amplifier
+* =============================================================================
+* The loop benches open the loop between this network and its amplifier.
+
+.subckt hued_integrator1_network vdd vss inp inn sump sumn x1p x1n vrefp vrefn vcmi
++ p1 p1_b p1d p1d_b p2 p2_b
++ dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b
 
 * -----------------------------------------------------------------------------
 * Positive side
@@ -90,4 +103,4 @@ cw_bnb  bot_nb vss 40f
 cw_x1p  x1p    vss 20f
 cw_x1n  x1n    vss 20f
 
-.ends hued_integrator1
+.ends hued_integrator1_network

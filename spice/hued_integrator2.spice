@@ -11,10 +11,21 @@
 + p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
 + dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b
 
-* -----------------------------------------------------------------------------
-* Amplifier
-* -----------------------------------------------------------------------------
 xota vdd vss sumn sump x2p x2n vcm ibias hued_ota
+xnet vdd vss inp inn sump sumn x1p x1n x2p x2n vrefp vrefn vcmi
++ p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
++ dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b hued_integrator2_network
+
+.ends hued_integrator2
+
+* =============================================================================
+* Capacitors and switches around the amplifier
+* =============================================================================
+* The loop benches open the loop between this network and its amplifier.
+
+.subckt hued_integrator2_network vdd vss inp inn sump sumn x1p x1n x2p x2n vrefp vrefn vcmi
++ p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
++ dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b
 
 * -----------------------------------------------------------------------------
 * Positive side
@@ -108,4 +119,4 @@ cw_bnb  bbot_nb vss 10f
 cw_x2p  x2p     vss 20f
 cw_x2n  x2n     vss 20f
 
-.ends hued_integrator2
+.ends hued_integrator2_network
