@@ -192,19 +192,3 @@ C {devices/lab_pin.sym} 820 2170 0 0 {name=l180 lab=qb}
 C {devices/lab_pin.sym} 780 2200 0 0 {name=l181 lab=hold_n}
 C {devices/lab_pin.sym} 820 2230 0 0 {name=l182 lab=vss}
 C {devices/lab_pin.sym} 820 2200 0 0 {name=l183 lab=vss}
-T {estimated wire load} 1240 980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1000 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1200 970 0 0 {name=l97 lab=fp}
-C {devices/lab_pin.sym} 1200 1030 0 0 {name=l98 lab=vss}
-T {estimated wire load} 1490 980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1450 1000 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1450 970 0 0 {name=l99 lab=fn}
-C {devices/lab_pin.sym} 1450 1030 0 0 {name=l100 lab=vss}
-T {estimated wire load} 1740 980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 1000 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1700 970 0 0 {name=l101 lab=outp}
-C {devices/lab_pin.sym} 1700 1030 0 0 {name=l102 lab=vss}
-T {estimated wire load} 1990 980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1950 1000 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1950 970 0 0 {name=l103 lab=outn}
-C {devices/lab_pin.sym} 1950 1030 0 0 {name=l104 lab=vss}
