@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist modulator plots records check test signoff clean
+.PHONY: all netlist layout layout-png modulator plots records check test signoff clean
 
 # -----------------------------------------------------------------------------
 # Default: netlist every leaf, then the modulator at tt
@@ -29,8 +29,24 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory' -o $(BUILD)/xschem -N $*.spice $<
 	@test -s $@
 
-modulator: netlist
+modulator: netlist layout
 	signoff sim signoff/hued.toml modulator_dc --corner tt
+
+# -----------------------------------------------------------------------------
+# Quantizer layout
+# -----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/gds/hued_quantizer.gds
+
+$(BUILD)/gds/hued_quantizer.gds: layout/quantizer.tcl
+	@mkdir -p $(BUILD)/gds && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/quantizer.tcl </dev/null
+	@test -s $@
+
+# committed as doc/quantizer_layout.png
+layout-png: layout
+	$(PYTHON) -m hued.plot_layout $(BUILD)/gds/hued_quantizer.gds doc/quantizer_layout.png
 
 # states and codes of the last tt run, committed as doc/modulator_dc_tt.png
 plots:
@@ -44,6 +60,33 @@ records: netlist
 	signoff sim signoff/hued.toml $(RECORDS) --corner tt,ss_cold,ff_hot
 
 # -----------------------------------------------------------------------------
+# Crossings of the specified ranges, outside CI
+# -----------------------------------------------------------------------------
+.PHONY: crossings
+
+CROSSING_BENCHES := quantizer_decision switch_ron integrator1_loop integrator2_loop \
+                    ota_characterize clockgen_timing bias_check dac_logic_check modulator_dc
+CROSSING_CORNERS := tt ss_cold ff_hot ff_hot_low ss_cold_lowrc_low ss_cold_lowrc_high \
+                    ff_hot_highrc_low ff_hot_highrc_high
+CROSSING_CORES   ?= 3
+CROSSING_FLAGS   ?=
+CROSSINGS        := $(BUILD)/crossings
+CROSSING_SIM     := signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) $(CROSSING_FLAGS) -j 1
+
+# One corner a process, one ngspice thread each. signoff sim exits non-zero on
+# a missed row, so its status is left to the record, which fails on any fault.
+crossings: netlist
+	@mkdir -p $(CROSSINGS)
+	@{ echo "date $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; echo "commit $$(git rev-parse HEAD)"; \
+	   git status --porcelain -- xschem spice benches signoff hued layout | sed 's/^/changed /'; } \
+	    > $(CROSSINGS)/source.txt
+	printf '%s\n' $(CROSSING_CORNERS) | xargs -P $(CROSSING_CORES) -I@ sh -c \
+	    '$(CROSSING_SIM) --corner @ --out $(CROSSINGS)/@ > $(CROSSINGS)/@.log 2>&1 || true'
+	$(PYTHON) -m hued.crossings --config signoff/crossings/crossings.toml --runs $(CROSSINGS) \
+	    --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --output doc/crossings.rst \
+	    --command "$(CROSSING_SIM) --corner CORNER --out $(CROSSINGS)/CORNER"
+
+# -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
 check: test signoff
@@ -51,7 +94,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 clean:

@@ -17,6 +17,8 @@
 .control
 save v(clk) v(up) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 run
+* ngspice prints both as 'Total ... (seconds) = N', which is not read as a figure
+rusage time totalcputime
 set wr_singlescale
 set wr_vecnames
 wrdata waveform.txt v(clk) v(up) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)

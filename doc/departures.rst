@@ -63,14 +63,30 @@ mismatch of the halves only adds a constant offset at the second integrator.
 -------------------
 The integrators are built from one 125 fF cap_mim_m3_1 unit (W = L = 7.76 um):
 Cs1 is 2 x 6 units a side, Ci1 24, Cs2a and Cs2b 2 x 1, Ci2 4. The threshold
-networks use their own 25 fF unit (W = L = 3.375 um), 8 for Cx and 1 for Cr.
+networks use their own 25 fF unit, 8 for Cx and 1 for Cr. It is written
+W = L = 3.38 um, the size that Magic's generator draws and extracts, so the
+layout and the schematic match exactly.
 
 1.4 Current over the block budgets
 ----------------------------------
-Each amplifier draws about 0.73 mA at tt against its 0.65 mA line, and the
+The second amplifier (``hued_ota``) draws about 0.73 mA at tt against its
+0.65 mA line, the first (``hued_ota1``, section 1.5) about 1.6 mA, and the
 clock generator with ``hued_dac_logic`` about 0.24 mA against 0.15 mA. The clock
 lines alone cost about C V f = 8 x 0.6 pF x 1.8 V x 20 MHz, or 0.17 mA. The
 whole modulator is measured by ``modulator_dc`` against the 5 mW limit.
+
+1.5 First amplifier of its own
+------------------------------
+The plan used one amplifier cell in both integrators. The first amplifier's
+noise enters the loop unshaped, and the shared cell was over both noise lines
+(``doc/noise.rst``), so the first integrator has its own cell, ``hued_ota1``.
+It has the same topology with three times the input-pair current, twice the
+compensation capacitance and longer sinks. It brings both noise estimates
+under their lines at every corner without chopping, which the plan held in
+reserve, so the clock phases and switches are unchanged. The cost is about
+0.9 mA, which takes the modulator from 2.83 to about 4.5 mW at tt against the
+5 mW limit. The second integrator keeps ``hued_ota``, whose noise the loop
+shapes.
 
 2. Verification
 ===============

@@ -15,9 +15,10 @@ through it by hand and reported only faults that they could show with a
 failing case. A second reading of the plan and the specification, worked by
 hand with nothing simulated, added cases 8 to 11. Of these, case 9 is
 confirmed by ``modulator_dc``, which gives no -1 code at +0.25 FS at any
-corner. Cases 8, 10 and 11 were not simulated. Each row below gives the
-failing case, its severity, the fix or the reason for none, and the test or
-run that covers it.
+corner. Cases 8, 10 and 11 were not simulated. Cases 12 to 14 were found
+in the work on the first amplifier's noise, and each is covered by a run.
+Each row below gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it.
 Rows marked *later* are covered by work that is not built yet, and each of
 them stands in ``signoff/pending``.
 
@@ -58,7 +59,9 @@ them stands in ``signoff/pending``.
        extraction, so the drawn quantizer would go unchecked.
      - serious
      - ``signoff/quantizer.toml`` of kind analog once the quantizer is drawn.
-     - *later* (layout). Listed in ``signoff/pending``.
+     - ``signoff/quantizer.toml``: DRC, LVS, extraction and
+       ``quantizer_decision`` on the extracted quantizer at three corners
+       (``doc/layout.rst``).
    * - 4
      - A DC input of 0.9 FS or more drives x2 past the second amplifier's
        swing, and nothing exercised recovery from the rails.
@@ -125,3 +128,40 @@ them stands in ``signoff/pending``.
        and injected as white noise per sample. Flicker is integrated from
        1 Hz to 78 kHz on its own.
      - ``model`` bench (*later*). The folded estimate in ``doc/noise.rst``.
+   * - 12
+     - A -6 dBFS sine at every corner. The .noise estimate of ``hued_ota`` in
+       the first integrator gives 1.98e-10 V\ :sup:`2` of flicker at tt and
+       1.90e-10 V\ :sup:`2` of folded thermal noise at ff_hot, against lines
+       of 0.7e-10 V\ :sup:`2`. The budget sum is then about 82.6 dB SNDR,
+       under the 84 dB stretch goal.
+     - serious
+     - ``hued_ota1`` for the first integrator: 480 uA tail, 440/1 um input
+       pair, L = 6 um sinks at a Vdsat near 0.32 V and a 2.9 pF Cc. It gives
+       0.35e-10 and 0.60e-10 V\ :sup:`2` at ff_hot, a slew rate of 76 to
+       90 V/us, and 4.47 mW for the modulator at tt.
+     - ``ota_noise`` and ``ota_characterize`` at three corners
+       (``doc/noise.rst``). The phase-margin rows, ``power`` and ``dc_mean``.
+   * - 13
+     - The loop benches rebuilt the integrator networks by hand, with single
+       MIM devices of their own sizes and MIMs as wire loads. A change of
+       capacitor, switch or amplifier in the integrators would leave the
+       four phase-margin rows where they were.
+     - moderate
+     - Each integrator file holds a network subcircuit that its integrator
+       joins to its amplifier. The loop, noise and slew benches open the loop
+       between the amplifier and that network, with the next stage's own
+       network (integrator2's, the quantizer's) as load.
+     - The four phase-margin rows at three corners, before and after in
+       ``doc/stability.rst``.
+   * - 14
+     - The common-mode phase margin is read from the response to vcm with a
+       tail correction taken at 100 Hz only. At ss, -40 C, 1.98 V with low R
+       and C it read 59.6 degrees for the first amplifier, close to the 55
+       degree line, and no second method checked it.
+     - moderate
+     - ``integrator_cm_step`` steps a common-mode current into the outputs of
+       both integrators in both phases and reads the margin from the
+       undershoot through the second-order relation. A differential step
+       calibrates the method against the Tian probe.
+     - ``integrator_cm_step`` at three corners and at ss_cold_lowrc_high
+       (``doc/stability.rst``).

@@ -105,6 +105,57 @@ down up to 10 GHz, which inflated the integrated bandwidth. The closed-loop
 noise bandwidth is now the integral of abs(T/(1+T))^2 from the Tian loop gain
 (``ota_noise``).
 
+2.6 First amplifier noise over its lines
+----------------------------------------
+With ``hued_ota`` in the first integrator the flicker estimate was 1.98e-10
+V^2 at tt and the folded thermal estimate 1.90e-10 V^2 at ff_hot, against
+lines of 0.7e-10 V^2 (``ota_noise``). The NMOS sinks gave about two thirds of
+the flicker and half of the white noise, since they carry more current than
+the input pair at a similar gm. The first integrator now has its own
+amplifier, ``hued_ota1``, with a 480 uA tail, L = 6 um sinks at a higher
+Vdsat and a 2.9 pF Cc, which gives 0.35e-10 and 0.60e-10 V^2 at ff_hot
+(``doc/noise.rst``).
+
+2.7 Long controlled sinks slowed the common-mode loop
+-----------------------------------------------------
+A trial sizing of ``hued_ota1`` made the common-mode controlled sinks and
+their diode L = 8 um like the fixed sinks. Their shared gate node then held
+about 3 pF and the common-mode phase margin fell to 27 to 30 degrees
+(``integrator1_loop`` with the trial sizes, three corners). These devices
+are now L = 2 um, where their flicker is still small, and the margin is 64
+to 72 degrees.
+
+2.8 Common-mode loop out of range after re-sizing
+-------------------------------------------------
+With the controlled sinks at about 6% of the sink current, the current that
+they had to make up moved by some 25 uA over the corners. The common-mode
+pair then ran near one end of its range, the output common mode spread from
+0.895 to 0.971 V, and one fixed-sink width left the loop without control at
+ff_hot (outputs near 0 V, ``integrator1_loop`` and ``ota_characterize`` with
+trial sizes). The pair's tail is now 40 uA, the controlled sinks are as wide
+as their diode, so they carry twice the reference-side current, and the
+fixed sinks are re-centred. The output common mode is now 0.906 to 0.938 V.
+
+2.9 Phase-1 margin under 55 degrees at ff_hot
+---------------------------------------------
+A trial with a 51 um output driver and a nulling resistor near 1/gm gave
+54.1 degrees in phase 1 at ff_hot (``integrator1_loop``). The driver is now
+80 um wide, which moves the output pole out, and the margin is 62.3 degrees.
+
+2.10 Noise bandwidth widened by the nulling resistor
+----------------------------------------------------
+Keeping the 650 ohm nulling resistor of ``hued_ota`` put its left-half-plane
+zero near the crossover of ``hued_ota1``. The closed-loop noise bandwidth rose
+to 357 MHz at ss_cold and the folded thermal estimate to 0.69e-10 V^2
+(``ota_noise`` with trial sizes). The resistor is now 380 ohm, a little above
+1/gm of the driver.
+
+2.11 Common-mode step bench stopped at its end time
+---------------------------------------------------
+``integrator_cm_step`` first ran with ``tran 10p 150n 0 20p`` and aborted with
+"timestep too small" at 150 ns under the sign-off options. The run now ends
+at 155 ns with a 50 ps maximum step, and its measures end at 150 ns.
+
 3. Switches, clocks and bias
 ============================
 
@@ -149,3 +200,52 @@ kohm for four, ``switch_ron`` at ss_cold).
 ------------------------------------------------
 The sequence check aborted with "timestep too small" under ``uic`` with the
 default maximum step. The deck now sets a 100 ps maximum step.
+
+4. Quantizer layout
+===================
+
+4.1 Device generator broken by a helper's name
+----------------------------------------------
+The first script defined a Tcl procedure ``snap`` for rounding to the 5 nm
+grid. Magic has a command of that name, which its device generator calls, so
+every ``magic::gencell`` printed "wrong # args" and went on. The helper is now
+``on_grid``.
+
+4.2 N-well spacing between neighbouring PMOS
+--------------------------------------------
+With 1.5 um between generator cells, the n-wells of two neighbouring PMOS
+were 0.97 um apart, since each well reaches 0.265 um past its cell. Magic's
+full rules and the KLayout deck both reported nwell.2a (1.27 um). Neighbouring
+PMOS now share one n-well, painted across the gap.
+
+4.3 Metal spacing and enclosure in the first channels
+-----------------------------------------------------
+Three rules failed on the first wiring: a gate stub ran 0.2 um past its via
+towards the drain stub of a 0.42 um device (met2.2, 0.10 um), the via2 pads
+on the ends of 0.34 um tracks lacked 0.085 um of metal3 on two adjacent
+edges (via2.5), and 0.40 um pads on 0.34 um tracks left notches narrower than
+0.3 um between them (met3.2). Stubs now end 0.16 um past a pin's via, and
+tracks are 0.40 um wide, flush with their pads.
+
+4.4 Trip points moved on the first extraction
+---------------------------------------------
+The first extracted quantizer put the trip points at +220.5 and -310.1 mV at
+tt (``quantizer_decision``), against +/-250.3 mV on the schematic. The latch
+track ran beside the top-plate tracks in the comparators' gate channel, which
+coupled 4.2 fF from latch to top_ln and 2.0 fF to top_un, and both thresholds
+were kicked as latch rose. The top-plate tracks now lie farthest from the
+row, past empty tracks, and their columns are mirrored about each input pair
+with 1.4 um kept clear.
+
+4.5 Comparator offset from unequal fp and fn wiring
+---------------------------------------------------
+The second extraction moved both trip points outwards, to +308.2 and
+-291.8 mV at tt, the mark of a systematic comparator offset. Its fp node
+carried 23.2 fF of wiring against 16.0 fF on fn, since the single ABBA device
+put both fp diffusions next to the dummies, and the latch_b column ran 0.8 um
+from outp's. The decision took 2.47, 3.56 and 2.20 ns at tt, ss_cold and
+ff_hot. The comparator is now two mirrored halves about its input pair, the
+pair is two mirrored two-finger devices with a dummy on either side of each,
+the differential columns and tracks are placed in mirrored pairs, latch_b's
+column is on the axis, and both comparators share their tracks by role. The
+trip points are +245.2 and -247.8 mV at tt, and the decision takes 2.03 ns.

@@ -12,41 +12,137 @@ Run time of the whole modulator
 
 The longest runs are ``modulator_dc`` and ``modulator_dc_negative``: the whole
 transistor modulator (486 MOSFETs, 168 of them in 84 transmission gates)
-from power-up over 320 cycles, 16 us of simulated time. Each was run by
-``signoff sim signoff/hued.toml BENCH --corner CORNER --out ...`` on one
-ngspice thread, four at a time on an 8-core machine with nothing else
-running. The time below is from the run deck's creation to the waveform's
-last write, so it is close to the CPU time of the one thread.
+from power-up over 320 cycles, 16 us of simulated time, on one ngspice
+thread. The benches use reltol = 1e-3, the KLU solver and a 0.25 ns step
+limit (``doc/departures.rst``, section 2.3).
+
+Both decks end their run with ``rusage time totalcputime``, which prints
+"Total analysis time (seconds)" and "Total elapsed time (seconds)" into each
+run's ``run.log``. signoff does not read these lines as figures, because the
+text before the equals sign is more than one name. The ngspice-45 on this
+machine is built with OpenMP, and both lines then give wall-clock time. Two
+copies of a short deck pinned to one core each printed twice the time of one
+copy alone. The CPU time below is therefore the user and system time that
+the kernel accounts to the ngspice process (``/proc/PID/stat``), read once a
+second until the process ended, so it can be up to 1 s short.
+
+The machine has 8 cores and ran other simulations at the same time. The load
+is given as the 1-minute load average from ``/proc/loadavg`` and the number
+of ngspice processes on the machine, both read once a second over each run.
+Each entry gives the mean and, in parentheses, the range.
+
+2. Results
+==========
+
+Set A was run by ``signoff sim signoff/hued.toml modulator_dc
+modulator_dc_negative --corner tt,ss_cold,ff_hot -j 3 --out
+build/crossings/runtime_1`` at commit 745ab80, three runs at a time, from
+08:39 UTC on 2026-12-23. When it started, the load average was 1.58 and no
+other ngspice was running. The load of the three ``modulator_dc`` runs was
+read from 60 s into the runs. Set B is the four long runs of the whole
+``signoff run signoff/hued.toml -j 3`` (section 3), on a clean clone of the
+same commit with the ``rusage`` lines added. The results are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Set
+     - Bench
      - Corner
-     - Time (s)
-   * - modulator_dc
+     - CPU (s)
+     - ngspice time (s)
+     - Load average
+     - ngspice processes
+   * - A
+     - modulator_dc
      - tt
-     - 925
-   * - modulator_dc
+     - 360
+     - 359
+     - 4.4 (3.4 to 5.6)
+     - 4.3 (3 to 8)
+   * - A
+     - modulator_dc
      - ss_cold
-     - 943
-   * - modulator_dc
+     - 370
+     - 370
+     - 4.4 (3.4 to 5.6)
+     - 4.3 (3 to 8)
+   * - A
+     - modulator_dc
      - ff_hot
-     - 941
-   * - modulator_dc_negative
+     - 365
+     - 364
+     - 4.4 (3.4 to 5.6)
+     - 4.3 (3 to 8)
+   * - A
+     - modulator_dc_negative
      - tt
-     - 936
+     - 349
+     - 354
+     - 6.3 (5.3 to 7.4)
+     - 6.1 (3 to 9)
+   * - A
+     - modulator_dc_negative
+     - ss_cold
+     - 356
+     - 360
+     - 6.3 (5.3 to 7.4)
+     - 6.1 (3 to 9)
+   * - A
+     - modulator_dc_negative
+     - ff_hot
+     - 340
+     - 343
+     - 6.3 (5.3 to 7.4)
+     - 6.1 (3 to 9)
+   * - B
+     - modulator_dc
+     - tt
+     - 333
+     - 333
+     - 5.0 (4.4 to 6.3)
+     - 4.7 (3 to 6)
+   * - B
+     - modulator_dc
+     - ss_cold
+     - 336
+     - 336
+     - 5.0 (4.4 to 6.3)
+     - 4.7 (3 to 6)
+   * - B
+     - modulator_dc
+     - ff_hot
+     - 326
+     - 326
+     - 5.0 (4.4 to 6.3)
+     - 4.7 (3 to 6)
+   * - B
+     - modulator_dc_negative
+     - tt
+     - 361
+     - 360
+     - 3.4 (2.1 to 4.7)
+     - 3.2 (1 to 4)
 
-Each run takes about 15.5 minutes, inside the 16 minutes that the plan
-allowed. The benches use reltol = 1e-3, the KLU solver and a 0.25 ns step
-limit (``doc/departures.rst``, section 2.3). With a 5 ns step limit the same
-runs took about 9.5 minutes, but the comparators' decisions were wrong.
+Each long run takes 5.4 to 6.2 minutes of CPU. With at most 9 ngspice
+processes on 8 cores, every run kept a core nearly to itself, so the time
+that ngspice prints is within 1.3% of its CPU time. The spread of up to 13%
+between runs follows neither the corner nor the load.
 
-2. Effect on CI
-===============
+3. Whole sign-off run
+=====================
 
-``signoff run`` starts the four long runs together, so on 8 cores they set
-the time of the whole run. The whole ``signoff run signoff/hued.toml`` took
-21.5 minutes on 8 cores (117 CPU minutes), with the long runs sharing the
-machine with the quantizer benches. On a 2-core machine the long runs go two
-at a time, and the whole-modulator part alone takes about 31 minutes.
+``/usr/bin/time -v signoff run signoff/hued.toml -j 3`` on the clean clone of
+set B took 15 min 46 s from 09:22:49 UTC, with 2129 s of CPU (35.5 minutes).
+Its spec check took 946 s. The three ``quantizer_decision`` runs took about
+3 minutes, then the 30 ``quantizer_offset`` samples and the amplifier loops
+1.3 minutes, then the three ``modulator_dc`` runs 5.6 minutes together. The
+``modulator_dc_negative`` run came last, alone, for 6 minutes. The four long
+runs hold 1356 s of the 2099 s of ngspice CPU time. At the start the load
+average was 2.24 with 3 ngspice processes of other runs, and at the end 3.74
+with none.
+
+On 8 free cores the four long runs and the quantizer benches could all run
+at once, so the whole run would take little more than one long run, about 6
+to 7 minutes. On a 2-core machine the CPU time alone gives at least 18
+minutes. Neither case was measured here.

@@ -35,19 +35,22 @@ The loop equations, with v = up - dn and all four coefficients 1/2, are
 The table gives every row of the specification with its figure from
 `signoff run signoff/hued.toml` (the bench is named in the last column) at the
 corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot
-(1.98 V, 105 C, low R and C). Every figure is from the schematic, since no
-block is drawn yet. The switch figures come from `signoff sim
+(1.98 V, 105 C, low R and C). The quantizer is drawn, and its rows are from
+its extracted netlist: decision time from `signoff run
+signoff/quantizer.toml`, offset from `signoff sim signoff/hued.toml
+quantizer_offset --samples 30 --corner tt`. The other figures are from the
+schematic. The switch figures come from `signoff sim
 signoff/hued.toml switch_ron --corner tt,ss_cold,ff_hot`.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| decision_time (ns) | at most 4, extracted | 1.09 | 1.29 | 1.06 | quantizer_decision |
-| offset_sigma_upper (mV) | at most 8 | 3.68 (30 samples) | | | quantizer_offset |
-| offset_sigma_lower (mV) | at most 8 | 3.19 (30 samples) | | | quantizer_offset |
-| integrator1_phase_margin (deg) | at least 55 | 80.1 | 90.3 | 72.5 | integrator1_loop |
-| integrator1_cm_phase_margin (deg) | at least 55 | 65.0 | 67.0 | 63.0 | integrator1_loop |
-| integrator2_phase_margin (deg) | at least 55 | 85.4 | 90.5 | 79.7 | integrator2_loop |
-| integrator2_cm_phase_margin (deg) | at least 55 | 65.8 | 67.5 | 63.9 | integrator2_loop |
+| decision_time (ns) | at most 4, extracted | 2.03 | 2.88 | 1.82 | quantizer_decision |
+| offset_sigma_upper (mV) | at most 8 | 6.01 (30 samples) | | | quantizer_offset |
+| offset_sigma_lower (mV) | at most 8 | 4.04 (30 samples) | | | quantizer_offset |
+| integrator1_phase_margin (deg) | at least 55 | 73.8 | 87.8 | 62.3 | integrator1_loop |
+| integrator1_cm_phase_margin (deg) | at least 55 | 68.5 | 71.7 | 64.5 | integrator1_loop |
+| integrator2_phase_margin (deg) | at least 55 | 82.6 | 88.8 | 78.9 | integrator2_loop |
+| integrator2_cm_phase_margin (deg) | at least 55 | 65.4 | 67.2 | 63.4 | integrator2_loop |
 | dc_mean_typical, dc_mean (FS) | at most 0.02 | 0.0000 | 0.0039 | 0.0000 | modulator_dc |
 | power (mW) | at most 5 at tt | 2.83 | (2.43) | (3.28) | modulator_dc |
 | sndr (dB) | at least 78 (stretch 84) | not built | | | model |
@@ -64,16 +67,19 @@ switches that the specification's rows rest on.
 | switch_input_ron (ohm) | at most 2000 | 469 | 1661 | 315 | switch_ron |
 | switch_x1_ron, switch_x2_ron (ohm) | at most 10000 | 1877 | 6646 | 1260 | switch_ron |
 
-Decision time is held on the extracted layout by the specification. The
-quantizer is not drawn yet, so that row stands open in `signoff/pending` with
-the schematic figure above. Power in parentheses is printed at the other
+Decision time is held on the extracted layout by the specification.
+`signoff/quantizer.toml` runs DRC, LVS, extraction and `quantizer_decision` on
+the drawn quantizer, which [doc/layout.rst](doc/layout.rst) describes; on the
+schematic the decision took 1.09, 1.29 and 1.06 ns. Power in parentheses is printed at the other
 corners and not judged there. The states and codes of the tt run are plotted
 in [doc/modulator_dc_tt.png](doc/modulator_dc_tt.png), which `make plots`
 (`hued/plot_states.py`) writes from the waveform that `make` leaves.
 
 The modulator's noise is not simulated in transient. The first amplifier's
-noise is an estimate from `.noise` in [doc/noise.rst](doc/noise.rst), and it
-is over its budget lines.
+noise is an estimate from `.noise` in [doc/noise.rst](doc/noise.rst). With
+its own amplifier cell, `hued_ota1`, it is under both budget lines at the
+three corners, at worst 0.35e-10 V^2 of flicker and 0.60e-10 V^2 of folded
+thermal noise at ff_hot against 0.7e-10 V^2 each.
 
 ## 3. Ports
 
@@ -105,6 +111,7 @@ listed in `signoff/pending`.
 |---|---|
 | `make` | netlists every xschem cell, then runs `modulator_dc` at tt and prints its figures |
 | `make check` | runs the pytest tests and `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the quantizer in Magic (`layout/quantizer.tcl`) and writes `build/gds/hued_quantizer.gds` |
 | `make records` | runs the benches that print figures for the record with no row (amplifier gain and slew, noise estimate, clock timing, bias, DAC decode) at the three corners |
 | `signoff sim signoff/hued.toml BENCH --corner tt` | one bench at one corner |
 
@@ -116,6 +123,7 @@ listed in `signoff/pending`.
 |---|---|
 | `xschem/` | leaf cells: hued_ota, hued_comparator, hued_tgate, hued_clockgen, hued_bias, hued_dac_logic |
 | `spice/` | levels above the leaves: hued_integrator1, hued_integrator2, hued_quantizer, hued_modulator, MIM unit arrays (hued_mim_unit and its multiples) |
+| `layout/` | Magic Tcl layout of the quantizer |
 | `benches/` | ngspice decks, one for each row or printed figure |
 | `hued/` | measurement code (the bitstream post script) |
 | `tests/` | pytest tests of the measurement code |
@@ -124,10 +132,11 @@ listed in `signoff/pending`.
 
 The design documents are [doc/design_review.rst](doc/design_review.rst),
 [doc/departures.rst](doc/departures.rst), [doc/failures.rst](doc/failures.rst),
-[doc/noise.rst](doc/noise.rst) and [doc/runtime.rst](doc/runtime.rst).
+[doc/noise.rst](doc/noise.rst), [doc/layout.rst](doc/layout.rst) and
+[doc/runtime.rst](doc/runtime.rst).
 
 ## 6. Open items
 
 Every row that is not met or not built yet stands in `signoff/pending` with its
-reason, and CI prints that list. The model, the decimator, the quantizer's
-layout and the planted faults are not built yet.
+reason, and CI prints that list. The model, the decimator and the planted
+faults other than the layout's (`tests/faults/`) are not built yet.
