@@ -93,8 +93,9 @@ shapes.
 
 2.1 Negative DC input
 ---------------------
-At +0.25 FS the loop never uses the -1 code, so a fault in the negative DAC
-path would pass ``modulator_dc``. ``modulator_dc_negative`` runs the same
+At +0.25 FS the loop uses the -1 code rarely or never (none on the first
+cut, three in 256 cycles at tt with the extracted quantizer), so a fault in
+the negative DAC path would cost ``modulator_dc`` too little to fail it. ``modulator_dc_negative`` runs the same
 bench at -0.25 FS, and its row ``dc_mean_negative`` holds it to the same
 0.02 FS at tt. It is a row of the project's own configuration.
 

@@ -14,9 +14,12 @@ Before design work, readers who had no part in the plan worked concrete cases
 through it by hand and reported only faults that they could show with a
 failing case. A second reading of the plan and the specification, worked by
 hand with nothing simulated, added cases 8 to 11. Of these, case 9 is
-confirmed by ``modulator_dc``, which gives no -1 code at +0.25 FS at any
-corner. Cases 8, 10 and 11 were not simulated. Cases 12 to 14 were found
-in the work on the first amplifier's noise, and each is covered by a run.
+confirmed by ``modulator_dc`` on the first cut, which gave no -1 code at
++0.25 FS at any corner. With the low-noise first amplifier and the extracted
+quantizer a few -1 codes now appear at tt, which does not make the case
+void, since a miswired -1 path would still cost only those few codes. Cases 8, 10 and 11 were not simulated. Cases 12 to 16 were found
+by reading the landed netlists, benches, waveforms and documents, and each is
+covered by a run or a check.
 Each row below gives the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it.
 Rows marked *later* are covered by work that is not built yet, and each of
@@ -165,3 +168,24 @@ them stands in ``signoff/pending``.
        calibrates the method against the Tian probe.
      - ``integrator_cm_step`` at three corners and at ss_cold_lowrc_high
        (``doc/stability.rst``).
+   * - 15
+     - ``doc/runtime.rst`` gave about 15.5 minutes a long run, taken as the
+       time from deck creation to the last waveform write, while on 8 idle
+       cores a long run took about 6 minutes. CI time was planned on a figure
+       that was 2.6 times too high and had no measured load.
+     - minor
+     - CPU time is read for each ngspice process from the kernel's
+       accounting, with the load average and the number of ngspice
+       processes beside it. The ``rusage`` lines in both decks print
+       ngspice's own time, which on this OpenMP build is wall-clock time.
+     - ``doc/runtime.rst``, sets A and B, 5.4 to 6.2 CPU minutes a run.
+   * - 16
+     - Cell names had no prefix (ota, bias, tgate, comparator, modulator), so
+       a transceiver chip holding other IP would see two subcircuits named
+       ota or bias, and the drawn cell would fix the bare name.
+     - moderate
+     - Every cell and level carries the prefix ``hued_`` (``hued_ota``,
+       ``hued_quantizer``, ``hued_modulator``), before the layout was drawn.
+     - LVS of ``hued_quantizer`` in ``signoff/quantizer.toml``, whose locked
+       row names that cell, and every bench, which instantiates the
+       prefixed names.

@@ -204,11 +204,11 @@ default maximum step. The deck now sets a 100 ps maximum step.
 4. Quantizer layout
 ===================
 
-4.1 Device generator broken by a helper's name
-----------------------------------------------
+4.1 Device generator broken by a procedure's name
+-------------------------------------------------
 The first script defined a Tcl procedure ``snap`` for rounding to the 5 nm
 grid. Magic has a command of that name, which its device generator calls, so
-every ``magic::gencell`` printed "wrong # args" and went on. The helper is now
+every ``magic::gencell`` printed "wrong # args" and went on. The procedure is now
 ``on_grid``.
 
 4.2 N-well spacing between neighbouring PMOS

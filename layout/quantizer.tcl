@@ -8,7 +8,7 @@ load hued_quantizer -force
 box values 0 0 0 0
 
 # -----------------------------------------------------------------------------
-# Drawing helpers, all sizes in um
+# Drawing procedures, all sizes in um
 # -----------------------------------------------------------------------------
 proc on_grid {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
 

@@ -32,48 +32,56 @@ The loop equations, with v = up - dn and all four coefficients 1/2, are
 
 ## 2. Results
 
-The table gives every row of the specification with its figure from
-`signoff run signoff/hued.toml` (the bench is named in the last column) at the
-corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot
-(1.98 V, 105 C, low R and C). The quantizer is drawn, and its rows are from
-its extracted netlist: decision time from `signoff run
-signoff/quantizer.toml`, offset from `signoff sim signoff/hued.toml
-quantizer_offset --samples 30 --corner tt`. The other figures are from the
-schematic. The switch figures come from `signoff sim
-signoff/hued.toml switch_ron --corner tt,ss_cold,ff_hot`.
+The tables give each row with its figure at the corners tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C).
+The column "from" says whether a figure is from the extracted layout or the
+schematic. The quantizer is drawn, so every bench that holds it simulates its
+extracted netlist, and the other blocks are schematics. Every figure is from
+`make check` on a clean clone of this tree, which runs `signoff run
+signoff/hued.toml` (runs named hued below) and `signoff run
+signoff/quantizer.toml` (quantizer), with the bench in the last column.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| decision_time (ns) | at most 4, extracted | 2.03 | 2.88 | 1.82 | quantizer_decision |
-| offset_sigma_upper (mV) | at most 8 | 6.01 (30 samples) | | | quantizer_offset |
-| offset_sigma_lower (mV) | at most 8 | 4.04 (30 samples) | | | quantizer_offset |
-| integrator1_phase_margin (deg) | at least 55 | 73.8 | 87.8 | 62.3 | integrator1_loop |
-| integrator1_cm_phase_margin (deg) | at least 55 | 68.5 | 71.7 | 64.5 | integrator1_loop |
-| integrator2_phase_margin (deg) | at least 55 | 82.6 | 88.8 | 78.9 | integrator2_loop |
-| integrator2_cm_phase_margin (deg) | at least 55 | 65.4 | 67.2 | 63.4 | integrator2_loop |
-| dc_mean_typical, dc_mean (FS) | at most 0.02 | 0.0000 | 0.0039 | 0.0000 | modulator_dc |
-| power (mW) | at most 5 at tt | 2.83 | (2.43) | (3.28) | modulator_dc |
-| sndr (dB) | at least 78 (stretch 84) | not built | | | model |
-| model_agreement (FS) | at most 0.01 | not built | | | model_dc |
-| decimator rows | | not built | | | decimator, decimator_flow |
+| row | limit | from | tt | ss_cold | ff_hot | run, bench |
+|---|---|---|---|---|---|---|
+| decision_time (ns) | at most 4, extracted | extracted | 2.03 | 2.88 | 1.82 | quantizer and hued, quantizer_decision |
+| offset_sigma_upper (mV) | at most 8 | extracted | 6.01 (30 samples) | | | hued, quantizer_offset |
+| offset_sigma_lower (mV) | at most 8 | extracted | 4.04 (30 samples) | | | hued, quantizer_offset |
+| integrator1_phase_margin (deg) | at least 55 | schematic | 73.8 | 87.8 | 62.3 | hued, integrator1_loop |
+| integrator1_cm_phase_margin (deg) | at least 55 | schematic | 68.5 | 71.7 | 64.5 | hued, integrator1_loop |
+| integrator2_phase_margin (deg) | at least 55 | schematic | 82.6 | 88.8 | 78.9 | hued, integrator2_loop |
+| integrator2_cm_phase_margin (deg) | at least 55 | schematic | 65.4 | 67.2 | 63.4 | hued, integrator2_loop |
+| dc_mean_typical, dc_mean (FS) | at most 0.02 | extracted quantizer, other blocks schematic | 0.0039 | 0.0039 | 0.0000 | hued, modulator_dc |
+| power (mW) | at most 5 at tt | extracted quantizer, other blocks schematic | 4.49 | | | hued, modulator_dc |
+| sndr (dB) | at least 78 (stretch 84) | | not built | | | model |
+| model_agreement (FS) | at most 0.01 | | not built | | | model_dc |
+| decimator rows | | | not built | | | decimator, decimator_flow |
 
 The project's configuration adds the rows below, which guard the loop and the
 switches that the specification's rows rest on.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| dc_mean_negative (FS), at -0.25 FS | at most 0.02 | 0.0000 | | | modulator_dc_negative |
-| loop_decisions, codes that disagree with x2 | 0 | 0 | 0 | 0 | modulator_dc |
-| switch_input_ron (ohm) | at most 2000 | 469 | 1661 | 315 | switch_ron |
-| switch_x1_ron, switch_x2_ron (ohm) | at most 10000 | 1877 | 6646 | 1260 | switch_ron |
+| row | limit | from | tt | ss_cold | ff_hot | run, bench |
+|---|---|---|---|---|---|---|
+| dc_mean_negative (FS), at -0.25 FS | at most 0.02 | extracted quantizer, other blocks schematic | 0.0000 | | | hued, modulator_dc_negative |
+| loop_decisions, codes that disagree with x2 | 0 | extracted quantizer, other blocks schematic | 0 | 0 | 0 | hued, modulator_dc |
+| switch_input_ron (ohm) | at most 2000 | schematic | 469 | 1661 | 315 | hued, switch_ron |
+| switch_x1_ron, switch_x2_ron (ohm) | at most 10000 | schematic | 1877 | 6646 | 1260 | hued, switch_ron |
 
-Decision time is held on the extracted layout by the specification.
-`signoff/quantizer.toml` runs DRC, LVS, extraction and `quantizer_decision` on
-the drawn quantizer, which [doc/layout.rst](doc/layout.rst) describes; on the
-schematic the decision took 1.09, 1.29 and 1.06 ns. Power in parentheses is printed at the other
-corners and not judged there. The states and codes of the tt run are plotted
-in [doc/modulator_dc_tt.png](doc/modulator_dc_tt.png), which `make plots`
+The quantizer has zero DRC errors in the kit's KLayout deck and in Magic's
+full rules, and its LVS matches (`signoff run signoff/quantizer.toml`,
+[doc/layout.rst](doc/layout.rst)). Its decision time is measured on the
+extracted netlist and meets 4 ns at every corner, but signoff marks the row
+as met on the schematic, because the clock generator and DAC decoder that
+drive the bench are not drawn. The row therefore stands in `signoff/pending`
+under a `tool:` reason. On the schematic, before the layout, the decision
+took 1.09, 1.29 and 1.06 ns. The states and codes of a tt run are plotted in
+[doc/modulator_dc_tt.png](doc/modulator_dc_tt.png), which `make plots`
 (`hued/plot_states.py`) writes from the waveform that `make` leaves.
+
+Each block's shortest bench was also run at the crossings of the supply,
+temperature and R and C ranges, outside CI, by `make crossings`, and
+[doc/crossings.rst](doc/crossings.rst) records every figure with its run.
+The common-mode phase margins are confirmed by a second method in
+[doc/stability.rst](doc/stability.rst).
 
 The modulator's noise is not simulated in transient. The first amplifier's
 noise is an estimate from `.noise` in [doc/noise.rst](doc/noise.rst). With
@@ -99,7 +107,7 @@ Its ports are listed below.
 
 ## 4. Build and check
 
-The project needs ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3
+The project needs ngspice, xschem, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3
 with numpy, scipy, pytest and matplotlib (`requirements.txt`), and the
 sign-off tool `signoff`. `signoff` is the project's sign-off: it runs the
 benches at the three corners and with mismatch, and holds each figure to the
@@ -112,6 +120,8 @@ listed in `signoff/pending`.
 | `make` | netlists every xschem cell, then runs `modulator_dc` at tt and prints its figures |
 | `make check` | runs the pytest tests and `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the quantizer in Magic (`layout/quantizer.tcl`) and writes `build/gds/hued_quantizer.gds` |
+| `make layout-png` | writes `doc/quantizer_layout.png` from the built GDS (`hued/plot_layout.py`) |
+| `make crossings` | runs each block's shortest bench at the crossing corners of `signoff/crossings/crossings.toml`, outside CI, and writes `doc/crossings.rst` |
 | `make records` | runs the benches that print figures for the record with no row (amplifier gain and slew, noise estimate, clock timing, bias, DAC decode) at the three corners |
 | `signoff sim signoff/hued.toml BENCH --corner tt` | one bench at one corner |
 
@@ -121,22 +131,25 @@ listed in `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: hued_ota, hued_comparator, hued_tgate, hued_clockgen, hued_bias, hued_dac_logic |
+| `xschem/` | leaf cells: hued_ota1 (first amplifier), hued_ota (second), hued_comparator, hued_tgate, hued_clockgen, hued_bias, hued_dac_logic |
 | `spice/` | levels above the leaves: hued_integrator1, hued_integrator2, hued_quantizer, hued_modulator, MIM unit arrays (hued_mim_unit and its multiples) |
 | `layout/` | Magic Tcl layout of the quantizer |
 | `benches/` | ngspice decks, one for each row or printed figure |
-| `hued/` | measurement code (the bitstream post script) |
-| `tests/` | pytest tests of the measurement code |
+| `hued/` | measurement code (the bitstream post script), the crossings record and the plot scripts |
+| `tests/` | pytest tests of the measurement code, and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, design failures, departures from the plan, noise and run time |
+| `doc/` | design review, design failures, departures from the plan, noise, stability, layout, crossings and run time |
 
 The design documents are [doc/design_review.rst](doc/design_review.rst),
 [doc/departures.rst](doc/departures.rst), [doc/failures.rst](doc/failures.rst),
-[doc/noise.rst](doc/noise.rst), [doc/layout.rst](doc/layout.rst) and
+[doc/noise.rst](doc/noise.rst), [doc/stability.rst](doc/stability.rst),
+[doc/layout.rst](doc/layout.rst), [doc/crossings.rst](doc/crossings.rst) and
 [doc/runtime.rst](doc/runtime.rst).
 
 ## 6. Open items
 
 Every row that is not met or not built yet stands in `signoff/pending` with its
-reason, and CI prints that list. The model, the decimator and the planted
-faults other than the layout's (`tests/faults/`) are not built yet.
+reason, and CI prints that list. The model, the decimator and the two planted
+faults that wait for them are not built yet. The layout fault and the first
+amplifier's compensation fault stand in `tests/faults/` and are run by
+`signoff run`.
