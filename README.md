@@ -117,7 +117,7 @@ listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists every xschem cell, then runs `modulator_dc` at tt and prints its figures |
+| `make` | netlists every xschem cell, draws the quantizer, then runs `modulator_dc` at tt on its extracted netlist and prints its figures |
 | `make check` | runs the pytest tests and `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the quantizer in Magic (`layout/quantizer.tcl`) and writes `build/gds/hued_quantizer.gds` |
 | `make layout-png` | writes `doc/quantizer_layout.png` from the built GDS (`hued/plot_layout.py`) |
