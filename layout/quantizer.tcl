@@ -197,14 +197,26 @@ proc nets_of {pins {flip 0}} {
 proc track_index {order net} { return [lsearch -exact $order [role $net]] }
 
 # direction 1 runs the tracks upward from base, -1 downward
-proc channel {name pins base direction} {
-    set order [nets_of $pins [expr {$direction < 0}]]
+# one track per net in the given order; returns the far track's y
+proc open_channel {name pins order base direction} {
     foreach net [lsort -unique [lmap pin $pins {lindex $pin 2}]] {
         set ::track($name,$net) [expr {$base + $direction * [track_index $order $net] * $::track_pitch}]
         set ::track_left($name,$net) 1e9
         set ::track_right($name,$net) -1e9
         lappend ::channel_nets($name) $net
     }
+    lappend ::channels $name
+    return [expr {$base + $direction * ([llength $order] - 1) * $::track_pitch}]
+}
+
+proc reach_track {name net x} {
+    set ::track_left($name,$net) [expr {min($::track_left($name,$net), $x)}]
+    set ::track_right($name,$net) [expr {max($::track_right($name,$net), $x)}]
+    lappend ::pin_x($net) $x
+}
+
+proc channel {name pins base direction} {
+    set far [open_channel $name $pins [nets_of $pins [expr {$direction < 0}]] $base $direction]
     foreach pin $pins {
         lassign $pin x y net
         set ty $::track($name,$net)
@@ -214,12 +226,9 @@ proc channel {name pins base direction} {
             rect metal2 [expr {$x - 0.14}] [expr {$ty - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.16}]
         }
         via2 $x $ty
-        set ::track_left($name,$net) [expr {min($::track_left($name,$net), $x)}]
-        set ::track_right($name,$net) [expr {max($::track_right($name,$net), $x)}]
-        lappend ::pin_x($net) $x
+        reach_track $name $net $x
     }
-    lappend ::channels $name
-    return [expr {$base + $direction * ([llength $order] - 1) * $::track_pitch}]
+    return $far
 }
 
 # -----------------------------------------------------------------------------
@@ -441,12 +450,7 @@ proc cap_array {x0 y0 side} {
 # Spines up into the channel above the arrays
 proc cap_channel {name pins bottom base} {
     set order [nets_of [lmap pin $pins {list 0 0 [lindex $pin 2]}]]
-    foreach net [lsort -unique [lmap pin $pins {lindex $pin 2}]] {
-        set ::track($name,$net) [expr {$base + [track_index $order $net] * $::track_pitch}]
-        set ::track_left($name,$net) 1e9
-        set ::track_right($name,$net) -1e9
-        lappend ::channel_nets($name) $net
-    }
+    set far [open_channel $name $pins $order $base 1]
     foreach pin $pins {
         lassign $pin x layer net
         set ty $::track($name,$net)
@@ -461,12 +465,9 @@ proc cap_channel {name pins bottom base} {
             via3 $x $ty
             lappend ::metal4_used [list [expr {$x - 0.6}] [expr {$ty - 0.6}] [expr {$x + 0.6}] [expr {$ty + 0.6}]]
         }
-        set ::track_left($name,$net) [expr {min($::track_left($name,$net), $x)}]
-        set ::track_right($name,$net) [expr {max($::track_right($name,$net), $x)}]
-        lappend ::pin_x($net) $x
+        reach_track $name $net $x
     }
-    lappend ::channels $name
-    return [expr {$base + ([llength $order] - 1) * $::track_pitch}]
+    return $far
 }
 
 # -----------------------------------------------------------------------------
