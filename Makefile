@@ -13,12 +13,20 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout layout-png modulator plots records check test signoff clean
+.PHONY: all setup netlist layout layout-png modulator plots records check test signoff clean
 
 # -----------------------------------------------------------------------------
 # Default: netlist every leaf, then the modulator at tt
 # -----------------------------------------------------------------------------
-all: netlist modulator
+all: setup netlist modulator
+
+# Python packages of the measurement code, the model and the tests
+setup: $(BUILD)/requirements.stamp
+
+$(BUILD)/requirements.stamp: requirements.txt
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -29,7 +37,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory' -o $(BUILD)/xschem -N $*.spice $<
 	@test -s $@
 
-modulator: netlist layout
+modulator: setup netlist layout
 	signoff sim signoff/hued.toml modulator_dc --corner tt
 
 # -----------------------------------------------------------------------------
@@ -87,15 +95,64 @@ crossings: netlist
 	    --command "$(CROSSING_SIM) --corner CORNER --out $(CROSSINGS)/CORNER"
 
 # -----------------------------------------------------------------------------
+# Behavioural model, SNDR against input level
+# -----------------------------------------------------------------------------
+.PHONY: sndr-sweep
+
+MODEL_PARAMS       ?= $(BUILD)/model/params_tt.json
+MODEL_LEVELS_PNG   ?= doc/model_sndr_level.png
+MODEL_SPECTRUM_PNG ?= doc/model_spectrum.png
+
+# The model bench writes the parameter file of its corner.
+$(BUILD)/model/params_%.json: | netlist layout
+	signoff sim signoff/hued.toml model --corner $* --out $(BUILD)/signoff/model_$*
+
+sndr-sweep: $(MODEL_PARAMS)
+	$(PYTHON) -m hued.plot_model --params $(MODEL_PARAMS) \
+	    --levels-png $(MODEL_LEVELS_PNG) --spectrum-png $(MODEL_SPECTRUM_PNG) \
+	    --command "make sndr-sweep MODEL_PARAMS=$(MODEL_PARAMS)"
+
+# -----------------------------------------------------------------------------
+# Overload and recovery of the transistor modulator, outside CI
+# -----------------------------------------------------------------------------
+.PHONY: overload
+
+OVERLOAD_BENCHES := overload_dc overload_pulse overload_rails
+
+overload: netlist layout
+	signoff sim signoff/overload/overload.toml $(OVERLOAD_BENCHES) --corner tt -j 3 \
+	    --out $(BUILD)/overload
+
+# -----------------------------------------------------------------------------
+# Sinc3 decimator: Icarus benches and the stock OpenROAD flow
+# -----------------------------------------------------------------------------
+.PHONY: decimator flow
+
+decimator:
+	signoff sim signoff/hued.toml decimator --corner tt --out $(BUILD)/signoff/decimator
+
+flow:
+	signoff sim signoff/hued.toml decimator_flow --corner tt --out $(BUILD)/signoff/decimator_flow
+
+# -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
-check: test signoff
+check: setup test signoff
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# -----------------------------------------------------------------------------
+# Datasheet and README results from the last signoff runs
+# -----------------------------------------------------------------------------
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON) -m hued.datasheet $(BUILD)/signoff/hued $(BUILD)/signoff/quantizer \
+	    --template doc/datasheet.rst.in --output doc/datasheet.rst --readme README.md
 
 clean:
 	rm -rf $(BUILD)

@@ -5,6 +5,10 @@
 * vdd, the references, vcm, the bench current and the input ramp up together
 * from zero, so no p+ diffusion is forward-biased into an unpowered well. The
 * clock runs from t = 0 with its amplitude following vdd.
+*
+* The overload decks set the parameters below after including this file
+* (the last definition holds): ramp_start = 1 starts every source at its full
+* level, and the input can step to pulse_fs from pulse_start to pulse_end.
 
 .include spice/hued_mim_units.spice
 .include spice/hued_integrator1.spice
@@ -15,6 +19,11 @@
 .param t_ramp = 1u
 .param t_cycle = 50n
 .param t_stop = {320 * t_cycle + 0.5n}
+.param ramp_start = 0
+.param pulse_fs = 0
+.param pulse_start = 1
+.param pulse_end = 2
+.param t_edge = 1n
 
 * reltol=1e-3 and KLU halve the run time, and these decks run no .noise, which
 * KLU breaks. The 0.25 ns step limit is needed: with a 5 ns limit the solver
@@ -25,24 +34,28 @@
 * -----------------------------------------------------------------------------
 * Supply and references
 * -----------------------------------------------------------------------------
-vsupply vdd_pin 0 pwl(0 0 {t_ramp} {vdd})
+vsupply vdd_pin 0 pwl(0 {ramp_start * vdd} {t_ramp} {vdd})
 rsupply vdd_pin vdd 0.2
-vrefp_src vrefp_pin 0 pwl(0 0 {t_ramp} {vrefp})
+vrefp_src vrefp_pin 0 pwl(0 {ramp_start * vrefp} {t_ramp} {vrefp})
 rrefp     vrefp_pin vrefp 20
-vrefn_src vrefn_pin 0 pwl(0 0 {t_ramp} {vrefn})
+vrefn_src vrefn_pin 0 pwl(0 {ramp_start * vrefn} {t_ramp} {vrefn})
 rrefn     vrefn_pin vrefn 20
-vcm_src   vcm_pin 0 pwl(0 0 {t_ramp} {vcm})
+vcm_src   vcm_pin 0 pwl(0 {ramp_start * vcm} {t_ramp} {vcm})
 rcm       vcm_pin vcm 100
 
 * bench current, 10 uA into the bias block
-ibench vdd ibias pwl(0 0 {t_ramp} 10u)
+ibench vdd ibias pwl(0 {ramp_start * 10u} {t_ramp} 10u)
 
 * -----------------------------------------------------------------------------
-* Input, dc_fs of full scale (1 V differential)
+* Input, dc_fs of full scale (1 V differential), pulse_fs in the pulse
 * -----------------------------------------------------------------------------
-vinp_src inp_pin 0 pwl(0 0 {t_ramp} {vcm + dc_fs / 2})
+vinp_src inp_pin 0 pwl(0 {ramp_start * (vcm + dc_fs / 2)} {t_ramp} {vcm + dc_fs / 2}
++ {pulse_start} {vcm + dc_fs / 2} {pulse_start + t_edge} {vcm + pulse_fs / 2}
++ {pulse_end} {vcm + pulse_fs / 2} {pulse_end + t_edge} {vcm + dc_fs / 2})
 rinp     inp_pin inp 200
-vinn_src inn_pin 0 pwl(0 0 {t_ramp} {vcm - dc_fs / 2})
+vinn_src inn_pin 0 pwl(0 {ramp_start * (vcm - dc_fs / 2)} {t_ramp} {vcm - dc_fs / 2}
++ {pulse_start} {vcm - dc_fs / 2} {pulse_start + t_edge} {vcm - pulse_fs / 2}
++ {pulse_end} {vcm - pulse_fs / 2} {pulse_end + t_edge} {vcm - dc_fs / 2})
 rinn     inn_pin inn 200
 
 * -----------------------------------------------------------------------------

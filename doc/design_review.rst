@@ -17,13 +17,13 @@ hand with nothing simulated, added cases 8 to 11. Of these, case 9 is
 confirmed by ``modulator_dc`` on the first cut, which gave no -1 code at
 +0.25 FS at any corner. With the low-noise first amplifier and the extracted
 quantizer a few -1 codes now appear at tt, which does not make the case
-void, since a miswired -1 path would still cost only those few codes. Cases 8, 10 and 11 were not simulated. Cases 12 to 16 were found
+void, since a miswired -1 path would still cost only those few codes. Cases
+8, 10 and 11 are covered by the model and the decimator bench, which were
+built after them. Cases 12 to 16 were found
 by reading the landed netlists, benches, waveforms and documents, and each is
 covered by a run or a check.
 Each row below gives the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it.
-Rows marked *later* are covered by work that is not built yet, and each of
-them stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,8 @@ them stands in ``signoff/pending``.
        of 0.7e-10 V\ :sup:`2` in the noise budget. Chopping at fs/2 if the
        estimate misses.
      - The .noise estimate of the first amplifier in ``doc/noise.rst``. The
-       ``sndr`` row (*later*, model).
+       ``sndr`` row from the ``model`` bench, which takes the flicker term
+       from ``.noise`` at each corner (``doc/model.rst``).
    * - 2
      - A transmission gate passing 0.9 to 1.2 V at ss, -40 C, 1.62 V has 50 to
        70 mV of overdrive on each lvt device, so its on-resistance peaks where
@@ -71,7 +72,9 @@ them stands in ``signoff/pending``.
      - moderate
      - Full SNDR is stated up to 0.85 FS. The second amplifier may clip and
        must recover within one phase. The model clips at the measured swing.
-     - ``make overload`` and a model test of overload recovery (*later*).
+     - ``make overload`` on the transistor modulator (``doc/overload.rst``)
+       and the model tests of the same overloads in
+       ``tests/test_overload.py``.
    * - 5
      - At t = 0 with vdd at zero and the references live, every switch PMOS
        is on and the references forward-bias p+ diffusions into unpowered
@@ -86,7 +89,8 @@ them stands in ``signoff/pending``.
      - moderate
      - Power budget of 2.8 mW, slew of at least 80 V/us at tt and 60 V/us at
        every corner.
-     - ``power`` row. Slew measured for the model at every corner (*later*).
+     - ``power`` row. Slew of both amplifiers measured by the ``model``
+       bench at every corner (``doc/model.rst``).
    * - 7
      - The longest run, the transistor modulator over 16 us, was estimated at
        8 to 16 minutes on one thread, and it runs at three corners.
@@ -103,8 +107,9 @@ them stands in ``signoff/pending``.
      - ``hued_dac_logic`` swaps the roles of the two halves at each successive zero
        code with a toggle flip-flop (``dac_za`` and ``dac_zb``), which shapes
        the error to first order.
-     - ``hued_dac_logic`` sequence check. Half-capacitor mismatch in the model and
-       the ``sndr`` row (*later*).
+     - ``hued_dac_logic`` sequence check. Half-capacitor mismatch in the
+       model (``test_toggle_shapes_mismatch``) and the ``sndr`` row, with
+       three sigma of the kit's MIM mismatch at each corner.
    * - 9
      - At +0.25 FS the loop settles to an 8-cycle pattern of two +1 codes and
        six zeros, and x2 never passes -0.25, so a miswired -1 path leaves
@@ -120,7 +125,8 @@ them stands in ``signoff/pending``.
      - The code is {up, dn} with the value up - dn, and 11 reads as zero. The
        decimator bench takes a stream recorded as raw up and dn from
        ``modulator_dc``.
-     - ``decimator`` bench (*later*).
+     - ``decimator`` bench, streams code_11 and recorded, and the planted
+       fault that reads 11 as +1 (doc/decimator.rst).
    * - 11
      - The model integrates amplifier noise only to 78 kHz from its lowest FFT
        bin, which drops the folded wideband thermal noise (about seven eighths
@@ -130,7 +136,9 @@ them stands in ``signoff/pending``.
      - Thermal noise is integrated over the amplifier's closed-loop bandwidth
        and injected as white noise per sample. Flicker is integrated from
        1 Hz to 78 kHz on its own.
-     - ``model`` bench (*later*). The folded estimate in ``doc/noise.rst``.
+     - ``model`` bench, which takes the white density and the closed-loop
+       noise bandwidth of each amplifier at the corner (``doc/model.rst``).
+       The folded estimate in ``doc/noise.rst``.
    * - 12
      - A -6 dBFS sine at every corner. The .noise estimate of ``hued_ota`` in
        the first integrator gives 1.98e-10 V\ :sup:`2` of flicker at tt and

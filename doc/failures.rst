@@ -249,3 +249,50 @@ pair is two mirrored two-finger devices with a dummy on either side of each,
 the differential columns and tracks are placed in mirrored pairs, latch_b's
 column is on the axis, and both comparators share their tracks by role. The
 trip points are +245.2 and -247.8 mV at tt, and the decision takes 2.03 ns.
+
+5. Decimator
+============
+
+5.1 Unknown code read as zero
+-----------------------------
+The first decode of the code was a case statement on {up, dn}, whose default
+branch gave zero. In the reset test (``decimator``, tt) an X code held for
+384 cycles before the mid-stream reset left every output known, so the test
+could not show that the reset cleared the integrators. The decode is now
+the arithmetic difference up - dn, which carries an unknown code into the
+integrators. ``valid`` was set inside a case statement on the phase in the
+same way, so an unreset phase counter would have left it known at 0. It is
+now loaded from a comparison of the phase, and a copy of the RTL without the
+phase counter's reset gave 1,280 unknown bits.
+
+6. Model bench
+==============
+
+6.1 Parameter decks slow under signoff's simulator settings
+-----------------------------------------------------------
+The first ``model_integrator1`` deck also held the swing circuit, the
+amplifier at a closed-loop gain of ten. Run by hand it took 23 s, but under
+signoff, whose ngspice init file sets HSPICE compatibility, each operating
+point of the ``.noise`` runs needed gmin and source stepping and the deck ran
+for over four minutes at tt. The swing circuit alone caused it. It is now a
+deck of its own, ``model_swing.sp``, and the noise runs have a deck of their
+own too, ``model_noise.sp``, because ``.noise`` in a deck that holds two
+extracted quantizers spent minutes on their devices. The whole ``model``
+bench now takes about 1.5 minutes a corner.
+
+6.2 Output swing read at saturation
+-----------------------------------
+The first swing figure came from the open-loop transfer of the amplifier
+alone, whose steps of 2 mV at the input could not resolve the linear range
+of a 91 dB gain, so it gave only the saturated level, and converged slowly.
+The swing is now read at a closed-loop gain of ten, as the largest output
+that stays within 1% (and 2 mV) of ten times the input, 1.78 V at tt.
+
+6.3 Slew read from a step that did not end
+------------------------------------------
+The slew rate was read as 0.6 of the step over its 20 to 80% time, with the
+final level taken at 29 ns. With ten times the compensation capacitance the
+output had moved 0.30 V of its 0.75 V by then, so the figure (16.7 V/us)
+was taken on a part of the step. The step now runs to 100 ns, its end is read at 95 ns, and
+the deck stops with an error when the step does not end within 10% of
+0.75 V.

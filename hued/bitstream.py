@@ -112,11 +112,11 @@ def average(time, signal, start, stop):
 # -----------------------------------------------------------------------------
 # Measurement
 # -----------------------------------------------------------------------------
-def measure(wave, vdd, expected_fs, settle=64, cycles=256):
+def window(wave, vdd, settle=64, cycles=256):
+    """The last whole cycles, bounded by rising clock edges, and the falling
+    edges inside them, at which the codes are read."""
     time = wave["time"]
     half = vdd / 2
-
-    # window: the last whole cycles, bounded by rising clock edges
     rises = crossings(time, wave["v(clk)"], half, rising=True)
     if len(rises) < cycles + 1:
         raise WaveformError(f"{len(rises)} rising clock edges, {cycles + 1} needed")
@@ -129,6 +129,13 @@ def measure(wave, vdd, expected_fs, settle=64, cycles=256):
     falls = falls[(falls > start) & (falls < stop)]
     if len(falls) != cycles:
         raise WaveformError(f"{len(falls)} falling clock edges in the window, {cycles} expected")
+    return start, stop, falls
+
+
+def measure(wave, vdd, expected_fs, settle=64, cycles=256):
+    time = wave["time"]
+    half = vdd / 2
+    start, stop, falls = window(wave, vdd, settle, cycles)
     codes = codes_at(time, wave["v(up)"], wave["v(dn)"], half, falls)
 
     scale = wave["v(vrefp)"] - wave["v(vrefn)"]

@@ -8,13 +8,13 @@ the cause of a run that failed."""
 
 import argparse
 import csv
-import math
 import re
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from hued.config import ConfigError, finite_value, limit_text, load_settings
 
 FINAL_LINE = "Not a sign-off."
 CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -42,12 +42,7 @@ class Row:
 
     @property
     def limit(self):
-        words = []
-        if self.minimum is not None:
-            words.append(f"at least {self.minimum:g}")
-        if self.maximum is not None:
-            words.append(f"at most {self.maximum:g}")
-        return ", ".join(words) or "none"
+        return limit_text(self.minimum, self.maximum)
 
 
 @dataclass
@@ -72,20 +67,12 @@ class Run:
 # -----------------------------------------------------------------------------
 def read_config(path, root=Path(".")):
     """Corners and rows of a configuration and every file it includes."""
-    corners, rows, seen = [], [], set()
-
-    def load(file):
-        file = Path(file)
-        if file in seen:
-            return
-        seen.add(file)
-        try:
-            settings = tomllib.loads(file.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise RecordError(f"can't read the configuration {file}: {error}") from None
-        includes = settings.get("include", [])
-        for name in [includes] if isinstance(includes, str) else includes:
-            load(root / name)
+    corners, rows = [], []
+    try:
+        loaded = load_settings(path, root)
+    except ConfigError as error:
+        raise RecordError(str(error)) from None
+    for _, settings, _ in loaded:
         for entry in settings.get("corner", []):
             if entry.get("res", "typ") != entry.get("cap", "typ"):
                 raise RecordError(f"corner {entry.get('name')} moves res and cap apart")
@@ -95,8 +82,6 @@ def read_config(path, root=Path(".")):
             bench = entry.get("figure", "").split(".")[0]
             rows.append(Row(entry["name"], bench, entry.get("unit", ""), entry.get("min"),
                             entry.get("max"), tuple(entry.get("corners", ()))))
-
-    load(path)
     return corners, rows
 
 
@@ -154,11 +139,9 @@ def read_values(path, run, rows):
         if where != run.corner:
             raise RecordError(f"{path}, line {number}: row {name} at {where}, not {run.corner}")
         try:
-            value = float(text)
-        except ValueError:
-            raise RecordError(f"{path}, line {number}: {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path}, line {number}: row {name} is {text}")
+            value = finite_value(text)
+        except ValueError as error:
+            raise RecordError(f"{path}, line {number}: row {name}: {error}") from None
         run.values[name] = value
 
     for row in rows:

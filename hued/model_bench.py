@@ -1,0 +1,136 @@
+# =============================================================================
+# model_bench.py : model parameters from block simulations
+# =============================================================================
+"""Simulates the blocks that the behavioural model stands for at the corner
+that signoff gives, writes the model's parameter file and prints the model's
+SNDR. Nothing is cached, so every run makes its own parameters."""
+
+import argparse
+import json
+import shutil
+import sys
+from pathlib import Path
+
+from hued.spice import ROOT, SpiceError, corner_environment, prepare_deck, run_deck
+
+CLOCK_HZ = 20e6
+
+# Three sigma of the split halves' mismatch, from thirty pairs at the run's seed
+MISMATCH_SIGMAS = 3
+
+INTEGRATOR_FIGURES = ("dc_gain_db", "integrating_cap_f", "time_constant_s",
+                      "slew_rate_v_per_s", "noise_bandwidth_hz")
+
+DECKS = {
+    "integrator1": ("benches/model_integrator1.sp", INTEGRATOR_FIGURES + ("sampling_cap_f",)),
+    "integrator2": ("benches/model_integrator2.sp", INTEGRATOR_FIGURES + ("x1_cap_f", "input_cap_f")),
+    "swing":       ("benches/model_swing.sp", ("swing_v1", "swing_v2")),
+    "noise":       ("benches/model_noise.sp",
+                    ("thermal_density_v2_per_hz1", "flicker_inband_v21",
+                     "thermal_density_v2_per_hz2", "flicker_inband_v22")),
+    "comparators": ("benches/model_comparators.sp",
+                    ("upper_after_asserted_v", "upper_after_released_v",
+                     "lower_after_asserted_v", "lower_after_released_v")),
+    "mismatch":    ("benches/model_dac_mismatch.sp",
+                    ("integrator1_half_sigma", "integrator2_half_sigma")),
+    "clock":       ("benches/clockgen_timing.sp", ("p2_width_ns",)),
+}
+
+
+# -----------------------------------------------------------------------------
+# Block simulations
+# -----------------------------------------------------------------------------
+def simulate_blocks(environment, folder):
+    figures = {}
+    for block, (deck, wanted) in DECKS.items():
+        path = prepare_deck(deck, environment["SIGNOFF_HEADER"],
+                            environment["SIGNOFF_NETLIST"], folder)
+        figures[block] = run_deck(path, wanted)
+    return figures
+
+
+def integrator_parameters(figures, noise, amplifier, swing, mismatch_sigma):
+    return {
+        "integrating_cap_f":         figures["integrating_cap_f"],
+        "dc_gain":                   10 ** (figures["dc_gain_db"] / 20),
+        "time_constant_s":           figures["time_constant_s"],
+        "slew_rate_v_per_s":         figures["slew_rate_v_per_s"],
+        "swing_v":                   swing,
+        "thermal_density_v2_per_hz": noise[f"thermal_density_v2_per_hz{amplifier}"],
+        "noise_bandwidth_hz":        figures["noise_bandwidth_hz"],
+        "flicker_inband_v2":         noise[f"flicker_inband_v2{amplifier}"],
+        "dac_half_mismatch":         MISMATCH_SIGMAS * mismatch_sigma,
+    }
+
+
+def build_parameters(environment, figures):
+    """The model's parameter file from the block figures of one corner."""
+    first = figures["integrator1"]
+    second = figures["integrator2"]
+    mismatch = figures["mismatch"]
+    comparators = figures["comparators"]
+
+    integrator1 = {"sampling_cap_f": first["sampling_cap_f"]}
+    integrator1.update(integrator_parameters(first, figures["noise"], 1, figures["swing"]["swing_v1"],
+                                             mismatch["integrator1_half_sigma"]))
+    integrator2 = {"x1_cap_f": second["x1_cap_f"], "input_cap_f": second["input_cap_f"]}
+    integrator2.update(integrator_parameters(second, figures["noise"], 2, figures["swing"]["swing_v2"],
+                                             mismatch["integrator2_half_sigma"]))
+
+    return {
+        "corner":             environment["SIGNOFF_CORNER"],
+        "temperature_c":      float(environment["SIGNOFF_TEMP"]),
+        "clock_hz":           CLOCK_HZ,
+        "full_scale_v":       float(environment["SIGNOFF_VREFP"]) - float(environment["SIGNOFF_VREFN"]),
+        "integration_time_s": figures["clock"]["p2_width_ns"] * 1e-9,
+        "integrator1":        integrator1,
+        "integrator2":        integrator2,
+        "comparators": {
+            "upper": {"trip_after_asserted_v": comparators["upper_after_asserted_v"],
+                      "trip_after_released_v": comparators["upper_after_released_v"]},
+            "lower": {"trip_after_asserted_v": comparators["lower_after_asserted_v"],
+                      "trip_after_released_v": comparators["lower_after_released_v"]},
+        },
+    }
+
+
+def write_parameters(parameters, folder):
+    """Writes params.json in the run folder and a copy for make sndr-sweep."""
+    path = Path(folder) / "params.json"
+    path.write_text(json.dumps(parameters, indent=2) + "\n")
+    copy = ROOT / "build" / "model" / f"params_{parameters['corner']}.json"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(path, copy)
+    return path
+
+
+def make_parameters():
+    environment = corner_environment()
+    folder = Path(environment["SIGNOFF_DIR"])
+    figures = simulate_blocks(environment, folder)
+    parameters = build_parameters(environment, figures)
+    return write_parameters(parameters, folder)
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model parameters and SNDR at a signoff corner")
+    parser.add_argument("--level-dbfs", type=float, default=-6.0)
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args(argv)
+
+    try:
+        path = make_parameters()
+    except (SpiceError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    from hued import model
+    return model.main(["--params", str(path), "--level-dbfs", str(args.level_dbfs),
+                       "--seed", str(args.seed)])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

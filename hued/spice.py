@@ -1,0 +1,123 @@
+# =============================================================================
+# spice.py : ngspice decks run from a signoff command bench
+# =============================================================================
+"""A command bench gets the corner's models in $SIGNOFF_HEADER and the cells
+in $SIGNOFF_NETLIST. The decks under benches/ are written as plain decks, so
+they are copied into the run folder with both included ahead of their own
+lines, and with every relative include made absolute."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class SpiceError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Environment
+# -----------------------------------------------------------------------------
+def corner_environment():
+    """The corner that signoff runs the command at."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+             "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VREFP", "SIGNOFF_VREFN")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+def subcircuits(path):
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        match = SUBCKT.match(line)
+        if match:
+            names.add(match.group(1).lower())
+    return names
+
+
+def prepare_deck(deck, header, netlist, folder, extra=()):
+    """Writes deck into folder behind the header and netlist includes. An
+    include of a file that defines a cell of the netlist is dropped, because
+    the netlist holds that cell as signoff built it (the drawn quantizer)."""
+    deck = Path(deck)
+    if not deck.is_absolute():
+        deck = ROOT / deck
+    if not deck.is_file():
+        raise SpiceError(f"no deck at {deck}")
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    cells = subcircuits(netlist)
+    lines = deck.read_text().splitlines()
+
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    out.extend(extra)
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match:
+            target = Path(match.group(1))
+            if not target.is_absolute():
+                target = ROOT / target
+            if not target.is_file():
+                raise SpiceError(f"{deck.name} includes {target}, which is missing")
+            if subcircuits(target) & cells:
+                out.append(f"* {line.strip()} : held by the netlist")
+                continue
+            line = f".include {target}"
+        out.append(line)
+
+    path = Path(folder) / deck.name
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def parse_figures(text):
+    """Every 'name = number' line of an ngspice log, the last one of a name
+    winning. A value that does not parse as a finite number is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise SpiceError(f"unreadable figure line: {line.strip()}") from None
+        if not math.isfinite(number):
+            raise SpiceError(f"figure {name} is not finite: {value}")
+        figures[name] = number
+    return figures
+
+
+def run_deck(path, wanted):
+    """Runs one deck in batch mode in its own folder and returns the wanted
+    figures. ngspice exits 0 after many errors, so its log is checked too."""
+    path = Path(path)
+    log = path.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode} on {path.name} (see {log})")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "measure" in lowered and "failed" in lowered:
+            raise SpiceError(f"{path.name}: {line.strip()}")
+    figures = parse_figures(text)
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise SpiceError(f"{path.name} printed no " + ", ".join(missing) + f" (see {log})")
+    return {name: figures[name] for name in wanted}

@@ -1,0 +1,135 @@
+# =============================================================================
+# test_model_bench.py : tests of the model bench and its deck runner
+# =============================================================================
+
+import json
+
+import numpy as np
+import pytest
+
+from hued import model
+from hued.model_bench import build_parameters
+from hued.model_dc import window_start
+from hued.spice import SpiceError, parse_figures, prepare_deck
+
+ENVIRONMENT = {"SIGNOFF_CORNER": "ss_cold", "SIGNOFF_TEMP": "-40",
+               "SIGNOFF_VREFP": "1.4", "SIGNOFF_VREFN": "0.4"}
+
+
+def block_figures():
+    integrator = {"dc_gain_db": 80.0, "integrating_cap_f": 3e-12, "time_constant_s": 2e-9,
+                  "slew_rate_v_per_s": 1e8, "noise_bandwidth_hz": 1.5e8}
+    return {
+        "integrator1": dict(integrator, sampling_cap_f=1.5e-12),
+        "integrator2": dict(integrator, integrating_cap_f=0.5e-12, dc_gain_db=60.0,
+                            x1_cap_f=0.25e-12, input_cap_f=0.25e-12),
+        "swing":       {"swing_v1": 1.7, "swing_v2": 1.5},
+        "noise":       {"thermal_density_v2_per_hz1": 4e-17, "flicker_inband_v21": 3e-11,
+                        "thermal_density_v2_per_hz2": 2e-16, "flicker_inband_v22": 2e-10},
+        "comparators": {"upper_after_asserted_v": 0.24, "upper_after_released_v": 0.26,
+                        "lower_after_asserted_v": -0.23, "lower_after_released_v": -0.27},
+        "mismatch":    {"integrator1_half_sigma": 2e-4, "integrator2_half_sigma": 5e-4},
+        "clock":       {"p2_width_ns": 23.0},
+    }
+
+
+# -----------------------------------------------------------------------------
+# Figures from ngspice logs
+# -----------------------------------------------------------------------------
+def test_parse_figures_reads_print_and_meas_lines():
+    text = "Circuit: x\ndc_gain_db          =  9.120902e+01\nnoise_bandwidth_hz = 1.5e+08\nNo. of Data Rows : 401\n"
+    assert parse_figures(text) == {"dc_gain_db": 91.20902, "noise_bandwidth_hz": 1.5e8}
+
+
+def test_parse_figures_garbled_value_fails():
+    with pytest.raises(SpiceError):
+        parse_figures("swing_v1 = 1.7x\n")
+
+
+def test_parse_figures_non_finite_fails():
+    with pytest.raises(SpiceError):
+        parse_figures("swing_v1 = nan\n")
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+def test_prepare_deck_drops_a_cell_that_the_netlist_holds(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt hued_quantizer a b\n.ends\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include spice/hued_quantizer.spice\n.include spice/hued_mim_units.spice\n.end\n")
+    lines = prepare_deck(deck, header, netlist, tmp_path / ".").read_text().splitlines()
+    assert lines[0] == "* title"
+    assert lines[1] == f".include {header.resolve()}"
+    assert lines[2] == f".include {netlist.resolve()}"
+    assert lines[3].startswith("* .include spice/hued_quantizer.spice")
+    assert lines[4].startswith(".include /") and lines[4].endswith("spice/hued_mim_units.spice")
+
+
+def test_prepare_deck_missing_include_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "header.spice").write_text("")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include spice/no_such_file.spice\n")
+    with pytest.raises(SpiceError):
+        prepare_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Parameter file
+# -----------------------------------------------------------------------------
+def test_parameters_map_each_figure(tmp_path):
+    parameters = build_parameters(ENVIRONMENT, block_figures())
+    first, second = parameters["integrator1"], parameters["integrator2"]
+    assert first["dc_gain"] == pytest.approx(1e4)
+    assert second["dc_gain"] == pytest.approx(1e3)
+    assert first["swing_v"] == 1.7 and second["swing_v"] == 1.5
+    assert first["thermal_density_v2_per_hz"] == 4e-17
+    assert second["flicker_inband_v2"] == 2e-10
+    assert first["dac_half_mismatch"] == pytest.approx(6e-4)
+    assert second["dac_half_mismatch"] == pytest.approx(1.5e-3)
+    assert parameters["comparators"]["upper"]["trip_after_asserted_v"] == 0.24
+    assert parameters["comparators"]["lower"]["trip_after_released_v"] == -0.27
+    assert parameters["integration_time_s"] == pytest.approx(23e-9)
+    assert parameters["temperature_c"] == -40.0
+    assert parameters["full_scale_v"] == pytest.approx(1.0)
+
+    # the model reads what the bench writes
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(parameters))
+    loaded = model.load_parameters(path)
+    assert loaded.integrator1.a1 == pytest.approx(0.5)
+    assert loaded.integrator2.b2 == pytest.approx(0.5)
+
+
+# -----------------------------------------------------------------------------
+# Start of the model_dc window
+# -----------------------------------------------------------------------------
+def test_window_start_reads_the_first_decision_of_the_window():
+    steps, cycles = 20, 10
+    period = 50e-9
+    time = np.arange(cycles * steps) * period / steps
+    index = np.arange(cycles * steps) // steps
+    phase = np.arange(cycles * steps) % steps
+    x1 = 0.01 * index
+    x2 = -0.02 * index
+    up = (index % 2 == 0).astype(float)
+    wave = {
+        "time": time,
+        "v(clk)": np.where(phase < steps // 2, 1.8, 0.0),
+        "v(up)": 1.8 * up, "v(dn)": np.zeros(len(time)),
+        "v(vrefp)": np.full(len(time), 1.4), "v(vrefn)": np.full(len(time), 0.4),
+        "v(xdut.x1p)": 0.9 + x1 / 2, "v(xdut.x1n)": 0.9 - x1 / 2,
+        "v(xdut.x2p)": 0.9 + x2 / 2, "v(xdut.x2n)": 0.9 - x2 / 2,
+        "v(xdut.xdac.tog)": np.where(index >= 5, 1.8, 0.0),
+    }
+    # clk starts high, so the rising edges open cycles 1 to 9, and a window
+    # of four cycles opens at cycle 5, whose previous decision is cycle 4's
+    start = window_start(wave, 1.8, 4)
+    assert start.x1_fs == pytest.approx(0.05)
+    assert start.x2_fs == pytest.approx(-0.10)
+    assert (start.up, start.dn) == (1, 0)
+    assert start.toggle == 1

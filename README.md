@@ -8,7 +8,8 @@ digitises laser bias, received power, supply and temperature. It samples at
 from a bench reference. Its 1.5-bit quantizer is built from two double-tail
 latched comparators, which keep their speed at 1.62 V, slow and cold, where a
 StrongARM latch's four-high stack does not. A SystemVerilog sinc3 decimator by
-128 is planned to follow it.
+128 (`rtl/hued_sinc3.sv`) turns its codes into 23-bit words at 156.25 kHz.
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
@@ -18,7 +19,7 @@ so the first integrator carries almost no signal.
 ```
  inp,inn ──┬─────────────────────────────┐  b2 = c2 = 1/2
            │ a1 = 1/2                    v
-           └─> [integrator1] ─x1─ a2 ─> [integrator2] ─x2─> [quantizer] ─up,dn─┬─> (sinc3 decimator, planned)
+           └─> [integrator1] ─x1─ a2 ─> [integrator2] ─x2─> [quantizer] ─up,dn─┬─> [sinc3 decimator] ─> data, valid
                     ^                        ^                                  │
                     └──── three-level split-capacitor DAC <── [dac_logic] <─────┘
  clk ──> [clockgen] ──> p1 p1d p2 p2d latch           ibias ──> [bias] ──> ibias1 ibias2 vcmi
@@ -34,13 +35,15 @@ The loop equations, with v = up - dn and all four coefficients 1/2, are
 
 The tables give each row with its figure at the corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C).
-The column "from" says whether a figure is from the extracted layout or the
-schematic. The quantizer is drawn, so every bench that holds it simulates its
-extracted netlist, and the other blocks are schematics. Every figure is from
-`make check` on a clean clone of this tree, which runs `signoff run
-signoff/hued.toml` (runs named hued below) and `signoff run
-signoff/quantizer.toml` (quantizer), with the bench in the last column.
+The column "from" says whether a figure is from the behavioural model, the
+extracted layout, the schematic, RTL simulation or the routed flow. The
+quantizer is drawn, so every bench that holds it simulates its extracted
+netlist, and the other blocks are schematics. The tables are written by
+`make datasheet` (`hued/datasheet.py`) from the values that `signoff run
+signoff/hued.toml` (run hued) and `signoff run signoff/quantizer.toml` (run
+quantizer) leave, and each names its run.
 
+<!-- results: written by hued/datasheet.py -->
 | row | limit | from | tt | ss_cold | ff_hot | run, bench |
 |---|---|---|---|---|---|---|
 | decision_time (ns) | at most 4, extracted | extracted | 2.03 | 2.88 | 1.82 | quantizer and hued, quantizer_decision |
@@ -65,6 +68,7 @@ switches that the specification's rows rest on.
 | loop_decisions, codes that disagree with x2 | 0 | extracted quantizer, other blocks schematic | 0 | 0 | 0 | hued, modulator_dc |
 | switch_input_ron (ohm) | at most 2000 | schematic | 469 | 1661 | 315 | hued, switch_ron |
 | switch_x1_ron, switch_x2_ron (ohm) | at most 10000 | schematic | 1877 | 6646 | 1260 | hued, switch_ron |
+<!-- end of results -->
 
 The quantizer has zero DRC errors in the kit's KLayout deck and in Magic's
 full rules, and its LVS matches (`signoff run signoff/quantizer.toml`,
@@ -89,6 +93,20 @@ its own amplifier cell, `hued_ota1`, it is under both budget lines at the
 three corners, at worst 0.35e-10 V^2 of flicker and 0.60e-10 V^2 of folded
 thermal noise at ff_hot against 0.7e-10 V^2 each.
 
+SNDR comes from the behavioural model (`hued/model.py`,
+[doc/model.rst](doc/model.rst)). The `model` bench simulates the amplifiers
+with their integrator loads, the drawn quantizer, the clock generator and the
+DAC capacitors at each corner, writes the model's parameters from them, and
+runs the model on a -6 dBFS sine. Its noise terms are estimates from
+`.noise`. The `model_dc` bench reruns the `modulator_dc` stimulus and the
+model from the same states and compares the two bitstream means. The model's
+spectrum and SNDR against input level are plotted in
+[doc/model_spectrum.png](doc/model_spectrum.png) and
+[doc/model_sndr_level.png](doc/model_sndr_level.png) by `make sndr-sweep`.
+Recovery from overload of the transistor modulator and of the model is
+recorded in [doc/overload.rst](doc/overload.rst), and the decimator, its
+testbenches and its flow in [doc/decimator.rst](doc/decimator.rst).
+
 ## 3. Ports
 
 The modulator's top cell is `hued_modulator`. Every cell carries the prefix
@@ -107,9 +125,11 @@ Its ports are listed below.
 
 ## 4. Build and check
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3
-with numpy, scipy, pytest and matplotlib (`requirements.txt`), and the
-sign-off tool `signoff`. `signoff` is the project's sign-off: it runs the
+The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog,
+Yosys, OpenROAD with OpenSTA, the OpenROAD flow scripts under `$FLOW_HOME`,
+the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and
+matplotlib (`requirements.txt`, which `make` and `make check` install), and
+the sign-off tool `signoff`. `signoff` is the project's sign-off: it runs the
 benches at the three corners and with mismatch, and holds each figure to the
 specification's limits in `signoff/hued.limits.toml`. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
@@ -117,8 +137,12 @@ listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists every xschem cell, draws the quantizer, then runs `modulator_dc` at tt on its extracted netlist and prints its figures |
-| `make check` | runs the pytest tests and `signoff run` on every configuration in `signoff/` |
+| `make` | installs the Python packages, netlists every xschem cell, draws the quantizer, then runs `modulator_dc` at tt on its extracted netlist and prints its figures |
+| `make check` | installs the Python packages, runs the pytest tests and `signoff run` on every configuration in `signoff/` |
+| `make sndr-sweep` | runs the model from -80 dBFS to 0 dBFS on the tt parameters (running the `model` bench first if they are missing) and writes `doc/model_spectrum.png` and `doc/model_sndr_level.png` |
+| `make overload` | runs the transistor modulator through three overloads at tt, outside CI (`signoff/overload/overload.toml`, recorded in `doc/overload.rst`) |
+| `make decimator`, `make flow` | run the decimator's Icarus testbenches, and its stock OpenROAD flow with timing at the slow and fast corners |
+| `make datasheet` | writes `doc/datasheet.rst` and the results tables of this file from the last `signoff run` of both configurations |
 | `make layout` | draws the quantizer in Magic (`layout/quantizer.tcl`) and writes `build/gds/hued_quantizer.gds` |
 | `make layout-png` | writes `doc/quantizer_layout.png` from the built GDS (`hued/plot_layout.py`) |
 | `make crossings` | runs each block's shortest bench at the crossing corners of `signoff/crossings/crossings.toml`, outside CI, and writes `doc/crossings.rst` |
@@ -134,22 +158,29 @@ listed in `signoff/pending`.
 | `xschem/` | leaf cells: hued_ota1 (first amplifier), hued_ota (second), hued_comparator, hued_tgate, hued_clockgen, hued_bias, hued_dac_logic |
 | `spice/` | levels above the leaves: hued_integrator1, hued_integrator2, hued_quantizer, hued_modulator, MIM unit arrays (hued_mim_unit and its multiples) |
 | `layout/` | Magic Tcl layout of the quantizer |
+| `rtl/` | the sinc3 decimator, `hued_sinc3.sv` |
+| `flow/` | the script, configuration and constraints that take the decimator through the stock OpenROAD flow |
 | `benches/` | ngspice decks, one for each row or printed figure |
-| `hued/` | measurement code (the bitstream post script), the crossings record and the plot scripts |
-| `tests/` | pytest tests of the measurement code, and the planted faults (`tests/faults/`) |
+| `hued/` | the behavioural model and its parameter bench, measurement code (bitstream, overload), the crossings record, the datasheet generator and the plot scripts |
+| `tests/` | pytest tests, the decimator's testbenches (`tests/rtl/`), test inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, design failures, departures from the plan, noise, stability, layout, crossings and run time |
+| `doc/` | datasheet, design review, design failures, departures from the plan, noise, stability, layout, crossings, run time, model, overload and decimator |
 
-The design documents are [doc/design_review.rst](doc/design_review.rst),
+The design documents are [doc/datasheet.rst](doc/datasheet.rst),
+[doc/design_review.rst](doc/design_review.rst),
 [doc/departures.rst](doc/departures.rst), [doc/failures.rst](doc/failures.rst),
 [doc/noise.rst](doc/noise.rst), [doc/stability.rst](doc/stability.rst),
-[doc/layout.rst](doc/layout.rst), [doc/crossings.rst](doc/crossings.rst) and
-[doc/runtime.rst](doc/runtime.rst).
+[doc/layout.rst](doc/layout.rst), [doc/crossings.rst](doc/crossings.rst),
+[doc/runtime.rst](doc/runtime.rst), [doc/model.rst](doc/model.rst),
+[doc/overload.rst](doc/overload.rst) and [doc/decimator.rst](doc/decimator.rst).
 
 ## 6. Open items
 
-Every row that is not met or not built yet stands in `signoff/pending` with its
-reason, and CI prints that list. The model, the decimator and the two planted
-faults that wait for them are not built yet. The layout fault and the first
-amplifier's compensation fault stand in `tests/faults/` and are run by
-`signoff run`.
+Every row that is not met stands in `signoff/pending` with its reason, and CI
+prints that list. The one open row is the quantizer's decision time in the
+analog configuration, held under a `tool:` reason (section 2). Four planted
+faults stand in `tests/faults/` and are run by `signoff run`: the first
+amplifier's compensation on the drivers' gates (phase margin), the same
+capacitors drawn ten times too wide (model SNDR), a swapped finger in the
+quantizer layout (LVS), and code 11 read as +1 in the decimator (decimator
+bench).
