@@ -146,3 +146,14 @@ On 8 free cores the four long runs and the quantizer benches could all run
 at once, so the whole run would take little more than one long run, about 6
 to 7 minutes. On a 2-core machine the CPU time alone gives at least 18
 minutes. Neither case was measured here.
+
+4. With the model and the decimator
+===================================
+
+The ``model_dc`` bench adds a transistor run of the same length at each
+corner, and the ``model`` bench about 1.5 minutes of block simulations a
+corner. The decimator's testbenches take about 1 s and its flow about
+2.5 minutes. ``.ci/run`` on a clean clone of commit d682a1f with an empty
+HOME took 24 min 39 s of wall time and 122 minutes of CPU, and exited 0.
+The spec check of ``signoff run signoff/hued.toml`` took 960 s and its
+fault check 239 s. The CPU time of each long run was not read in this run.

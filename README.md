@@ -44,30 +44,56 @@ signoff/hued.toml` (run hued) and `signoff run signoff/quantizer.toml` (run
 quantizer) leave, and each names its run.
 
 <!-- results: written by hued/datasheet.py -->
-| row | limit | from | tt | ss_cold | ff_hot | run, bench |
-|---|---|---|---|---|---|---|
-| decision_time (ns) | at most 4, extracted | extracted | 2.03 | 2.88 | 1.82 | quantizer and hued, quantizer_decision |
-| offset_sigma_upper (mV) | at most 8 | extracted | 6.01 (30 samples) | | | hued, quantizer_offset |
-| offset_sigma_lower (mV) | at most 8 | extracted | 4.04 (30 samples) | | | hued, quantizer_offset |
-| integrator1_phase_margin (deg) | at least 55 | schematic | 73.8 | 87.8 | 62.3 | hued, integrator1_loop |
-| integrator1_cm_phase_margin (deg) | at least 55 | schematic | 68.5 | 71.7 | 64.5 | hued, integrator1_loop |
-| integrator2_phase_margin (deg) | at least 55 | schematic | 82.6 | 88.8 | 78.9 | hued, integrator2_loop |
-| integrator2_cm_phase_margin (deg) | at least 55 | schematic | 65.4 | 67.2 | 63.4 | hued, integrator2_loop |
-| dc_mean_typical, dc_mean (FS) | at most 0.02 | extracted quantizer, other blocks schematic | 0.0039 | 0.0039 | 0.0000 | hued, modulator_dc |
-| power (mW) | at most 5 at tt | extracted quantizer, other blocks schematic | 4.49 | | | hued, modulator_dc |
-| sndr (dB) | at least 78 (stretch 84) | | not built | | | model |
-| model_agreement (FS) | at most 0.01 | | not built | | | model_dc |
-| decimator rows | | | not built | | | decimator, decimator_flow |
+<!-- from build/signoff/hued/spec/values.csv and build/signoff/quantizer/spec/values.csv; do not edit by hand -->
 
-The project's configuration adds the rows below, which guard the loop and the
-switches that the specification's rows rest on.
+The table below holds the specification's rows of `signoff run signoff/hued.toml` (run hued) at commit d682a1f, whose last line was SIGNOFF PASS.
 
-| row | limit | from | tt | ss_cold | ff_hot | run, bench |
-|---|---|---|---|---|---|---|
-| dc_mean_negative (FS), at -0.25 FS | at most 0.02 | extracted quantizer, other blocks schematic | 0.0000 | | | hued, modulator_dc_negative |
-| loop_decisions, codes that disagree with x2 | 0 | extracted quantizer, other blocks schematic | 0 | 0 | 0 | hued, modulator_dc |
-| switch_input_ron (ohm) | at most 2000 | schematic | 469 | 1661 | 315 | hued, switch_ron |
-| switch_x1_ron, switch_x2_ron (ohm) | at most 10000 | schematic | 1877 | 6646 | 1260 | hued, switch_ron |
+| row | limit | from | tt | ss_cold | ff_hot | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| decision_time (ns) | at most 4 | extracted | 2.03 | 2.88 | 1.82 | met |
+| offset_sigma_upper (mV) | at most 8 | extracted | 6.01 (sigma of 30 samples) |  |  | met |
+| offset_sigma_lower (mV) | at most 8 | extracted | 4.04 (sigma of 30 samples) |  |  | met |
+| integrator1_phase_margin (deg) | at least 55 | schematic | 73.8 | 87.8 | 62.3 | met |
+| integrator1_cm_phase_margin (deg) | at least 55 | schematic | 68.5 | 71.7 | 64.5 | met |
+| integrator2_phase_margin (deg) | at least 55 | schematic | 82.6 | 88.8 | 78.9 | met |
+| integrator2_cm_phase_margin (deg) | at least 55 | schematic | 65.4 | 67.2 | 63.4 | met |
+| dc_mean_typical (FS) | at most 0.02 | extracted quantizer, other blocks schematic | 0.00391 |  |  | met |
+| dc_mean (FS) | at most 0.02 | extracted quantizer, other blocks schematic | 0.00391 | 0.00391 | 0 | met |
+| power (mW) | at most 5 | extracted quantizer, other blocks schematic | 4.49 |  |  | met |
+| sndr (dB) | at least 78 | model | 86.4 | 86.5 | 85.8 | met |
+| sndr_stretch (dB) | at least 84 (stretch) | model | 86.4 | 86.5 | 85.8 | stretch, met |
+| model_agreement (FS) | at most 0.01 | model against modulator_dc | 0.00391 | 0 | 0 | met |
+| decimator_bench | at most 0 | RTL simulation | 0 |  |  | met |
+| decimator_reset | at most 0 | RTL simulation | 0 |  |  | met |
+| decimator_setup_slack (ns) | at least 0 | routed flow | 13.3 |  |  | met |
+| decimator_hold_slack (ns) | at least 0 | routed flow | 0.152 |  |  | met |
+| decimator_route | at most 0 | routed flow | 0 |  |  | met |
+
+- offset_sigma_upper and offset_sigma_lower are the sigma of 30 mismatch samples at tt.
+- dc_mean_typical is judged at tt alone (the main function on transistors at the typical corner alone).
+- power is judged at tt alone (the specification states power at 1.8 V and 27 C).
+- decimator_bench and decimator_reset are judged at tt alone (logic bench, no analog corner bears on it).
+- decimator_setup_slack and decimator_hold_slack are judged at tt alone (the flow times its own slow and fast corners with a 5% derate).
+- decimator_route is judged at tt alone (the flow's routing checks are corner independent).
+
+The table below holds the project's own rows of `signoff run signoff/hued.toml` (run hued) at commit d682a1f, whose last line was SIGNOFF PASS.
+
+| row | limit | from | tt | ss_cold | ff_hot | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| switch_input_ron (ohm) | at most 2000 | schematic | 469 | 1661 | 315 | met |
+| switch_x1_ron (ohm) | at most 10000 | schematic | 1877 | 6646 | 1260 | met |
+| switch_x2_ron (ohm) | at most 10000 | schematic | 1877 | 6646 | 1260 | met |
+| loop_decisions | at most 0 | extracted quantizer, other blocks schematic | 0 | 0 | 0 | met |
+| dc_mean_negative (FS) | at most 0.02 | extracted quantizer, other blocks schematic | 0 |  |  | met |
+
+- dc_mean_negative is judged at tt alone (mirror of dc_mean_typical through the -1 code).
+
+The table below holds the specification's rows of `signoff run signoff/quantizer.toml` (run quantizer) at commit d682a1f, whose last line was SIGNOFF OPEN.
+
+| row | limit | from | tt | ss_cold | ff_hot | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| decision_time (ns) | at most 4 | extracted | 2.03 | 2.88 | 1.82 | met, open in signoff/pending (tool: signoff holds a row of a drawn ...) |
+
 <!-- end of results -->
 
 The quantizer has zero DRC errors in the kit's KLayout deck and in Magic's
