@@ -25,7 +25,8 @@ FULL_SIGNAL_FS = 0.85
 
 
 def title(kind, params, path, command):
-    return f"Model {kind}, corner {params.corner} ({path})\n{command}"
+    return (f"Model {kind}, corner {params.corner} ({path}),\n"
+            f"amplifier noise terms estimated from .noise\n{command}")
 
 
 # -----------------------------------------------------------------------------
