@@ -47,8 +47,9 @@ class ParameterError(Exception):
 # Parameters
 # -----------------------------------------------------------------------------
 @dataclass(frozen=True)
-class Integrator1:
-    sampling_cap_f: float
+class Integrator:
+    """Terms that both integrators have, from their amplifier, integrating
+    capacitor and split DAC."""
     integrating_cap_f: float
     dc_gain: float
     time_constant_s: float
@@ -58,6 +59,11 @@ class Integrator1:
     noise_bandwidth_hz: float
     flicker_inband_v2: float
     dac_half_mismatch: float
+
+
+@dataclass(frozen=True)
+class Integrator1(Integrator):
+    sampling_cap_f: float
 
     @property
     def a1(self):
@@ -69,18 +75,9 @@ class Integrator1:
 
 
 @dataclass(frozen=True)
-class Integrator2:
+class Integrator2(Integrator):
     x1_cap_f: float
     input_cap_f: float
-    integrating_cap_f: float
-    dc_gain: float
-    time_constant_s: float
-    slew_rate_v_per_s: float
-    swing_v: float
-    thermal_density_v2_per_hz: float
-    noise_bandwidth_hz: float
-    flicker_inband_v2: float
-    dac_half_mismatch: float
 
     @property
     def a2(self):

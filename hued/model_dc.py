@@ -14,7 +14,6 @@ from pathlib import Path
 import numpy as np
 
 from hued import bitstream
-from hued.bitstream import window as window_edges
 from hued.model_bench import make_parameters
 from hued.spice import SpiceError, corner_environment, prepare_deck, run_deck
 
@@ -40,7 +39,7 @@ def window_start(wave, vdd, cycles):
     phase 2 before it, and the previous outputs at the edge before."""
     time = wave["time"]
     half = vdd / 2
-    start, _, falls = window_edges(wave, vdd, settle=0, cycles=cycles)
+    start, _, falls = bitstream.window(wave, vdd, settle=0, cycles=cycles)
     before = bitstream.crossings(time, wave["v(clk)"], half, rising=False)
     before = before[before < start]
     if len(before) == 0:

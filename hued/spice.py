@@ -6,11 +6,12 @@ in $SIGNOFF_NETLIST. The decks under benches/ are written as plain decks, so
 they are copied into the run folder with both included ahead of their own
 lines, and with every relative include made absolute."""
 
-import math
 import os
 import re
 import subprocess
 from pathlib import Path
+
+from hued.config import finite_value
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -48,7 +49,7 @@ def subcircuits(path):
     return names
 
 
-def prepare_deck(deck, header, netlist, folder, extra=()):
+def prepare_deck(deck, header, netlist, folder):
     """Writes deck into folder behind the header and netlist includes. An
     include of a file that defines a cell of the netlist is dropped, because
     the netlist holds that cell as signoff built it (the drawn quantizer)."""
@@ -62,7 +63,6 @@ def prepare_deck(deck, header, netlist, folder, extra=()):
     lines = deck.read_text().splitlines()
 
     out = [lines[0], f".include {header}", f".include {netlist}"]
-    out.extend(extra)
     for line in lines[1:]:
         match = INCLUDE.match(line)
         if match:
@@ -92,12 +92,9 @@ def parse_figures(text):
             continue
         name, value = match.groups()
         try:
-            number = float(value)
-        except ValueError:
-            raise SpiceError(f"unreadable figure line: {line.strip()}") from None
-        if not math.isfinite(number):
-            raise SpiceError(f"figure {name} is not finite: {value}")
-        figures[name] = number
+            figures[name] = finite_value(value)
+        except ValueError as error:
+            raise SpiceError(f"figure {name}: {error}") from None
     return figures
 
 
