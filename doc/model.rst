@@ -107,7 +107,7 @@ at, writes ``params.json`` in its run folder and a copy in
 ``build/model/params_CORNER.json``, then runs the model. Nothing is kept
 between runs. ``tests/cases/model_params_example.json`` holds a hand-made set
 for the tests, not a corner's figures, and ``tests/cases/model_params_tt.json``
-is a copy of the file that the bench wrote at tt (section 7).
+is a copy of the file that the bench wrote at tt (section 8).
 
 The top level holds ``corner``, ``temperature_c``, ``clock_hz``,
 ``full_scale_v``, ``integration_time_s`` and the three groups in the table.
@@ -253,9 +253,10 @@ the window, and the bench prints the difference of the two bitstream means.
 8. Results
 ==========
 
-The parameters and figures below are from ``signoff sim signoff/hued.toml
-model model_dc --corner tt`` and ``--corner ss_cold,ff_hot`` on this tree,
-with the extracted quantizer. Noise terms are estimates from ``.noise``.
+The parameters and figures below are those of the ``model`` and
+``model_dc`` benches in ``signoff run signoff/hued.toml``, run by ``.ci/run``
+on a clean clone of commit 908915a, with the extracted quantizer. Noise terms
+are estimates from ``.noise``.
 
 .. list-table::
    :header-rows: 1
@@ -326,11 +327,11 @@ agreement are listed below.
      - ss_cold
      - ff_hot
    * - in-band noise and distortion, with integrator1 flicker (V^2)
-     - 2.84e-10
+     - 2.86e-10
      - 2.81e-10
      - 3.31e-10
    * - SNDR at -6 dBFS (dB)
-     - 86.46
+     - 86.43
      - 86.50
      - 85.79
    * - model_dc transistor / model bitstream mean (FS)
@@ -345,7 +346,8 @@ agreement are listed below.
 SNDR meets 78 dB and the 84 dB stretch at every corner. A difference of
 0.0039 FS is one code in 256. ``doc/model_spectrum.png`` and
 ``doc/model_sndr_level.png`` were written by ``make sndr-sweep
-MODEL_PARAMS=build/model/params_tt.json`` from the tt file of the same run.
+MODEL_PARAMS=build/model/params_tt.json`` from the tt file of the same
+parameters, which ``tests/cases/model_params_tt.json`` holds.
 SNDR peaks at 90.0 dB near -1 dBFS and collapses at 0 dBFS, where x2 clips.
 
 The ideal loop, run by ``python3 -m hued.model --params
