@@ -129,8 +129,12 @@ and computes each word as a direct dot product of the kernel with the codes
 (section 3), with nothing carried from one word to the next. Every output
 word is compared, from word 0 on, together with the edge at which
 ``valid`` rises. A word that is missing, late, extra or unknown counts as a
-mismatch. The testbench stops with an error if a stream file is missing or
-unreadable.
+mismatch. After every other falling edge ``valid`` must be 0 and ``data``
+must still hold the last word (0 before word 0), and the testbench also
+counts every change of ``data`` between two samples, so that a word that
+changes and changes back is seen too. Each edge at which ``data`` does not
+hold counts as one mismatch. The testbench stops with an error if a stream
+file is missing or unreadable.
 
 The streams are listed in the table below.
 
@@ -189,9 +193,9 @@ shorter than the filter, so they are repeated end to end to 2048 codes, and
 every word that the repeated stream produces is compared, the start-up words
 included. The last word is 515,864 (0.2460 FS).
 
-All 222 words of the eleven streams match the reference
-(``signoff sim signoff/hued.toml decimator --corner tt --out build/signoff/dec_work``,
-``mismatches = 0``).
+All 222 words of the eleven streams match the reference, and ``data`` holds
+between words at every edge (``SIGNOFF_DIR=build/work_decimator/rtl sh
+tests/rtl/run.sh``, working tree on commit ed64b1c, ``mismatches = 0``).
 
 6. Reset test
 =============
@@ -222,9 +226,10 @@ failures).
 
 ``flow/run.py`` runs the platform's stock OpenROAD flow
 (``$FLOW_HOME/Makefile``, sky130hd) with ``flow/config.mk`` and
-``flow/constraint.sdc``, with every output under ``build/flow``, then times
-the routed design with OpenSTA at each corner alone. The settings are listed
-in the table below.
+``flow/constraint.sdc``, with every output under ``build/flow`` (or the
+folder given by ``--work``). It then extracts the routed design twice and
+times it with OpenSTA at each view alone. The settings are listed in the
+table below.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +238,9 @@ in the table below.
    * - Setting
      - Value
    * - Clock
-     - 50 ns on ``clk``, uncertainty 0.25 ns, registers on the falling edge
+     - 50 ns on ``clk``, registers on the falling edge
+   * - Clock uncertainty
+     - 0.25 ns for setup, 0.05 ns for hold
    * - ``code``, ``rst_n``
      - input delay 10 ns (max) and 0.5 ns (min) after the rising edge,
        driven by ``buf_2``, which leaves 15 ns to the falling edge
@@ -243,68 +250,165 @@ in the table below.
    * - Synthesis
      - Yosys with read_slang, ``SYNTH_ARGS = -noabc``
    * - ``CORNERS``
-     - slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``)
+     - slow (``ss_n40C_1v60``) and fast (``ff_n40C_1v95``)
    * - Margins
      - ``HOLD_SLACK_MARGIN = 0.2``, ``SETUP_SLACK_MARGIN = 0.5`` ns
    * - Floorplan
      - ``CORE_UTILIZATION = 40``, ``PLACE_DENSITY = 0.6``, ``OR_SEED = 1``
 
-The two Liberty corners are the slowest and the fastest that the kit ships
-for Hued's range of 1.62 to 1.98 V and -40 to 105 C. Hot is slower than cold
-at 1.60 V in this kit, and 1.95 V is the highest supply it ships. After the
-flow, OpenSTA reads the final netlist and the SPEF that the flow extracts
-with the platform's RC rules, one Liberty file per process, and applies
-``set_timing_derate -early 0.95 -late 1.05``. ``check_setup`` must find no
-unconstrained endpoint, loop or unclocked register. The DRC count is the
-detailed router's last count (its report must list the same number), and
-the antenna count is the last ``check_antennas`` of the routing step, nets and
-pins. A missing file or an unread number stops the script with an error.
+The flow repairs at the slowest and the fastest Liberty views that the kit
+ships for Hued's range of 1.62 to 1.98 V and -40 to 105 C. At 1.60 V the
+cold ss view is the slower one in this kit, and 1.95 V is the highest supply
+it ships. The routed design of the earlier settings, which repaired at
+``ss_100C_1v60``, shows it. Its longest register path took 8.148 ns at
+``ss_n40C_1v60`` against 7.316 ns at ``ss_100C_1v60``, and its ``rst_n``
+recovery slack was 12.579 against 13.239 ns, both with max RC (flow files of
+commit ed64b1c, ``python3 flow/run.py --work build/work_decimator/flow
+--cores 2``, then timed by the present script with ``--skip-flow``).
 
-The results are listed in the table below, from
-``signoff sim signoff/hued.toml decimator_flow --corner tt --out build/signoff/dec_flow``
-(2.5 minutes on three cores for flow and timing).
+A hold check launches and captures on the same clock edge, so clock jitter
+does not enter it, and the hold uncertainty is 0.05 ns. With 0.25 ns for
+hold as well and the flow's hold margin on top, repair after the clock tree
+inserted 223 hold buffers.
+
+After the flow, ``run.py`` extracts ``6_final.odb`` with OpenRCX once with
+the kit's max rules and once with its min rules
+(``rules.openrcx.sky130A.max.calibre`` and ``.min.calibre`` under
+``$PDK_ROOT/sky130A/libs.tech/openlane``). On the earlier routed design the
+max rules gave 5.14 pF of net capacitance in all, the min rules 4.19 pF and
+the platform's typical rules 4.75 pF. The flow's own SPEF, from the typical
+rules, is not used. OpenSTA reads the final netlist, one Liberty file and the
+SPEF of the view's RC in a process of its own, and applies
+``set_timing_derate -early 0.95 -late 1.05``. The views are listed in the
+table below. Both ff views are timed, because their hold slacks lie within
+20 ps of each other.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 20 50
+
+   * - View
+     - RC rules
+     - Role
+   * - ``ss_n40C_1v60``
+     - max
+     - slow, repaired by the flow
+   * - ``ss_100C_1v60``
+     - max
+     - slow
+   * - ``ff_n40C_1v95``
+     - min
+     - fast, repaired by the flow
+   * - ``ff_100C_1v95``
+     - min
+     - fast
+
+``check_setup`` must find no unconstrained endpoint, loop or unclocked
+register at any view. The DRC count is the detailed router's last count (its
+report must list the same number), and the antenna count is the last
+``check_antennas`` of the routing step, nets and pins. A missing file or an
+unread number stops the script with an error. The rows take the worst setup
+and hold slack over the four views.
+
+The results are listed in the table below, from
+``python3 flow/run.py --work build/work_decimator/flow --cores 2`` on the
+working tree of commit ed64b1c, which took 3.4 minutes on two cores for
+flow, extraction and timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
 
    * - Figure
-     - Slow
-     - Fast
-     - Row
+     - ``ss_n40C_1v60``
+     - ``ss_100C_1v60``
+     - ``ff_n40C_1v95``
+     - ``ff_100C_1v95``
    * - Setup slack, derated (ns)
-     - 13.280
-     - 14.127
-     - 13.280
+     - 13.409
+     - 13.851
+     - 14.376
+     - 14.417
    * - Hold slack, derated (ns)
-     - 1.000
-     - 0.152
-     - 0.152
-   * - Detailed-route DRC violations
-     - 
-     - 
+     - 0.750
+     - 0.734
+     - 0.189
+     - 0.208
+   * - Longest register path (ns)
+     - 7.303
+     - 6.653
+     - 1.969
+     - 2.004
+
+The rows read 13.409 ns of setup slack, 0.189 ns of hold slack and no
+routing violation (0 detailed-route DRC violations, 0 antenna nets and
+pins). The worst setup check at every view is the recovery of ``comb1[19]``
+from ``rst_n``. The longest register path, from the clock pin of
+``sample[1]`` to ``integrator1[22]``, leaves more than 40 ns of slack. The
+worst hold path at the ff views runs from ``integrator3[9]`` to
+``delay1[9]``.
+
+The area before and after the hold uncertainty was lowered is listed in the
+table below, from the cell report of the flow's last step. The earlier run
+is the one named above, and the present one is the run of the results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Earlier
+     - Present
+   * - Hold uncertainty (ns)
+     - 0.25
+     - 0.05
+   * - Hold buffers inserted after the clock tree
+     - 223
      - 0
-   * - Antenna violations, nets and pins
-     - 
-     - 
-     - 0
+   * - Timing repair buffers, count
+     - 268
+     - 53
+   * - Timing repair buffers, area (um^2)
+     - 2,600
+     - 479
+   * - Cell area, fill excluded (um^2)
+     - 17,676
+     - 15,524
+   * - Instances, fill excluded
+     - 2,222
+     - 2,005
 
-The worst setup path at both corners is the recovery check from ``rst_n``,
-and the worst hold path at the fast corner runs between two bits of
-``phase``. The routed block has 2,222 instances (17,676 um^2), taps, clock
-tree and repair buffers included, and 2,930 fill cells in a die of
-35,568 um^2.
+The die is 35,568 um^2 in both. Of the 53 buffers left, 27 buffer the ports
+and 26 were inserted during placement, before the clock tree.
 
-8. Planted fault
-================
+8. Planted faults
+=================
 
-``tests/faults/decimator_code11_as_plus_one.patch`` decodes the code with up
-taking priority over dn, so 11 reads as +1. It is a [[fault]] of
-``signoff/hued.toml`` aimed at the ``decimator_bench`` row. The streams
-without code 11 pass under the fault, and code_11, alternating_11, both
-random streams and steps fail, 86 mismatched words in all. The fault check
-was run with ``signoff run signoff/hued.toml --only faults -j 3 --out
-build/signoff/dec_faults``, where the patched copy gave
-``decimator_bench`` 86 against at most 0. That run was stopped after
-20 minutes, while the clean copy was still simulating the other rows, so its
-verdict was not read.
+Both faults are patches of ``rtl/hued_sinc3.sv`` and [[fault]] entries of
+``signoff/hued.toml`` aimed at the ``decimator_bench`` row. They are listed
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Patch
+     - Fault
+     - Result
+   * - ``decimator_code11_as_plus_one.patch``
+     - the code is decoded with up taking priority over dn, so 11 reads as
+       +1
+     - 86 mismatches, in code_11, alternating_11, both random streams and
+       steps
+   * - ``decimator_data_glitch.patch``
+     - ``data`` flips its lowest bit one edge after each word and keeps the
+       flipped word until the next, while every word is right on its
+       ``valid`` edge
+     - 26,865 mismatches, every edge after the first word of each stream
+       that is not a word edge
+
+Each result is from a copy of ``rtl/`` and ``tests/`` patched with
+``patch -p1`` and run with ``sh tests/rtl/run.sh``, on the working tree of
+commit ed64b1c. Both copies gave ``reset_unknowns = 0``. The testbench
+without the check between words gave 0 mismatches on the glitch copy. The
+fault check of ``signoff run`` was not run with the present testbench.

@@ -19,10 +19,11 @@ export SYNTH_ARGS = -noabc
 # Corners
 # -----------------------------------------------------------------------------
 # The slowest and fastest Liberty of the kit within Hued's range of supply
-# and temperature, so that repair sees both.
+# and temperature, so that repair sees both. At 1.60 V the cold ss view is
+# slower than the hot one in this kit.
 LIB_DIR               = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export HOLD_SLACK_MARGIN  = 0.2

@@ -4,7 +4,8 @@
 
 set period 50.0
 create_clock -name clk -period $period [get_ports clk]
-set_clock_uncertainty 0.25 [get_clocks clk]
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold  0.05 [get_clocks clk]
 
 # -----------------------------------------------------------------------------
 # Inputs

@@ -2,9 +2,10 @@
 # =============================================================================
 # run.py : decimator through the stock flow, then timing and violations
 # =============================================================================
-"""Runs ORFS on rtl/hued_sinc3.sv with flow/config.mk, times the routed
-design at the slow and fast corners alone with OpenSTA, and prints
-setup_slack_ns, hold_slack_ns and violations."""
+"""Runs ORFS on rtl/hued_sinc3.sv with flow/config.mk, extracts the routed
+design with the kit's max and min RC rules, times it at each slow and fast
+view alone with OpenSTA, and prints setup_slack_ns, hold_slack_ns and
+violations."""
 
 import argparse
 import os
@@ -18,10 +19,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "hued_sinc3"
 PLATFORM = "sky130hd"
-LIB_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-CORNERS = {
-    "slow": LIB_DIR / "sky130_fd_sc_hd__ss_100C_1v60.lib",
-    "fast": LIB_DIR / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+LIB_DIR = PDK / "libs.ref/sky130_fd_sc_hd/lib"
+RULES_DIR = PDK / "libs.tech/openlane"
+
+# Both ss views are timed, because ss at -40 C is the slower one in this kit.
+VIEWS = {
+    "ss_n40C_1v60": "max",
+    "ss_100C_1v60": "max",
+    "ff_n40C_1v95": "min",
+    "ff_100C_1v95": "min",
 }
 DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
@@ -62,7 +69,43 @@ def stage_dirs(work):
 
 
 # -----------------------------------------------------------------------------
-# Timing, one corner a process
+# Extraction, one RC set a process
+# -----------------------------------------------------------------------------
+RCX_SCRIPT = """\
+read_db {odb}
+define_process_corner -ext_model_index 0 {rc}
+extract_parasitics -ext_model_file {rules}
+write_spef {spef}
+exit
+"""
+
+
+def extract(rc, results, work):
+    odb = results / "6_final.odb"
+    rules = RULES_DIR / f"rules.openrcx.sky130A.{rc}.calibre"
+    for path in (odb, rules):
+        if not path.is_file():
+            raise FlowError(f"missing {path}")
+
+    spef = work / f"6_final_{rc}.spef"
+    spef.unlink(missing_ok=True)
+    script = work / f"rcx_{rc}.tcl"
+    script.write_text(RCX_SCRIPT.format(odb=odb, rc=rc, rules=rules, spef=spef))
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    log = work / f"rcx_{rc}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise FlowError(f"extraction with {rc} RC stopped, see {log}")
+    if re.search(r"^(Error|\[ERROR)", result.stdout + result.stderr, re.MULTILINE):
+        raise FlowError(f"extraction with {rc} RC reported an error, see {log}")
+    if not re.search(r"^\*D_NET ", spef.read_text() if spef.is_file() else "", re.MULTILINE):
+        raise FlowError(f"{spef} holds no net")
+    return spef
+
+
+# -----------------------------------------------------------------------------
+# Timing, one view a process
 # -----------------------------------------------------------------------------
 STA_SCRIPT = """\
 read_liberty {liberty}
@@ -75,6 +118,10 @@ set_timing_derate -early {early}
 set_timing_derate -late {late}
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
+puts "register path begin"
+report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins] \\
+    -format full_clock_expanded -digits 3
+puts "register path done"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "check_setup begin"
 check_setup -verbose -unconstrained_endpoints -no_clock -loops -generated_clocks
@@ -85,10 +132,11 @@ exit
 """
 
 
-def time_corner(corner, liberty, results, work):
+def time_view(corner, spef, results, work):
+    liberty = LIB_DIR / f"sky130_fd_sc_hd__{corner}.lib"
     files = {"netlist": results / "6_final.v",
              "sdc": ROOT / "flow/constraint.sdc",
-             "spef": results / "6_final.spef"}
+             "spef": spef}
     for path in list(files.values()) + [liberty]:
         if not Path(path).is_file():
             raise FlowError(f"missing {path}")
@@ -124,6 +172,18 @@ def time_corner(corner, liberty, results, work):
         raise FlowError(f"no check_setup result in {log}")
     if match.group(1).strip():
         raise FlowError(f"check_setup at the {corner} corner: {match.group(1).strip()}")
+
+    # register path delay from the launching clock pin to the data pin
+    match = re.search(r"^register path begin\n(.*?)^register path done$", result.stdout,
+                      re.MULTILINE | re.DOTALL)
+    report = match.group(1) if match else ""
+    start = re.search(r"^Startpoint: (\S+)", report, re.MULTILINE)
+    launch = start and re.search(rf"^\s*\S+\s+(\S+) [v^] {re.escape(start.group(1))}/",
+                                 report, re.MULTILINE)
+    arrival = re.search(r"^\s*(\S+)\s+data arrival time", report, re.MULTILINE)
+    if not (launch and arrival):
+        raise FlowError(f"no register path in {log}")
+    figures["register_path"] = float(arrival.group(1)) - float(launch.group(1))
     return figures
 
 
@@ -174,11 +234,13 @@ def main(argv=None):
         if not args.skip_flow:
             run_flow(work, args.cores)
         dirs = stage_dirs(work)
+        spefs = {rc: extract(rc, dirs["results"], work) for rc in sorted(set(VIEWS.values()))}
         setup, hold = [], []
-        for corner, liberty in CORNERS.items():
-            figures = time_corner(corner, liberty, dirs["results"], work)
-            print(f"{corner}: setup {figures['worst_setup']:.3f} ns, "
-                  f"hold {figures['worst_hold']:.3f} ns")
+        for corner, rc in VIEWS.items():
+            figures = time_view(corner, spefs[rc], dirs["results"], work)
+            print(f"{corner} {rc} RC: setup {figures['worst_setup']:.3f} ns, "
+                  f"hold {figures['worst_hold']:.3f} ns, "
+                  f"register path {figures['register_path']:.3f} ns")
             setup.append(figures["worst_setup"])
             hold.append(figures["worst_hold"])
         drc_count, antenna_nets, antenna_pins = route_violations(dirs["reports"], dirs["logs"])

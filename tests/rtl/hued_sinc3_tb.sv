@@ -77,9 +77,15 @@ module hued_sinc3_tb;
     int total_mismatches = 0;
     int total_words = 0;
 
+    // every change of data, counted between two samples
+    int data_changes = 0;
+
+    always @(data) data_changes++;
+
     task automatic run_stream(input string name);
         int edges, words, mismatches, expected, j;
         longint want, got;
+        logic [22:0] held;
 
         // reset mid-stream, asynchronously, between clock edges
         #(PERIOD / 3);
@@ -94,6 +100,9 @@ module hued_sinc3_tb;
         expected = (edges - WORD_EDGE - 1) / RATE + 1;
         words = 0;
         mismatches = 0;
+        held = '0;
+        got = 0;
+        data_changes = 0;
         for (int n = 0; n < edges; n++) begin
             code = (n < length) ? stream[n] : 2'b00;
             @(negedge clk);
@@ -103,16 +112,25 @@ module hued_sinc3_tb;
                 j = words;
                 got = longint'($signed(data));
                 want = reference_word(j);
-                if (n != RATE * j + WORD_EDGE || $isunknown(data) || got != want) begin
+                if (n != RATE * j + WORD_EDGE || $isunknown(data) || got != want
+                        || data_changes > 1) begin
                     mismatches++;
                     if (mismatches <= 5)
                         $display("  %s word %0d after edge %0d: %0d, reference %0d",
                                  name, j, n, got, want);
                 end
+                held = data;
                 words++;
-            end else if (valid !== 1'b0) begin
-                mismatches++;
+            end else begin
+                // Between words, data must keep the last word (0 after reset).
+                if (valid !== 1'b0 || data !== held || data_changes != 0) begin
+                    mismatches++;
+                    if (mismatches <= 5)
+                        $display("  %s edge %0d: valid %b, data %0d, holding %0d",
+                                 name, n, valid, $signed(data), $signed(held));
+                end
             end
+            data_changes = 0;
         end
         if (words != expected) begin
             $display("  %s: %0d words, %0d expected", name, words, expected);
