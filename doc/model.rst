@@ -20,7 +20,7 @@ transfer their charge in phase 2 with the DAC at v[n].
 
 The code reads the loop as follows, where FS is the full scale, d1 and d2 the
 zero-code errors of the split DAC, and n1 and n2 the noise of each
-integrator's input, scaled by its branch coefficients::
+integrator's input, scaled by its branch coefficients (section 2)::
 
     up[n] = 1 if x2[n] > Tu(up[n-1]), else 0
     dn[n] = 1 if x2[n] < Tl(dn[n-1]), else 0
@@ -67,18 +67,21 @@ Each term and the parameter that sets it are listed in the table.
      - caps, ``temperature_c``
      - white, per-sample variance 4kT/C at the branch input, with C = Cs1 for
        integrator1 and Cs2a and Cs2b each for their own branch of integrator2
+       (n1 = a1 e1, n2 = a2 e2a + b2 e2b)
    * - amplifier thermal noise (estimate)
-     - ``thermal_density_v2_per_hz`` (S), ``noise_bandwidth_hz`` (B)
-     - white, per-sample variance S B at the integrator's input branch (u
-       through a1 for integrator1 and through b2 for integrator2)
+     - ``thermal_sampled_v2`` (N)
+     - white, per-sample variance N, the amplifier's noise across the
+       sampling capacitors when phase 2 ends (section 7). It enters through
+       every capacitor on the summing node in phase 2, a1 for integrator1 and
+       a2 + b2 for integrator2
    * - integrator1 flicker (estimate)
      - ``integrator1.flicker_inband_v2``
      - added to the in-band noise power when SNDR is taken, never injected in
        time, so that it is counted once
    * - integrator2 flicker (estimate)
      - ``integrator2.flicker_inband_v2``
-     - injected in time through b2 as a sequence shaped in the frequency domain
-       to the density K/f, with K = flicker_inband_v2 / ln(78.125 kHz / 1 Hz)
+     - injected in time through a2 + b2 as a sequence shaped in the frequency
+       domain to the density K/f, with K = flicker_inband_v2 / ln(78.125 kHz / 1 Hz)
    * - comparator offset and hysteresis
      - ``trip_after_asserted_v``, ``trip_after_released_v``
      - each comparator trips at the level set by its own previous output (up
@@ -123,8 +126,7 @@ The slew rate and the swing are those of the differential output.
    * - ``integrator1``
      - ``sampling_cap_f`` (Cs1), ``integrating_cap_f`` (Ci1), ``dc_gain``,
        ``time_constant_s``, ``slew_rate_v_per_s``, ``swing_v``,
-       ``thermal_density_v2_per_hz``, ``noise_bandwidth_hz``,
-       ``flicker_inband_v2``, ``dac_half_mismatch``
+       ``thermal_sampled_v2``, ``flicker_inband_v2``, ``dac_half_mismatch``
      - capacitors from ``spice/hued_integrator1.spice``, amplifier figures
        and noise estimates from block benches
    * - ``integrator2``
@@ -141,8 +143,7 @@ Loading fails with ``ParameterError``, and the command line exits non-zero,
 on a missing file, a file that is not JSON, a missing or unknown key, a value
 that is not a finite number, or a value out of its physical range. The range
 checks are a positive capacitance, clock, full scale, time constant, slew
-rate and swing, a DC gain above 1, no negative density, bandwidth or flicker
-power, a half mismatch between -1 and 1, a temperature above 0 K, an
+rate and swing, a DC gain above 1, no negative noise power, a half mismatch between -1 and 1, a temperature above 0 K, an
 integration time shorter than a clock cycle, and every upper trip level
 above every lower one.
 
@@ -162,26 +163,54 @@ table.
    * - Bins
      - Use
    * - 0 to 2
-     - DC and its spread by the window, left out
+     - DC and its spread by the window, filled with the noise floor
    * - 15 to 19
-     - signal, the tone and two bins either side
+     - signal, the tone and two bins either side, filled with the noise floor
    * - 3 to 14 and 20 to 256
      - noise and distortion
+   * - 3 to 14 and 20 to 31
+     - noise floor, their mean power
 
-No noise is put back for the bins that are left out. SNDR is the signal
-power over the sum of the noise and distortion bins and integrator1's flicker
-term. A level in dBFS is the sine's peak against the full scale, so -6 dBFS
-is a peak of 0.50 V and a power of 0.126 V^2.
+The eight bins that hold DC and the tone get the mean power of the floor
+bins as their noise, so the noise counted spans the whole band from 0 to
+78.125 kHz, as the flicker term of integrator1 does (1 Hz to 78 kHz). At
+low frequency the quantization noise is far below the white input noise,
+so the floor bins hold the level that the eight bins would show. The
+in-band noise is the sum of the noise bins, the filled bins and
+integrator1's flicker term.
+
+Each noise draw gives a different SNDR (sigma about 0.4 dB at -6 dBFS), so
+the figure comes from 32 draws, seeds 1 to 32. The signal power and the
+in-band noise power are each averaged over the draws, and SNDR is the ratio
+of the two means. The lowest SNDR of a single draw and the sigma of the
+draws' SNDR are given alongside. A level in dBFS is the sine's peak against
+the full scale, so -6 dBFS is a peak of 0.50 V and a power of 0.126 V^2.
 
 5. Commands
 ===========
 
 ``python3 -m hued.model --params FILE [--level-dbfs -6] [--seed 1]
-[--spectrum OUT.npz]`` prints the parameters it used, the FFT settings and
-each noise term on lines that hold no ``=`` or ``:``, then one line
-``sndr_db = X``. ``--ideal`` runs the plain difference equations at the
-file's clock and full scale instead. ``--spectrum`` writes the bin
-frequencies and powers to a NumPy archive.
+[--seeds 32] [--spectrum OUT.npz]`` prints the parameters it used, the FFT
+settings and each noise term on lines that hold no ``=`` or ``:``, then the
+figures in the table. ``--seed`` is the first seed and ``--seeds`` the number
+of draws. ``--ideal`` runs the plain difference equations at the file's clock
+and full scale instead. ``--spectrum`` writes the bin frequencies and the
+powers averaged over the draws to a NumPy archive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``sndr_db``
+     - SNDR from the signal and in-band noise powers averaged over the draws
+   * - ``sndr_lowest_seed_db``
+     - SNDR of the worst single draw
+   * - ``sndr_seed_sigma_db``
+     - sigma of the draws' SNDR
+
+The ``model`` bench runs the model with its defaults and refuses fewer than
+32 draws. ``make sndr-sweep`` averages over the same 32 draws at each level.
 
 ``make sndr-sweep`` runs the model from -80 dBFS to 0 dBFS, past the 0.85 FS
 up to which full SNDR is stated, on the file named by ``MODEL_PARAMS``
@@ -231,8 +260,16 @@ ngspice thread. Each deck is a plain ngspice deck in ``benches/``.
        largest output up to which it stays within 1% (and 2 mV) of ten times
        the input, in 20 mV steps
    * - ``model_noise.sp``
-     - white density from 1 to 100 MHz and flicker from 1 Hz to 78 kHz of
-       each amplifier alone, both estimates from ``.noise``
+     - flicker from 1 Hz to 78 kHz of each amplifier alone, an estimate from
+       ``.noise``, less the white part, which is the density at 10 MHz over
+       the band
+   * - ``model_phase2_noise1.sp``, ``model_phase2_noise2.sp``
+     - the amplifier's noise across its sampling capacitors, each integrator
+       in phase 2 with its own network and load (see below), from
+       ``.noise`` between 78.125 kHz and 9.8 GHz. The bench sums the totals of
+       the amplifier's own devices, so the switches' noise, which kT/C holds,
+       is left out, and it fails unless the run reaches ten times the loop's
+       noise bandwidth from the loop deck
    * - ``model_comparators.sp``
      - trip points of both comparators after an asserted and after a
        released output, by ten halvings of a 96 mV window (94 uV)
@@ -242,6 +279,24 @@ ngspice thread. Each deck is a plain ngspice deck in ``benches/``.
        the model takes three sigma
    * - ``clockgen_timing.sp``
      - width of phase 2 as the integration time
+
+The state keeps the charge that the sampling capacitors carry away when
+their switches open at the end of phase 2, so the amplifier's thermal term is
+the noise across those capacitors at that moment. The output noise of the
+loop is larger, because the feedback factor divides it down to the summing
+node and the switches' resistance filters it again before it reaches the
+capacitors. In band the density across Cs1 equals the amplifier's
+input-referred density, and above 100 MHz the loop and the switches roll it
+off. In a tt run of the same circuit written out by frequency, the part
+above 1 GHz was about 1% of the total. Each phase-2 deck gives its summing
+nodes 10 Mohm to vcmi and 1 Gohm from the outputs, both noiseless, with a
+nodeset and 1 Tohm from every node to ground (``rshunt``), and the bench
+rejects a run whose operating point fell back to pseudo-transient stepping.
+The extracted quantizer kept ``.noise`` from finding its operating point at
+ss_cold and ff_hot, so the integrator2 deck loads x2 with the quantizer's
+phase-2 path alone, the tracking switches and Cx of both threshold networks
+with their top plates held at vrefp, copied from
+``spice/hued_quantizer.spice`` without its wiring.
 
 ``model_dc`` (``hued/model_dc.py``) makes its own parameters the same way,
 runs ``benches/model_dc.sp``, which is the ``modulator_dc`` stimulus at
@@ -253,10 +308,14 @@ the window, and the bench prints the difference of the two bitstream means.
 8. Results
 ==========
 
-The parameters and figures below are those of the ``model`` and
-``model_dc`` benches in ``signoff run signoff/hued.toml``, run by ``.ci/run``
-on a clean clone of commit 908915a, with the extracted quantizer. Noise terms
-are estimates from ``.noise``.
+The parameters and model figures below are those of ``signoff sim
+signoff/hued.toml model --corner CORNER --out build/work_model/CORNER``, run
+at tt, ss_cold and ff_hot on the working tree of commit ed64b1c with the
+seed-averaged figure, the filled band and the phase-2 noise decks in place
+(not yet committed), with the extracted quantizer. Every figure that these
+runs share with the clean-clone ``signoff run signoff/hued.toml`` of commit
+908915a came out the same. The ``model_dc`` figures are those of that
+earlier run and were not rerun. Noise terms are estimates from ``.noise``.
 
 .. list-table::
    :header-rows: 1
@@ -281,10 +340,10 @@ are estimates from ``.noise``.
      - 1.78
      - 1.40
      - 1.80
-   * - integrator1 white density (V^2/Hz) / noise bandwidth (MHz)
-     - 3.73e-17 / 157
-     - 2.55e-17 / 219
-     - 5.36e-17 / 142
+   * - integrator1 amplifier noise across Cs1, phase 2 (V^2)
+     - 5.23e-9
+     - 3.25e-9
+     - 8.29e-9
    * - integrator1 flicker, 1 Hz to 78 kHz (V^2)
      - 3.21e-11
      - 2.70e-11
@@ -301,6 +360,10 @@ are estimates from ``.noise``.
      - 1.76
      - 1.40
      - 1.72
+   * - integrator2 amplifier noise across Cs2a and Cs2b, phase 2 (V^2)
+     - 1.48e-8
+     - 1.03e-8
+     - 2.18e-8
    * - DAC half mismatch, three sigma, integrator1 / integrator2
      - 0.107% / 0.254%
      - 0.106% / 0.251%
@@ -316,8 +379,12 @@ are estimates from ``.noise``.
 
 The comparators show no hysteresis within the 94 uV step of the search, so
 the trip points after an asserted and after a released output are equal
-except for one step at ff_hot. The model's figures at -6 dBFS and the DC
-agreement are listed below.
+except for one step at ff_hot. The former thermal term, the input density at
+10 MHz times the loop's noise bandwidth, gave 5.84e-9, 5.60e-9 and
+7.63e-9 V^2 for integrator1, so it was 12% high at tt, 73% high at ss_cold
+and 8% low at ff_hot, because the density is not flat up to the noise
+bandwidth. The model's figures at -6 dBFS and the DC agreement are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -326,14 +393,22 @@ agreement are listed below.
      - tt
      - ss_cold
      - ff_hot
-   * - in-band noise and distortion, with integrator1 flicker (V^2)
-     - 2.86e-10
-     - 2.81e-10
-     - 3.31e-10
-   * - SNDR at -6 dBFS (dB)
-     - 86.43
-     - 86.50
-     - 85.79
+   * - in-band noise and distortion, with integrator1 flicker, mean of 32 draws (V^2)
+     - 3.15e-10
+     - 2.70e-10
+     - 3.78e-10
+   * - SNDR at -6 dBFS, from the mean powers of 32 draws (dB)
+     - 86.00
+     - 86.67
+     - 85.21
+   * - lowest draw (dB)
+     - 85.03
+     - 85.69
+     - 84.49
+   * - sigma of the draws (dB)
+     - 0.44
+     - 0.47
+     - 0.34
    * - model_dc transistor / model bitstream mean (FS)
      - 0.24609 / 0.25000
      - 0.24609 / 0.24609
@@ -343,12 +418,15 @@ agreement are listed below.
      - 0
      - 0
 
-SNDR meets 78 dB and the 84 dB stretch at every corner. A difference of
-0.0039 FS is one code in 256. ``doc/model_spectrum.png`` and
+SNDR meets 78 dB and the 84 dB stretch at every corner, and so does the
+lowest draw. A difference of 0.0039 FS is one code in 256.
+``tests/cases/model_params_tt.json`` is the tt file of these runs
+(``build/work_model/tt``). ``doc/model_spectrum.png`` and
 ``doc/model_sndr_level.png`` were written by ``make sndr-sweep
-MODEL_PARAMS=build/model/params_tt.json`` from the tt file of the same
-parameters, which ``tests/cases/model_params_tt.json`` holds.
-SNDR peaks at 90.0 dB near -1 dBFS and collapses at 0 dBFS, where x2 clips.
+MODEL_PARAMS=build/model/params_tt.json`` before these changes, from one
+seed and the former noise terms of the clean-clone tt file, and have not
+been rerun. In them SNDR peaks at 90.0 dB near -1 dBFS and collapses at
+0 dBFS, where x2 clips.
 
 The ideal loop, run by ``python3 -m hued.model --params
 tests/cases/model_params_example.json --ideal`` (clock and full scale from
@@ -376,6 +454,7 @@ ideal-loop table (about 89 dB, 0.53 V and 0.58 V).
 ``tests/faults/ota1_cc_tenfold.patch`` draws both compensation capacitors of
 ``hued_ota1`` 380 um wide instead of 38 um. The amplifier stays stable, but
 at tt the ``model`` bench then measures a slew rate of 19.7 V/us and a time
-constant of 22.7 ns, and the model gives 71.05 dB (``signoff sim
-signoff/hued.toml model --corner tt`` on a patched copy), so the ``sndr``
-row fails.
+constant of 22.7 ns, and the model gives 70.91 dB from 32 draws, lowest
+69.78 dB, sigma 0.51 dB (``signoff sim signoff/hued.toml model --corner tt``
+on a copy of the working tree of section 8 with the patch applied and
+``make netlist`` rerun), so the ``sndr`` row fails.

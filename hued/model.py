@@ -36,6 +36,8 @@ TONE_BIN = 17
 BAND_BIN = RECORD // (2 * OSR)
 DC_BINS = 3
 TONE_HALF_WIDTH = 2
+FLOOR_BIN = 32
+SEEDS = range(1, 33)
 FLICKER_LOW_HZ = 1.0
 
 
@@ -55,8 +57,7 @@ class Integrator:
     time_constant_s: float
     slew_rate_v_per_s: float
     swing_v: float
-    thermal_density_v2_per_hz: float
-    noise_bandwidth_hz: float
+    thermal_sampled_v2: float
     flicker_inband_v2: float
     dac_half_mismatch: float
 
@@ -136,8 +137,7 @@ INTEGRATOR_RANGES = {
     "time_constant_s": POSITIVE,
     "slew_rate_v_per_s": POSITIVE,
     "swing_v": POSITIVE,
-    "thermal_density_v2_per_hz": NOT_NEGATIVE,
-    "noise_bandwidth_hz": NOT_NEGATIVE,
+    "thermal_sampled_v2": NOT_NEGATIVE,
     "flicker_inband_v2": NOT_NEGATIVE,
 }
 
@@ -149,8 +149,8 @@ def ideal_parameters(clock_hz=20.0e6, full_scale_v=1.0):
     loaded file can never hold these values."""
     infinite = math.inf
     common = dict(dc_gain=infinite, time_constant_s=0.0, slew_rate_v_per_s=infinite,
-                  swing_v=infinite, thermal_density_v2_per_hz=0.0, noise_bandwidth_hz=0.0,
-                  flicker_inband_v2=0.0, dac_half_mismatch=0.0)
+                  swing_v=infinite, thermal_sampled_v2=0.0, flicker_inband_v2=0.0,
+                  dac_half_mismatch=0.0)
     threshold = 0.25 * full_scale_v
     return Parameters(
         corner="ideal", temperature_c=-ZERO_CELSIUS, clock_hz=clock_hz, full_scale_v=full_scale_v,
@@ -165,7 +165,7 @@ def ideal_parameters(clock_hz=20.0e6, full_scale_v=1.0):
 def noiseless(params):
     """The same loop with every noise term set to zero, kT/C by a temperature
     of absolute zero."""
-    quiet = dict(thermal_density_v2_per_hz=0.0, noise_bandwidth_hz=0.0, flicker_inband_v2=0.0)
+    quiet = dict(thermal_sampled_v2=0.0, flicker_inband_v2=0.0)
     return replace(params, temperature_c=-ZERO_CELSIUS,
                    integrator1=replace(params.integrator1, **quiet),
                    integrator2=replace(params.integrator2, **quiet))
@@ -322,11 +322,11 @@ def noise_terms(params):
     first, second = params.integrator1, params.integrator2
     return NoiseTerms(
         ktc1=4 * BOLTZMANN * kelvin / first.sampling_cap_f,
-        thermal1=first.thermal_density_v2_per_hz * first.noise_bandwidth_hz,
+        thermal1=first.thermal_sampled_v2,
         flicker1_inband=first.flicker_inband_v2,
         ktc2_x1=4 * BOLTZMANN * kelvin / second.x1_cap_f,
         ktc2_input=4 * BOLTZMANN * kelvin / second.input_cap_f,
-        thermal2=second.thermal_density_v2_per_hz * second.noise_bandwidth_hz,
+        thermal2=second.thermal_sampled_v2,
         flicker2_inband=second.flicker_inband_v2,
         band_hz=params.band_hz)
 
@@ -343,8 +343,10 @@ def flicker_sequence(rng, count, density_at_1hz, clock_hz):
 
 def input_noise(params, count, seed):
     """Noise at the two integrators' inputs, in volts, scaled by the branch
-    coefficients. The draws come in a fixed order whatever the variances, so
-    a changed term leaves the others' sequences as they were."""
+    coefficients. Each kT/C term enters through its own capacitor's branch,
+    and each amplifier's noise through every capacitor on its summing node in
+    phase 2 (a1, and a2 + b2). The draws come in a fixed order whatever the
+    variances, so a changed term leaves the others' sequences as they were."""
     rng = np.random.default_rng(seed)
     terms = noise_terms(params)
     ktc1 = rng.standard_normal(count) * math.sqrt(terms.ktc1)
@@ -356,7 +358,7 @@ def input_noise(params, count, seed):
 
     second = params.integrator2
     first_sum = params.integrator1.a1 * (ktc1 + thermal1)
-    second_sum = second.a2 * ktc2_x1 + second.b2 * (ktc2_input + thermal2 + flicker2)
+    second_sum = second.a2 * ktc2_x1 + second.b2 * ktc2_input + (second.a2 + second.b2) * (thermal2 + flicker2)
     return first_sum, second_sum
 
 
@@ -465,9 +467,33 @@ class Measurement:
     sndr_db: float
     signal_v2: float
     noise_v2: float
+    floor_v2: float
     flicker_v2: float
     frequency_hz: np.ndarray
     power_v2: np.ndarray
+
+    @property
+    def inband_v2(self):
+        """Noise and distortion over the whole band, integrator1 flicker included."""
+        return self.noise_v2 + self.floor_v2 + self.flicker_v2
+
+
+@dataclass
+class Spread:
+    """SNDR over several noise draws. sndr_db is the ratio of the mean signal
+    power to the mean in-band noise power, and each draw's own SNDR gives the
+    lowest and the sigma."""
+    sndr_db: float
+    lowest_db: float
+    lowest_seed: int
+    sigma_db: float
+    seeds: list
+    draws_db: np.ndarray
+    signal_v2: float
+    inband_v2: float
+    power_v2: np.ndarray
+    frequency_hz: np.ndarray
+    first: Run
 
 
 def tone(level_dbfs, full_scale_v, count=SETTLE + RECORD):
@@ -490,14 +516,18 @@ def spectrum(output_v):
     return power
 
 
+def ratio_db(signal, noise):
+    return 10 * math.log10(signal / noise) if signal > 0 and noise > 0 else math.inf
+
+
 def measure(codes, full_scale_v, clock_hz, flicker_inband_v2=0.0):
     """SNDR of the last RECORD codes (65536-point FFT, periodic Hann window,
-    tone in bin 17). The band is bins 0 to 256, that is fs / (2 OSR). Bins 0
-    to 2 hold DC and the window's spread of it, and bins 15 to 19 hold the
-    tone, whose sum is the signal power. Neither group is counted as noise,
-    and no noise is put back for them. Every other bin in band is noise and
-    distortion, to which integrator1's flicker term is added before the
-    ratio is taken."""
+    tone in bin 17). The band is bins 0 to 256, that is 0 to fs / (2 OSR).
+    Bins 0 to 2 hold DC and the window's spread of it, and bins 15 to 19
+    hold the tone, whose sum is the signal power. For those eight bins the
+    mean noise of the other bins below FLOOR_BIN is put back, so that the
+    noise spans the whole band, as integrator1's flicker term (1 Hz to
+    78 kHz) does, which is added before the ratio is taken."""
     power = spectrum(np.asarray(codes, dtype=float) * full_scale_v)
     frequency = np.arange(len(power)) * clock_hz / RECORD
 
@@ -505,12 +535,14 @@ def measure(codes, full_scale_v, clock_hz, flicker_inband_v2=0.0):
     noise_bins = np.ones(BAND_BIN + 1, dtype=bool)
     noise_bins[:DC_BINS] = False
     noise_bins[tone_bins] = False
+    floor_bins = noise_bins.copy()
+    floor_bins[FLOOR_BIN:] = False
 
     signal = float(np.sum(power[tone_bins]))
     noise = float(np.sum(power[:BAND_BIN + 1][noise_bins]))
-    total = noise + flicker_inband_v2
-    sndr = 10 * math.log10(signal / total) if signal > 0 and total > 0 else math.inf
-    return Measurement(sndr_db=sndr, signal_v2=signal, noise_v2=noise,
+    floor = float(np.mean(power[:BAND_BIN + 1][floor_bins])) * np.count_nonzero(~noise_bins)
+    sndr = ratio_db(signal, noise + floor + flicker_inband_v2)
+    return Measurement(sndr_db=sndr, signal_v2=signal, noise_v2=noise, floor_v2=floor,
                        flicker_v2=flicker_inband_v2, frequency_hz=frequency, power_v2=power)
 
 
@@ -524,17 +556,42 @@ def run_tone(params, level_dbfs=-6.0, seed=1, toggle_flips=True):
     return run, result
 
 
+def run_seeds(params, level_dbfs=-6.0, seeds=SEEDS, toggle_flips=True):
+    """The tone run once for each seed. Powers are averaged before the ratio
+    is taken, so the figure is that of the mean noise, not the mean of dB."""
+    seeds = list(seeds)
+    if not seeds:
+        raise ValueError("at least one seed is needed")
+    signal, inband, power, draws, first = [], [], 0.0, [], None
+    for seed in seeds:
+        run, result = run_tone(params, level_dbfs, seed, toggle_flips)
+        first = first or run
+        signal.append(result.signal_v2)
+        inband.append(result.inband_v2)
+        power = power + result.power_v2
+        draws.append(result.sndr_db)
+    draws = np.array(draws)
+    lowest = int(np.argmin(draws))
+    return Spread(sndr_db=ratio_db(float(np.mean(signal)), float(np.mean(inband))),
+                  lowest_db=float(draws[lowest]), lowest_seed=seeds[lowest],
+                  sigma_db=float(np.std(draws, ddof=1)) if len(draws) > 1 else 0.0,
+                  seeds=seeds, draws_db=draws, signal_v2=float(np.mean(signal)),
+                  inband_v2=float(np.mean(inband)), power_v2=power / len(seeds),
+                  frequency_hz=result.frequency_hz, first=first)
+
+
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
-def report(path, params, level_dbfs, seed, run, result, ideal):
-    """Lines for the log. None holds '=' or ':', because only the sndr_db
-    line may read as a figure."""
+def report(path, params, level_dbfs, spread, ideal):
+    """Lines for the log. None holds '=' or ':', because only the figure
+    lines may read as figures."""
     first, second = params.integrator1, params.integrator2
     pole1, _ = integrator_leak(first.dc_gain, first.sampling_ratio)
     pole2, _ = integrator_leak(second.dc_gain, second.sampling_ratio)
     terms = noise_terms(params)
     band = params.band_hz
+    run = spread.first
     lines = [
         f"hued model with parameters from {path}" + (" (ideal loop, file's terms unused)" if ideal else ""),
         f"corner {params.corner}, {params.temperature_c:g} C, clock {params.clock_hz:.4g} Hz, "
@@ -551,22 +608,25 @@ def report(path, params, level_dbfs, seed, run, result, ideal):
         f"lower comparator trips at {params.comparators.lower.trip_after_asserted_v:.4g} V "
         f"after asserted, {params.comparators.lower.trip_after_released_v:.4g} V after released",
         f"input sine at {level_dbfs:g} dBFS, {TONE_BIN} cycles in the record "
-        f"({TONE_BIN * params.clock_hz / RECORD:.4g} Hz), seed {seed}",
+        f"({TONE_BIN * params.clock_hz / RECORD:.4g} Hz)",
         f"FFT of {RECORD} codes after {SETTLE} settling cycles, periodic Hann window",
-        f"band bins 0 to {BAND_BIN} ({band:.6g} Hz), DC bins 0 to {DC_BINS - 1} and tone bins "
-        f"{TONE_BIN - TONE_HALF_WIDTH} to {TONE_BIN + TONE_HALF_WIDTH} not counted as noise",
+        f"band bins 0 to {BAND_BIN} (0 to {band:.6g} Hz), DC bins 0 to {DC_BINS - 1} and tone bins "
+        f"{TONE_BIN - TONE_HALF_WIDTH} to {TONE_BIN + TONE_HALF_WIDTH} filled with the mean noise "
+        f"of the other bins below {FLOOR_BIN}",
         "noise terms, per-sample variance at the integrator input and its in-band share (V^2)",
         f"  integrator1 kT/C, 4kT/Cs1                {terms.ktc1:.3e}  in band {terms.ktc1 / OSR:.3e}",
         f"  integrator1 amplifier thermal, estimate  {terms.thermal1:.3e}  in band {terms.thermal1 / OSR:.3e}",
-        f"  integrator1 amplifier flicker, estimate  added in band {terms.flicker1_inband:.3e}",
+        f"  integrator1 amplifier flicker, estimate  added in band {terms.flicker1_inband:.3e} (1 Hz to 78 kHz)",
         f"  integrator2 kT/C, 4kT/Cs2a               {terms.ktc2_x1:.3e}  shaped by the loop",
         f"  integrator2 kT/C, 4kT/Cs2b               {terms.ktc2_input:.3e}  shaped by the loop",
-        f"  integrator2 amplifier thermal, estimate  {terms.thermal2:.3e}  shaped by the loop",
+        f"  integrator2 amplifier thermal, estimate  {terms.thermal2:.3e}  through a2 + b2, shaped by the loop",
         f"  integrator2 amplifier flicker, estimate  {terms.flicker2_inband:.3e} in band before shaping, "
-        f"density {terms.flicker2_density_at_1hz:.3e}/f V^2/Hz",
-        f"signal {result.signal_v2:.4e} V^2, noise and distortion in band {result.noise_v2:.4e} V^2, "
-        f"with integrator1 flicker {result.noise_v2 + result.flicker_v2:.4e} V^2",
-        f"state peaks in the record, x1 {np.max(np.abs(run.x1[-RECORD:])):.3f} V, "
+        f"density {terms.flicker2_density_at_1hz:.3e}/f V^2/Hz, through a2 + b2",
+        f"seeds {spread.seeds[0]} to {spread.seeds[-1]} ({len(spread.seeds)} draws), powers averaged "
+        f"before the ratio, lowest at seed {spread.lowest_seed}",
+        f"signal {spread.signal_v2:.4e} V^2, noise and distortion in band with integrator1 flicker "
+        f"{spread.inband_v2:.4e} V^2, both averaged over the seeds",
+        f"state peaks in the first seed's record, x1 {np.max(np.abs(run.x1[-RECORD:])):.3f} V, "
         f"x2 {np.max(np.abs(run.x2[-RECORD:])):.3f} V",
     ]
     return lines
@@ -576,8 +636,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="SNDR of the Hued behavioural model")
     parser.add_argument("--params", required=True, help="parameter file (JSON)")
     parser.add_argument("--level-dbfs", type=float, default=-6.0)
-    parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--spectrum", help="write the spectrum to this .npz file")
+    parser.add_argument("--seed", type=int, default=SEEDS[0], help="first seed")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="number of seeds")
+    parser.add_argument("--spectrum", help="write the seed-averaged spectrum to this .npz file")
     parser.add_argument("--ideal", action="store_true",
                         help="run the plain difference equations at the file's clock and full scale")
     args = parser.parse_args(argv)
@@ -590,23 +651,28 @@ def main(argv=None):
     if args.level_dbfs > 6.0 or not math.isfinite(args.level_dbfs):
         print(f"model: level {args.level_dbfs} dBFS is out of range", file=sys.stderr)
         return 1
+    if args.seeds < 1:
+        print(f"model: {args.seeds} seeds, at least one is needed", file=sys.stderr)
+        return 1
 
     used = ideal_parameters(params.clock_hz, params.full_scale_v) if args.ideal else params
-    run, result = run_tone(used, args.level_dbfs, args.seed)
-    if not math.isfinite(result.sndr_db):
+    spread = run_seeds(used, args.level_dbfs, range(args.seed, args.seed + args.seeds))
+    if not math.isfinite(spread.sndr_db) or not math.isfinite(spread.lowest_db):
         print("model: no noise in band, SNDR is not finite", file=sys.stderr)
         return 1
 
     if args.spectrum:
-        np.savez_compressed(args.spectrum, frequency_hz=result.frequency_hz,
-                            power_v2=result.power_v2, sndr_db=result.sndr_db,
-                            level_dbfs=args.level_dbfs, seed=args.seed,
+        np.savez_compressed(args.spectrum, frequency_hz=spread.frequency_hz,
+                            power_v2=spread.power_v2, sndr_db=spread.sndr_db,
+                            level_dbfs=args.level_dbfs, seeds=np.array(spread.seeds),
                             corner=used.corner, full_scale_v=used.full_scale_v,
                             band_hz=used.band_hz, params=str(args.params))
 
-    for line in report(args.params, used, args.level_dbfs, args.seed, run, result, args.ideal):
+    for line in report(args.params, used, args.level_dbfs, spread, args.ideal):
         print(line)
-    print(f"sndr_db = {result.sndr_db:.2f}")
+    print(f"sndr_db = {spread.sndr_db:.2f}")
+    print(f"sndr_lowest_seed_db = {spread.lowest_db:.2f}")
+    print(f"sndr_seed_sigma_db = {spread.sigma_db:.2f}")
     return 0
 
 

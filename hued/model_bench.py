@@ -7,6 +7,8 @@ SNDR. Nothing is cached, so every run makes its own parameters."""
 
 import argparse
 import json
+import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -18,6 +20,12 @@ CLOCK_HZ = 20e6
 # Three sigma of the split halves' mismatch, from thirty pairs at the run's seed
 MISMATCH_SIGMAS = 3
 
+# The phase-2 noise runs must reach ten times each loop's noise bandwidth.
+NOISE_SPAN = 10
+
+AMPLIFIERS = {1: "xota1", 2: "xota2"}
+TOTAL = re.compile(r"^\s*onoise_total\.(\S+)\s*=\s*(\S+)\s*$")
+
 INTEGRATOR_FIGURES = ("dc_gain_db", "integrating_cap_f", "time_constant_s",
                       "slew_rate_v_per_s", "noise_bandwidth_hz")
 
@@ -28,6 +36,8 @@ DECKS = {
     "noise":       ("benches/model_noise.sp",
                     ("thermal_density_v2_per_hz1", "flicker_inband_v21",
                      "thermal_density_v2_per_hz2", "flicker_inband_v22")),
+    "phase2_noise1": ("benches/model_phase2_noise1.sp", ("noise_low_hz", "noise_top_hz")),
+    "phase2_noise2": ("benches/model_phase2_noise2.sp", ("noise_low_hz", "noise_top_hz")),
     "comparators": ("benches/model_comparators.sp",
                     ("upper_after_asserted_v", "upper_after_released_v",
                      "lower_after_asserted_v", "lower_after_released_v")),
@@ -40,24 +50,67 @@ DECKS = {
 # -----------------------------------------------------------------------------
 # Block simulations
 # -----------------------------------------------------------------------------
+def amplifier_noise(path, instance):
+    """Sum of the noise powers (V^2) of every device inside the top-level
+    instance, from the totals that ngspice printed after a .noise run. A
+    device's total is a line whose name is no other line's name with one
+    more field, which leaves out the parts of each device."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no noise totals at {path}")
+    totals = {}
+    for line in path.read_text().splitlines():
+        match = TOTAL.match(line)
+        if match:
+            try:
+                totals[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"{path.name}: {line.strip()} is not a number") from None
+    devices = [name for name in totals if name.rsplit(".", 1)[0] not in totals]
+    inside = [name for name in devices if instance in name.split(".")]
+    if not inside:
+        raise SpiceError(f"{path.name} holds no device of {instance}")
+    power = sum(totals[name] ** 2 for name in inside)
+    if not math.isfinite(power):
+        raise SpiceError(f"{path.name}: the noise of {instance} is not finite")
+    return power
+
+
 def simulate_blocks(environment, folder):
     figures = {}
     for block, (deck, wanted) in DECKS.items():
         path = prepare_deck(deck, environment["SIGNOFF_HEADER"],
                             environment["SIGNOFF_NETLIST"], folder)
         figures[block] = run_deck(path, wanted)
+        if block.startswith("phase2_noise"):
+            # A pseudo-transient operating point left the summing nodes
+            # unsettled and the noise wrong, so only a converged one is taken.
+            if "Transient op started" in path.with_suffix(".log").read_text():
+                raise SpiceError(f"{path.name}: the noise run fell back to a transient operating point")
+            amplifier = int(block[-1])
+            figures[block]["thermal_sampled_v2"] = amplifier_noise(
+                Path(folder) / f"phase2_noise_{amplifier}.txt", AMPLIFIERS[amplifier])
     return figures
 
 
-def integrator_parameters(figures, noise, amplifier, swing, mismatch_sigma):
+def sampled_noise(loop, phase2):
+    """The amplifier's noise across the sampling capacitors, once its run is
+    known to span NOISE_SPAN times the loop's noise bandwidth."""
+    reach = NOISE_SPAN * loop["noise_bandwidth_hz"]
+    if phase2["noise_top_hz"] < reach:
+        raise SpiceError(f"the phase-2 noise run ends at {phase2['noise_top_hz']:.4g} Hz, "
+                         f"under {NOISE_SPAN} times the noise bandwidth ({reach:.4g} Hz)")
+    return phase2["thermal_sampled_v2"]
+
+
+def integrator_parameters(figures, noise, phase2, amplifier, swing, mismatch_sigma):
     return {
         "integrating_cap_f":         figures["integrating_cap_f"],
         "dc_gain":                   10 ** (figures["dc_gain_db"] / 20),
         "time_constant_s":           figures["time_constant_s"],
         "slew_rate_v_per_s":         figures["slew_rate_v_per_s"],
         "swing_v":                   swing,
-        "thermal_density_v2_per_hz": noise[f"thermal_density_v2_per_hz{amplifier}"],
-        "noise_bandwidth_hz":        figures["noise_bandwidth_hz"],
+        "thermal_sampled_v2":        sampled_noise(figures, phase2),
         "flicker_inband_v2":         noise[f"flicker_inband_v2{amplifier}"],
         "dac_half_mismatch":         MISMATCH_SIGMAS * mismatch_sigma,
     }
@@ -71,10 +124,12 @@ def build_parameters(environment, figures):
     comparators = figures["comparators"]
 
     integrator1 = {"sampling_cap_f": first["sampling_cap_f"]}
-    integrator1.update(integrator_parameters(first, figures["noise"], 1, figures["swing"]["swing_v1"],
+    integrator1.update(integrator_parameters(first, figures["noise"], figures["phase2_noise1"], 1,
+                                             figures["swing"]["swing_v1"],
                                              mismatch["integrator1_half_sigma"]))
     integrator2 = {"x1_cap_f": second["x1_cap_f"], "input_cap_f": second["input_cap_f"]}
-    integrator2.update(integrator_parameters(second, figures["noise"], 2, figures["swing"]["swing_v2"],
+    integrator2.update(integrator_parameters(second, figures["noise"], figures["phase2_noise2"], 2,
+                                             figures["swing"]["swing_v2"],
                                              mismatch["integrator2_half_sigma"]))
 
     return {
@@ -118,8 +173,12 @@ def make_parameters():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model parameters and SNDR at a signoff corner")
     parser.add_argument("--level-dbfs", type=float, default=-6.0)
-    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--seed", type=int, default=1, help="first seed")
+    parser.add_argument("--seeds", type=int, default=32, help="number of seeds, at least 32")
     args = parser.parse_args(argv)
+    if args.seeds < 32:
+        print(f"model_bench: {args.seeds} seeds, at least 32 are needed", file=sys.stderr)
+        return 1
 
     try:
         path = make_parameters()
@@ -129,7 +188,7 @@ def main(argv=None):
 
     from hued import model
     return model.main(["--params", str(path), "--level-dbfs", str(args.level_dbfs),
-                       "--seed", str(args.seed)])
+                       "--seed", str(args.seed), "--seeds", str(args.seeds)])
 
 
 if __name__ == "__main__":

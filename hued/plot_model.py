@@ -67,7 +67,7 @@ def plot_spectrum(result, params, path, command, output):
     axes.set_ylabel("power per bin (dBFS)")
     axes.grid(lw=0.3)
     note = (f"{SPECTRUM_LEVEL_DBFS:g} dBFS sine, SNDR {result.sndr_db:.1f} dB\n"
-            f"{model.RECORD}-point FFT, Hann window")
+            f"{model.RECORD}-point FFT, Hann window, power averaged over {len(result.seeds)} seeds")
     axes.text(0.02, 0.04, note, transform=axes.transAxes, fontsize=8)
     axes.set_title(title("spectrum", params, path, command), fontsize=8)
     figure.tight_layout()
@@ -81,8 +81,13 @@ def main(argv=None):
     parser.add_argument("--levels-png", default="doc/model_sndr_level.png")
     parser.add_argument("--spectrum-png", default="doc/model_spectrum.png")
     parser.add_argument("--command", required=True, help="command to name in the titles")
-    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--seed", type=int, default=model.SEEDS[0], help="first seed")
+    parser.add_argument("--seeds", type=int, default=len(model.SEEDS), help="number of seeds")
     args = parser.parse_args(argv)
+    if args.seeds < 1:
+        print(f"plot_model: {args.seeds} seeds, at least one is needed", file=sys.stderr)
+        return 1
+    seeds = range(args.seed, args.seed + args.seeds)
 
     try:
         params = model.load_parameters(args.params)
@@ -91,14 +96,15 @@ def main(argv=None):
         return 1
 
     ideal_params = model.ideal_parameters(params.clock_hz, params.full_scale_v)
-    print(f"model sweep at corner {params.corner} from {args.params}, seed {args.seed}")
+    print(f"model sweep at corner {params.corner} from {args.params}, seeds {seeds[0]} to {seeds[-1]}, "
+          "noise power averaged before the ratio")
     print(f"{model.RECORD}-point Hann FFT after {model.SETTLE} settling cycles, tone in bin "
           f"{model.TONE_BIN}, band bins 0 to {model.BAND_BIN}")
     print("level (dBFS)  model SNDR (dB)  ideal loop (dB)")
     sndr, ideal, spectrum = [], [], None
     for level in LEVELS_DBFS:
-        _, result = model.run_tone(params, level, args.seed)
-        _, plain = model.run_tone(ideal_params, level, args.seed)
+        result = model.run_seeds(params, level, seeds)
+        _, plain = model.run_tone(ideal_params, level, seeds[0])
         sndr.append(result.sndr_db)
         ideal.append(plain.sndr_db)
         print(f"{level:12g}  {result.sndr_db:15.2f}  {plain.sndr_db:15.2f}")

@@ -106,12 +106,12 @@ def test_lower_slew_rate_lowers_sndr():
     assert slow < fast - 10.0
 
 
-def test_doubled_thermal_density_costs_3db():
+def test_doubled_thermal_noise_costs_3db():
     """Integrator1's thermal noise made about 80 times the quantization
     noise, so that it dominates."""
     params = example()
-    loud = replace(params, integrator1=replace(params.integrator1, thermal_density_v2_per_hz=1e-14))
-    louder = replace(params, integrator1=replace(params.integrator1, thermal_density_v2_per_hz=2e-14))
+    loud = replace(params, integrator1=replace(params.integrator1, thermal_sampled_v2=1.57e-6))
+    louder = replace(params, integrator1=replace(params.integrator1, thermal_sampled_v2=3.14e-6))
     drop = model.run_tone(loud)[1].sndr_db - model.run_tone(louder)[1].sndr_db
     assert drop == pytest.approx(3.0, abs=0.3)
 
@@ -121,8 +121,65 @@ def test_flicker_term_is_added_in_band():
     plain = model.measure(run.codes, 1.0, 20e6, 0.0)
     added = model.measure(run.codes, 1.0, 20e6, 1e-8)
     assert plain.noise_v2 == added.noise_v2
-    assert added.sndr_db == pytest.approx(10 * math.log10(plain.signal_v2 / (plain.noise_v2 + 1e-8)))
+    assert plain.floor_v2 == added.floor_v2
+    total = plain.noise_v2 + plain.floor_v2 + 1e-8
+    assert added.sndr_db == pytest.approx(10 * math.log10(plain.signal_v2 / total))
     assert result.flicker_v2 == example().integrator1.flicker_inband_v2
+
+
+def test_noise_spans_the_whole_band():
+    """White noise of variance s2 puts s2 (BAND_BIN + 1) / (RECORD / 2) in
+    the band once the DC and tone bins are filled from the floor."""
+    rng = np.random.default_rng(5)
+    variance = 1e-6
+    u = model.tone(-6.0, 1.0)
+    found = []
+    for _ in range(8):
+        result = model.measure(u + rng.standard_normal(len(u)) * math.sqrt(variance), 1.0, 20e6)
+        found.append(result.noise_v2 + result.floor_v2)
+        assert result.floor_v2 > 0
+    expected = variance * (model.BAND_BIN + 1) / (model.RECORD / 2)
+    assert np.mean(found) == pytest.approx(expected, rel=0.05)
+
+
+def test_ktc_alone_adds_4kt_over_cs1_osr():
+    """The ideal loop at 27 C, so kT/C is its only term, and the in-band
+    noise rises by the input share of integrator1's term, 4kT/Cs1 / OSR.
+    With the other terms of a corner on, the noiseless loop carries tones
+    that the noise partly dithers away, so the rise is smaller there."""
+    quiet = model.ideal_parameters()
+    ktc_only = replace(quiet, temperature_c=27.0)
+    seeds = range(1, 17)
+    rise = model.run_seeds(ktc_only, seeds=seeds).inband_v2 - model.run_seeds(quiet, seeds=seeds).inband_v2
+    kelvin = 27.0 + model.ZERO_CELSIUS
+    expected = 4 * model.BOLTZMANN * kelvin / quiet.integrator1.sampling_cap_f / model.OSR
+    assert rise == pytest.approx(expected, rel=0.2)
+
+
+def test_integrator2_amplifier_noise_enters_through_a2_and_b2():
+    """Both Cs2a and Cs2b sit on integrator2's summing node in phase 2."""
+    params = model.noiseless(example())
+    variance = 1e-6
+    params = replace(params, integrator2=replace(params.integrator2, thermal_sampled_v2=variance))
+    first, second = model.input_noise(params, 200000, seed=3)
+    gain = params.integrator2.a2 + params.integrator2.b2
+    assert np.all(first == 0.0)
+    assert np.var(second) == pytest.approx(gain ** 2 * variance, rel=0.02)
+
+
+def test_sndr_averages_power_over_seeds():
+    params = example()
+    seeds = [3, 4, 5, 6]
+    spread = model.run_seeds(params, seeds=seeds)
+    results = [model.run_tone(params, seed=seed)[1] for seed in seeds]
+    signal = np.mean([result.signal_v2 for result in results])
+    inband = np.mean([result.inband_v2 for result in results])
+    draws = [result.sndr_db for result in results]
+
+    assert spread.sndr_db == pytest.approx(10 * math.log10(signal / inband), abs=1e-9)
+    assert spread.lowest_db == min(draws)
+    assert spread.lowest_seed == seeds[int(np.argmin(draws))]
+    assert spread.sigma_db == pytest.approx(np.std(draws, ddof=1))
 
 
 def test_comparator_offset_moves_mean():
@@ -281,7 +338,8 @@ def test_command_line(tmp_path):
     good = subprocess.run(command + [str(EXAMPLE)], capture_output=True, text=True)
     assert good.returncode == 0
     figures = [line for line in good.stdout.splitlines() if "=" in line or ":" in line]
-    assert len(figures) == 1 and figures[0].startswith("sndr_db = ")
+    assert [line.split(" = ")[0] for line in figures] == ["sndr_db", "sndr_lowest_seed_db", "sndr_seed_sigma_db"]
+    assert "seeds 1 to 32" in good.stdout
 
     missing = subprocess.run(command + [str(tmp_path / "none.json")], capture_output=True, text=True)
     garbled = subprocess.run(command + [str(write(tmp_path, "not json"))], capture_output=True, text=True)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from hued import model
-from hued.model_bench import build_parameters
+from hued.model_bench import amplifier_noise, build_parameters
 from hued.model_dc import window_start
 from hued.spice import SpiceError, parse_figures, prepare_deck
 
@@ -28,6 +28,8 @@ def block_figures():
                         "thermal_density_v2_per_hz2": 2e-16, "flicker_inband_v22": 2e-10},
         "comparators": {"upper_after_asserted_v": 0.24, "upper_after_released_v": 0.26,
                         "lower_after_asserted_v": -0.23, "lower_after_released_v": -0.27},
+        "phase2_noise1": {"noise_low_hz": 78125.0, "noise_top_hz": 9.8e9, "thermal_sampled_v2": 5e-9},
+        "phase2_noise2": {"noise_low_hz": 78125.0, "noise_top_hz": 9.8e9, "thermal_sampled_v2": 1.4e-8},
         "mismatch":    {"integrator1_half_sigma": 2e-4, "integrator2_half_sigma": 5e-4},
         "clock":       {"p2_width_ns": 23.0},
     }
@@ -87,7 +89,8 @@ def test_parameters_map_each_figure(tmp_path):
     assert first["dc_gain"] == pytest.approx(1e4)
     assert second["dc_gain"] == pytest.approx(1e3)
     assert first["swing_v"] == 1.7 and second["swing_v"] == 1.5
-    assert first["thermal_density_v2_per_hz"] == 4e-17
+    assert first["thermal_sampled_v2"] == 5e-9
+    assert second["thermal_sampled_v2"] == 1.4e-8
     assert second["flicker_inband_v2"] == 2e-10
     assert first["dac_half_mismatch"] == pytest.approx(6e-4)
     assert second["dac_half_mismatch"] == pytest.approx(1.5e-3)
@@ -103,6 +106,44 @@ def test_parameters_map_each_figure(tmp_path):
     loaded = model.load_parameters(path)
     assert loaded.integrator1.a1 == pytest.approx(0.5)
     assert loaded.integrator2.b2 == pytest.approx(0.5)
+
+
+def test_short_noise_run_fails():
+    figures = block_figures()
+    figures["phase2_noise1"]["noise_top_hz"] = 1e9
+    with pytest.raises(SpiceError):
+        build_parameters(ENVIRONMENT, figures)
+
+
+# -----------------------------------------------------------------------------
+# Amplifier noise from the .noise totals
+# -----------------------------------------------------------------------------
+TOTALS = """inoise_total = 1.0e-02
+onoise_total = 9.0e-05
+onoise_total.m.xota1.xm1.msky130_fd_pr__nfet_01v8 = 3.0e-05
+onoise_total.m.xota1.xm1.msky130_fd_pr__nfet_01v8.id = 2.9e-05
+onoise_total.m.xota1.xm1.msky130_fd_pr__nfet_01v8.1overf = 1.0e-06
+onoise_total.r.xota1.xr1.rsky130_fd_pr__res_high_po = 4.0e-05
+onoise_total.r.xota1.xr1.rsky130_fd_pr__res_high_po.thermal = 4.0e-05
+onoise_total.m.xnet1.xtop_p3.xm1.msky130_fd_pr__nfet_01v8 = 7.0e-05
+onoise_total.m.xnet1.xtop_p3.xm1.msky130_fd_pr__nfet_01v8.id = 7.0e-05
+"""
+
+
+def test_amplifier_noise_sums_its_devices_once(tmp_path):
+    path = tmp_path / "totals.txt"
+    path.write_text(TOTALS)
+    assert amplifier_noise(path, "xota1") == pytest.approx(3e-5 ** 2 + 4e-5 ** 2)
+    assert amplifier_noise(path, "xnet1") == pytest.approx(7e-5 ** 2)
+
+
+def test_amplifier_noise_without_the_amplifier_fails(tmp_path):
+    path = tmp_path / "totals.txt"
+    path.write_text(TOTALS)
+    with pytest.raises(SpiceError):
+        amplifier_noise(path, "xota2")
+    with pytest.raises(SpiceError):
+        amplifier_noise(tmp_path / "none.txt", "xota1")
 
 
 # -----------------------------------------------------------------------------
