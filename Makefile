@@ -73,7 +73,7 @@ records: netlist
 .PHONY: crossings
 
 CROSSING_BENCHES := quantizer_decision switch_ron integrator1_loop integrator2_loop \
-                    ota_characterize clockgen_timing bias_check dac_logic_check modulator_dc
+                    ota_characterize clockgen_timing bias_check dac_logic_check modulator_dc startup
 CROSSING_CORNERS := tt ss_cold ff_hot ff_hot_low ss_cold_lowrc_low ss_cold_lowrc_high \
                     ff_hot_highrc_low ff_hot_highrc_high
 CROSSING_CORES   ?= 3

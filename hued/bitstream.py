@@ -43,7 +43,7 @@ class Result:
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
-def read_waveform(path):
+def read_waveform(path, columns=COLUMNS):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -53,7 +53,7 @@ def read_waveform(path):
         raise WaveformError(f"{path} holds no data")
 
     names = lines[0].split()
-    for name in COLUMNS:
+    for name in columns:
         if name not in names:
             raise WaveformError(f"{path} has no column {name}")
     try:

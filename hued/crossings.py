@@ -8,6 +8,7 @@ the cause of a run that failed."""
 
 import argparse
 import csv
+import itertools
 import re
 import sys
 import textwrap
@@ -18,7 +19,7 @@ from hued.config import ConfigError, finite_value, limit_text, load_settings
 
 FINAL_LINE = "Not a sign-off."
 CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
-SUMMARY = re.compile(r"(\w+) (\S+): (.*)")
+SUMMARY = re.compile(r"(\w+) (\S+)(?: \w+=\S+)*: (.*)")
 ROW_STATUS = re.compile(r"row (\S+), ([a-z ]+): (.*)")
 FIGURE = re.compile(r"\w+=\S+")
 NOMINAL_VDD = 1.8
@@ -36,6 +37,12 @@ class Row:
     minimum: float = None
     maximum: float = None
     corners: tuple = ()
+    variant: str = ""
+
+    @property
+    def key(self):
+        """The row's name, with its deck parameters where the row sets them."""
+        return f"{self.name} {self.variant}" if self.variant else self.name
 
     def applies(self, corner):
         return not self.corners or corner in self.corners
@@ -80,9 +87,19 @@ def read_config(path, root=Path(".")):
                                   float(entry["temp"]), entry.get("res", "typ")))
         for entry in settings.get("spec", []):
             bench = entry.get("figure", "").split(".")[0]
-            rows.append(Row(entry["name"], bench, entry.get("unit", ""), entry.get("min"),
-                            entry.get("max"), tuple(entry.get("corners", ()))))
+            for variant in variants(entry.get("at", {})):
+                rows.append(Row(entry["name"], bench, entry.get("unit", ""), entry.get("min"),
+                                entry.get("max"), tuple(entry.get("corners", ())), variant))
     return corners, rows
+
+
+def variants(at):
+    """One deck-parameter setting for each combination of a row's values, as
+    signoff names them in values.csv (t_ramp=50n)."""
+    names = sorted(at)
+    values = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
+    return [" ".join(f"{name}={value}" for name, value in zip(names, combination))
+            for combination in itertools.product(*values)]
 
 
 # -----------------------------------------------------------------------------
@@ -105,14 +122,15 @@ def read_log(path, corner, benches, rows):
         elif (summary := SUMMARY.fullmatch(line)) and summary[1] in benches:
             if summary[2] != corner:
                 raise RecordError(f"{path} holds a run at {summary[2]}, not {corner}")
-            summaries[summary[1]] = summary[3]
+            summaries.setdefault(summary[1], []).append(summary[3])
 
     for bench in benches:
         if bench not in summaries:
             raise RecordError(f"{path} has no line for bench {bench}")
-        text = re.sub(r" and \d+ more$", "", summaries[bench])
-        if not all(FIGURE.fullmatch(item) for item in text.split(", ")):
-            run.faults[bench] = summaries[bench]
+        for line in summaries[bench]:
+            text = re.sub(r" and \d+ more$", "", line)
+            if not all(FIGURE.fullmatch(item) for item in text.split(", ")):
+                run.faults[bench] = line
     for row in rows:
         if row.name not in run.statuses:
             raise RecordError(f"{path} gives no status for row {row.name}")
@@ -130,22 +148,25 @@ def read_values(path, run, rows):
         raise RecordError(f"{path} does not start with the header {','.join(CSV_HEADER)}")
 
     names = {row.name for row in rows}
+    keys = {row.key for row in rows}
     for number, line in enumerate(table[1:], 2):
         if len(line) != len(CSV_HEADER):
             raise RecordError(f"{path}, line {number}: {len(line)} fields")
         name, where, text = line[0], line[1], line[2]
         if name not in names:
             continue
-        if where != run.corner:
+        corner, _, variant = where.partition(" ")
+        key = f"{name} {variant}" if variant else name
+        if corner != run.corner or key not in keys:
             raise RecordError(f"{path}, line {number}: row {name} at {where}, not {run.corner}")
         try:
             value = finite_value(text)
         except ValueError as error:
             raise RecordError(f"{path}, line {number}: row {name}: {error}") from None
-        run.values[name] = value
+        run.values[key] = value
 
     for row in rows:
-        if row.name not in run.values and row.bench not in run.faults and run.statuses[row.name] != "not measured":
+        if row.key not in run.values and row.bench not in run.faults and run.statuses[row.name] != "not measured":
             raise RecordError(f"{path} has no value for row {row.name}, though its bench ran")
     return run
 
@@ -186,9 +207,9 @@ def describe(corner):
 def cell(run, row):
     if row.bench in run.faults:
         return "failed"
-    if row.name not in run.values:
+    if row.key not in run.values:
         return "none"
-    text = f"{run.values[row.name]:.4g}"
+    text = f"{run.values[row.key]:.4g}"
     if not row.applies(run.corner):
         return f"({text})"
     return text + " missed" if run.statuses[row.name].startswith("missed") else text
@@ -264,7 +285,7 @@ def render(corners, rows, runs, benches, source, command):
     body = []
     for bench in benches:
         for row in (row for row in rows if row.bench == bench):
-            name = f"{row.name} ({row.unit})" if row.unit else row.name
+            name = f"{row.key} ({row.unit})" if row.unit else row.key
             body.append([name, bench, row.limit, *[cell(runs[corner.name], row) for corner in corners]])
     table(lines, header, body)
 
@@ -291,7 +312,7 @@ def record(config, folder, benches, corner_names, command):
         runs[corner.name] = read_values(folder / corner.name / "spec" / "values.csv", run, rows)
 
     problems = [f"{bench} failed at {name}" for name, run in runs.items() for bench in run.faults]
-    problems += [f"{row.name} {run.statuses[row.name]} at {name}" for name, run in runs.items() for row in rows
+    problems += [f"{row.key} {run.statuses[row.name]} at {name}" for name, run in runs.items() for row in rows
                  if run.statuses[row.name].startswith(("missed", "not measured"))
                  and row.bench not in run.faults and row.applies(name)]
     text = render(corners, rows, runs, benches, read_source(folder / "source.txt"), command)

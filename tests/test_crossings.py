@@ -220,3 +220,60 @@ def test_main_fails_and_writes_nothing(project):
 
     assert status == 2
     assert not (project / "out.rst").exists()
+
+
+# -----------------------------------------------------------------------------
+# Rows that set a deck parameter
+# -----------------------------------------------------------------------------
+RAMP_ROW = """
+[[spec]]
+name   = "settle"
+figure = "ramp.settle_cycles"
+max    = 20
+at     = {t_ramp = ["50n", "2u"]}
+"""
+
+
+def ramp_runs(root, tt_values):
+    logs = {corner: lines + [f"ramp {corner} t_ramp=50n: settle_cycles=3",
+                             f"ramp {corner} t_ramp=2u: settle_cycles=1",
+                             f"row settle, met on the schematic: 3 (at most 20) at {corner} t_ramp=50n"]
+            for corner, lines in LOGS.items()}
+    runs = write_runs(root, logs)
+    (root / "crossings.toml").write_text(CONFIG + RAMP_ROW)
+    for corner, values in [("tt", tt_values), ("ff_low", [("50n", "3"), ("2u", "1")])]:
+        table = runs / corner / "spec" / "values.csv"
+        table.write_text(table.read_text() + "".join(f"settle,{corner} t_ramp={ramp},{value},,schematic\n"
+                                                     for ramp, value in values))
+    return runs
+
+
+def test_row_with_parameters_gives_a_line_each(project):
+    runs = ramp_runs(project, [("50n", "17"), ("2u", "0")])
+    text, _ = crossings.record("crossings.toml", runs, ["ramp"], CORNERS, "x")
+
+    assert "   * - settle t_ramp=50n\n     - ramp\n     - at most 20\n     - 17\n     - 3\n" in text
+    assert "   * - settle t_ramp=2u\n     - ramp\n     - at most 20\n     - 0\n     - 1\n" in text
+
+
+def test_row_with_a_missing_parameter_value_fails(project):
+    runs = ramp_runs(project, [("50n", "17")])
+    with pytest.raises(RecordError, match="no value for row settle"):
+        crossings.record("crossings.toml", runs, ["ramp"], CORNERS, "x")
+
+
+def test_row_with_an_unknown_parameter_value_fails(project):
+    runs = ramp_runs(project, [("50n", "17"), ("2u", "0"), ("1u", "4")])
+    with pytest.raises(RecordError, match="t_ramp=1u"):
+        crossings.record("crossings.toml", runs, ["ramp"], CORNERS, "x")
+
+
+def test_failed_run_of_one_parameter_value(project):
+    runs = ramp_runs(project, [("50n", "17"), ("2u", "0")])
+    log = runs / "tt.log"
+    log.write_text(log.read_text().replace("ramp tt t_ramp=2u: settle_cycles=1",
+                                           "ramp tt t_ramp=2u: ngspice stopped"))
+    text, problems = crossings.record("crossings.toml", runs, ["ramp"], CORNERS, "x")
+
+    assert problems == ["ramp failed at tt"]
+    assert "ngspice stopped" in text

@@ -235,3 +235,57 @@ T {bypass} 840 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1320 0 0 {name=C4 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1290 0 0 {name=l143 lab=outn}
 C {devices/lab_pin.sym} 800 1350 0 0 {name=l144 lab=sense}
+T {start-up detector load, near 1 uA} 40 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=M31 L=8 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1510 0 0 {name=l145 lab=vdd}
+C {devices/lab_pin.sym} -20 1540 0 0 {name=l146 lab=vss}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l147 lab=kick_sense}
+C {devices/lab_pin.sym} 20 1540 0 0 {name=l148 lab=vdd}
+T {detector at the sink length, releases about 0.15 V below vbn} 440 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1540 0 0 {name=M32 L=4 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1510 0 0 {name=l149 lab=kick_sense}
+C {devices/lab_pin.sym} 380 1540 0 0 {name=l150 lab=vbn}
+C {devices/lab_pin.sym} 420 1570 0 0 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 420 1540 0 0 {name=l152 lab=vss}
+T {start-up inverters} 840 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1540 0 0 {name=M33 L=0.5 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1510 0 0 {name=l153 lab=vdd}
+C {devices/lab_pin.sym} 780 1540 0 0 {name=l154 lab=kick_sense}
+C {devices/lab_pin.sym} 820 1570 0 0 {name=l155 lab=kick_b}
+C {devices/lab_pin.sym} 820 1540 0 0 {name=l156 lab=vdd}
+T {start-up inverters} 1240 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1540 0 0 {name=M34 L=0.5 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1510 0 0 {name=l157 lab=kick_b}
+C {devices/lab_pin.sym} 1180 1540 0 0 {name=l158 lab=kick_sense}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 1220 1540 0 0 {name=l160 lab=vss}
+T {start-up inverters} 1640 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1540 0 0 {name=M35 L=0.5 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1510 0 0 {name=l161 lab=vdd}
+C {devices/lab_pin.sym} 1580 1540 0 0 {name=l162 lab=kick_b}
+C {devices/lab_pin.sym} 1620 1570 0 0 {name=l163 lab=kick}
+C {devices/lab_pin.sym} 1620 1540 0 0 {name=l164 lab=vdd}
+T {start-up inverters} 2040 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1540 0 0 {name=M36 L=0.5 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1510 0 0 {name=l165 lab=kick}
+C {devices/lab_pin.sym} 1980 1540 0 0 {name=l166 lab=kick_b}
+C {devices/lab_pin.sym} 2020 1570 0 0 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 2020 1540 0 0 {name=l168 lab=vss}
+T {charges the sink gates while vbn is low} 40 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=M37 L=0.5 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1730 0 0 {name=l169 lab=vdd}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l170 lab=kick_b}
+C {devices/lab_pin.sym} 20 1790 0 0 {name=l171 lab=vbn}
+C {devices/lab_pin.sym} 20 1760 0 0 {name=l172 lab=vdd}
+T {pulls the mirror gates down at start-up} 440 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1760 0 0 {name=M38 L=0.5 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1730 0 0 {name=l173 lab=ibias}
+C {devices/lab_pin.sym} 380 1760 0 0 {name=l174 lab=kick}
+C {devices/lab_pin.sym} 420 1790 0 0 {name=l175 lab=vss}
+C {devices/lab_pin.sym} 420 1760 0 0 {name=l176 lab=vss}
+T {pulls the pmos cascode bias down at start-up} 840 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1760 0 0 {name=M39 L=0.5 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1730 0 0 {name=l177 lab=vcp}
+C {devices/lab_pin.sym} 780 1760 0 0 {name=l178 lab=kick}
+C {devices/lab_pin.sym} 820 1790 0 0 {name=l179 lab=vss}
+C {devices/lab_pin.sym} 820 1760 0 0 {name=l180 lab=vss}
