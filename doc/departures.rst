@@ -87,6 +87,23 @@ reserve, so the clock phases and switches are unchanged. The cost is about
 0.9 mA, which takes the modulator from 2.83 to about 4.5 mW at tt against the
 5 mW limit. The second integrator keeps ``hued_ota``, whose noise the loop
 shapes.
+1.6 vcmi from a follower
+------------------------
+The plan made vcmi from a copy of the bench current through res_high_po,
+decoupled by a MIM capacitor. That node, about 48 kohm, could not hold the
+top plates that switch onto it at 20 MHz (about 12.5 kohm), and at start-up
+the summing nodes dragged it with them (``doc/startup.rst``). ``hued_bias``
+now drives vcmi from an NMOS source follower whose gate a replica diode sets
+one Vgs above the same resistor reference. The follower costs 60 uA.
+
+1.7 Start-up kick in each amplifier
+-----------------------------------
+The plan's amplifiers had no start-up circuit. Their long sinks and wide
+mirrors made the bias take 0.7 to 0.85 us after a fast supply ramp. Each
+amplifier now has a detector on vbn and two inverters that charge vbn and
+pull the mirror gate line and the PMOS cascode bias down until vbn is near
+its level (``doc/startup.rst``). It is off in normal operation.
+
 
 2. Verification
 ===============
@@ -135,3 +152,14 @@ The step limit was chosen from hand runs of the ``modulator_dc`` deck cut to
 
 The ``loop_decisions`` row holds every run of ``modulator_dc`` to no wrong
 decision, so a step that is too coarse fails in CI.
+
+2.4 Quantizer load of the second integrator's noise deck
+--------------------------------------------------------
+Every bench that holds the quantizer simulates its extracted netlist, but
+the ``.noise`` operating point of the deck that reads the second
+amplifier's phase-2 noise (``benches/model_phase2_noise2.sp``) would not
+converge with the extracted quantizer at ss_cold and ff_hot. That deck loads
+x2 with the quantizer's phase-2 path alone, the tracking switches and Cx of
+both threshold networks taken from ``spice/hued_quantizer.spice``, without
+the drawn wiring. Its figure is a noise estimate for the model and gates no
+row by itself.

@@ -20,8 +20,10 @@ quantizer a few -1 codes now appear at tt, which does not make the case
 void, since a miswired -1 path would still cost only those few codes. Cases
 8, 10 and 11 are covered by the model and the decimator bench, which were
 built after them. Cases 12 to 16 were found
-by reading the landed netlists, benches, waveforms and documents, and each is
-covered by a run or a check.
+by reading the landed netlists, benches, waveforms and documents, and cases
+17 to 26 by a further reading of the netlists, waveforms, model and flow with
+runs of the modulator from short supply ramps. Each is covered by a run or a
+check.
 Each row below gives the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it.
 
@@ -197,3 +199,83 @@ for none, and the test or run that covers it.
      - LVS of ``hued_quantizer`` in ``signoff/quantizer.toml``, whose locked
        row names that cell, and every bench, which instantiates the
        prefixed names.
+   * - 17
+     - After a 50 ns supply ramp the first integrator's output common mode sat
+       at a rail, at the supply from 1.6 to 3.2 us at ss_cold, and came within
+       0.1 V of vcm only 46 to 55 cycles after the ramp (13 to 23 at tt and
+       ff_hot). ``dc_mean`` drops the first 64 cycles, so no row showed it.
+     - serious
+     - The summing nodes left the input pair's range and the CMFB could not
+       pull the outputs back, while the resistor-made vcmi followed the summing
+       nodes and the bias took 0.7 to 0.85 us (``doc/startup.rst``). vcmi now
+       comes from a follower, and each amplifier has a start-up kick on its
+       bias. Worst case 18 cycles (ss_cold, 50 ns).
+     - Row ``startup`` at every corner for 50 ns and 2 us ramps, the crossings
+       in ``doc/crossings.rst``, and a 20 us ramp in ``doc/startup.rst``.
+   * - 18
+     - SNDR came from one seeded noise draw, whose spread of about 0.4 dB made
+       the datasheet figures to 0.01 dB optimistic.
+     - moderate
+     - Signal and in-band noise powers are averaged over seeds 1 to 32 before
+       the ratio, and the lowest draw and the sigma are printed as figures. The
+       datasheet says how the figure is made.
+     - ``sndr`` row from the ``model`` bench, ``tests/test_model.py`` (seed
+       averaging, command line).
+   * - 19
+     - Integrator2's amplifier noise went through b2 only, though Cs2a and Cs2b
+       both sit on its summing node in phase 2.
+     - minor
+     - Thermal and flicker noise of integrator2 enter through a2 + b2.
+     - ``tests/test_model.py`` (injection through a2 + b2).
+   * - 20
+     - The flicker term spanned 1 Hz to 78 kHz while bins 0 to 2 and the tone
+       bins were left out of the noise.
+     - moderate
+     - DC and tone bins are filled with the mean of the noise bins below bin
+       32, so the noise spans 0 to 78.125 kHz like the flicker term.
+     - ``tests/test_model.py`` (noise over the whole band).
+   * - 21
+     - Thermal noise was the density at 10 MHz times a 157 MHz noise bandwidth,
+       with nothing to show that the density is flat that far.
+     - moderate
+     - ``.noise`` of each amplifier in its phase-2 network across the sampling
+       capacitors, 78.125 kHz to 9.8 GHz, amplifier devices only. The bench
+       fails below ten times the loop's noise bandwidth. The old term was 12%
+       high at tt, 73% high at ss_cold and 8% low at ff_hot.
+     - ``model`` bench (``benches/model_phase2_noise1.sp`` and
+       ``model_phase2_noise2.sp``), ``tests/test_model_bench.py``.
+   * - 22
+     - No test tied the kT/C term to its expected in-band noise.
+     - minor
+     - A test that kT/C alone, on the ideal loop at 27 C, raises the in-band
+       noise by 4kT/Cs1/OSR within 20% (1.06 times found).
+     - ``tests/test_model.py`` (kT/C alone).
+   * - 23
+     - ``ss_n40C_1v60`` is slower than ``ss_100C_1v60`` (register path 8.15
+       against 7.32 ns, rst_n recovery slack 12.58 against 13.24 ns), while the
+       flow repaired and timed the hot view.
+     - moderate
+     - The flow repairs at ``ss_n40C_1v60``, and both ss views are timed.
+     - ``decimator_setup_slack`` at four views, ``doc/decimator.rst`` section
+       7.
+   * - 24
+     - Both corners were timed on one typical-RC SPEF.
+     - moderate
+     - ``flow/run.py`` extracts with the kit's max and min OpenRCX rules, and
+       each view reads its own SPEF, max RC for ss and min RC for ff.
+     - ``decimator_setup_slack`` and ``decimator_hold_slack``.
+   * - 25
+     - Hold took the 0.25 ns setup uncertainty on top of the flow's 0.2 ns
+       margin, which gave 268 repair buffers (15% of the area).
+     - minor
+     - Hold uncertainty of 0.05 ns. No hold buffer is left, 53 repair buffers,
+       and the cell area falls from 17,676 to 15,524 um\ :sup:`2`.
+     - ``decimator_hold_slack``, ``doc/decimator.rst`` section 7.
+   * - 26
+     - The testbench read ``data`` only while ``valid`` was high, so a copy
+       that flips ``data`` between words passed with 0 mismatches.
+     - moderate
+     - Every edge checks that ``data`` holds the last word (0 before the
+       first), and any change counts.
+     - ``decimator_bench`` and the planted fault
+       ``tests/faults/decimator_data_glitch.patch``.

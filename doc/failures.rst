@@ -265,6 +265,26 @@ same way, so an unreset phase counter would have left it known at 0. It is
 now loaded from a comparison of the phase, and a copy of the RTL without the
 phase counter's reset gave 1,280 unknown bits.
 
+5.2 Slow corner taken hot
+-------------------------
+The flow repaired and timed ``ss_100C_1v60``, but at 1.60 V the cold view is
+slower in this kit, 8.148 ns against 7.316 ns on the longest register path
+(``decimator_flow``). The flow now repairs at ``ss_n40C_1v60``, and both ss
+views are timed with the kit's max RC rules.
+
+5.3 Hold buffers from the setup uncertainty
+-------------------------------------------
+The clock's 0.25 ns uncertainty applied to hold as well, and with the flow's
+0.2 ns hold margin the repair after the clock tree inserted 223 hold buffers,
+one of which added 1.2 ns to the longest path. Hold now has its own 0.05 ns
+uncertainty, and no hold buffer is inserted.
+
+5.4 Testbench blind between words
+---------------------------------
+Only words with ``valid`` high were compared, so a copy that flips bit 0 of
+``data`` one edge after each word gave 0 mismatches (``decimator``). ``data``
+is now checked at every edge, and any change between words is counted.
+
 6. Model bench
 ==============
 
@@ -296,3 +316,45 @@ output had moved 0.30 V of its 0.75 V by then, so the figure (16.7 V/us)
 was taken on a part of the step. The step now runs to 100 ns, its end is read at 95 ns, and
 the deck stops with an error when the step does not end within 10% of
 0.75 V.
+
+6.4 Phase-2 noise read on unsettled operating points
+----------------------------------------------------
+With the summing nodes held only by 1 Gohm to vcmi, as in the loop decks,
+each ``.noise`` run of the phase-2 decks found its own operating point by
+pseudo-transient stepping. The first amplifier's noise across Cs1 read
+3.45e-10 V\ :sup:`2` in one run and 5.25e-9 V\ :sup:`2` in another (tt). A
+combined deck with 100 Mohm and 10 Gohm paths failed every stepping method
+and ran for over ten minutes. The decks now give each summing node 10 Mohm to
+vcmi and 1 Gohm from its output, both noiseless, with a nodeset and rshunt =
+1e12, and the bench rejects a run that fell back to pseudo-transient
+stepping.
+
+6.5 Extracted quantizer stopped the noise operating point
+---------------------------------------------------------
+With the extracted quantizer loading integrator2, the ``.noise`` operating
+point fell back to pseudo-transient stepping at ss_cold and ff_hot, and at tt
+once rshunt was added, while ``op`` converged. Integrator2's phase-2 deck now
+loads x2 with the quantizer's phase-2 path alone, the tracking switches and
+Cx of both threshold networks, taken from the schematic
+(``doc/departures.rst``).
+
+7. Start-up
+===========
+
+7.1 Integrators held at a rail after the supply ramp
+----------------------------------------------------
+After a 50 ns ramp the first integrator's outputs sat at the supply at
+ss_cold until the end of the 40-cycle ``startup`` run, and its common mode
+took 22 cycles at tt and ff_hot. The summing nodes had risen above the
+input pair's range, the CMFB could not move the fixed sinks, and the
+resistor-made vcmi followed the summing nodes. The bias itself took 0.7 to
+0.85 us. vcmi now comes from a follower and each amplifier has a start-up
+kick (``doc/startup.rst``), and the worst case is 18 cycles.
+
+7.2 Start-up kick that never released
+-------------------------------------
+The first kick was driven straight from a detector transistor on vbn against
+a PMOS load. The load was too strong for the detector, the kick node stayed
+between 0.2 and 0.7 V after start-up, and the kick devices held the bias
+away from its level, so no corner settled within 40 cycles. The detector now
+drives two inverters, and its node ends below 0.11 V at every corner.

@@ -38,6 +38,7 @@ SOURCES = {
     "switch_ron":            "schematic",
     "modulator_dc":          MODULATOR,
     "modulator_dc_negative": MODULATOR,
+    "startup":               MODULATOR,
     "model":                 "model",
     "model_dc":              "model against modulator_dc",
     "decimator":             "RTL simulation",

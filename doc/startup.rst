@@ -1,0 +1,215 @@
+..
+   ============================================================================
+   startup.rst : start-up of the integrators' common mode
+   ============================================================================
+
+=====================================
+Start-up from the supply ramp
+=====================================
+
+1. Design
+=========
+
+After the supply ramp the modulator must bring both integrator outputs to
+their common mode within 20 clock cycles, at every corner, for a ramp of
+50 ns and of 2 us (row ``startup``). Two parts of the circuit serve this:
+
+- vcmi, the common mode of the summing nodes and of the top plates in
+  phase 1, comes from an NMOS source follower in ``hued_bias``. Its gate is
+  set one Vgs above the 0.5 V reference by a replica diode at the same
+  current density, so the follower copies the reference without a level
+  shift. At 60 uA its output resistance is near 1 kohm, well below the
+  12.5 kohm of the 4 pF of top plates that switch onto vcmi at 20 MHz.
+- Each amplifier (``hued_ota1`` and ``hued_ota``) has a start-up kick. A
+  detector at the sink length compares vbn against a 1 uA load, and two
+  inverters drive three devices while vbn is low: one charges the sink gates
+  (vbn), one pulls the mirror gate line (ibias) down, and one pulls the PMOS
+  cascode bias (vcp) down. The detector releases about 0.15 V below vbn's
+  level, and the kick is off in normal operation (the kick node sits at 0 V
+  and the detector node below 0.11 V at the end of every ``startup`` run).
+
+The kick draws only the detector's load current in normal operation. The
+follower adds 60 uA, about 0.11 mW at 1.8 V.
+
+2. Cause of the slow start-up
+=============================
+
+The ``startup`` bench (``benches/startup.sp``) runs the whole transistor
+modulator from a supply ramp of ``t_ramp`` with the ``modulator_dc``
+stimulus, for 40 cycles past the ramp. ``hued/startup.py`` averages each
+integrator's output common mode over each clock cycle, bounded by rising
+clock edges, and prints ``settle_cycles``, the cycles from the end of the
+ramp after which every cycle mean stays within 0.1 V of vcm. A run whose last
+cycle is outside gives 40.
+
+Before the fix the bench gave the figures below (``signoff sim
+signoff/hued.toml startup --corner tt,ss_cold,ff_hot``, circuit of commit
+ed64b1c, schematic blocks and the extracted quantizer).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_ramp
+     - x1 (cycles)
+     - x2 (cycles)
+   * - tt
+     - 50 ns
+     - 22
+     - 10
+   * - tt
+     - 2 us
+     - 5
+     - 0
+   * - ss_cold
+     - 50 ns
+     - 40
+     - 23
+   * - ss_cold
+     - 2 us
+     - 29
+     - 0
+   * - ff_hot
+     - 50 ns
+     - 22
+     - 10
+   * - ff_hot
+     - 2 us
+     - 6
+     - 0
+
+The same decks were rerun with the amplifier's inner nodes saved (tt and
+ss_cold at 50 ns, ss_cold at 2 us). Three causes were read from the
+waveforms:
+
+- The bias of ``hued_ota1`` took 0.7 to 0.85 us after a 50 ns ramp. Its
+  mirror gate line carries about 4,500 um\ :sup:`2` of PMOS gate and is
+  pulled down by 20 uA, and vbn, the gate of the L = 6 um sinks (about
+  2,000 um\ :sup:`2`), is charged by another 20 uA once that line is down.
+  The cascode bias vcp follows vbn. Until then the outputs wander and reach
+  a rail.
+- Once the summing-node common mode rises above about 0.6 V at ss_cold,
+  0.1 V above vcmi, the tail leaves saturation and the PMOS input pair cuts
+  off. The fixed sinks (440 uA a side) then exceed the top sources (250 uA),
+  the first-stage outputs fall to 0.12 V, and both outputs go to the supply,
+  where Ci1 holds the summing nodes high. The CMFB controls only 40 uA of
+  each 480 uA sink, and its output sat at its lowest level without effect.
+  This is the latch that the review suspected.
+- The old vcmi, 10 uA into about 48 kohm with 3.6 pF, faces the top plates
+  that switch onto it each phase 1. The summing nodes dragged vcmi up to
+  0.95 V with them (ss_cold, 2 us ramp), so charge sharing could not bring
+  them back, and their charge left only through the 48 kohm. This set the
+  1.5 to 2 us of the latch at ss_cold.
+
+3. Attempts
+===========
+
+Each attempt below was run on the ``startup`` decks with the bias and
+amplifier netlists changed, at the corners and ramps named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - Result
+     - Cause
+   * - 1. vcmi from the follower alone
+     - ss_cold 50 ns 34 cycles, tt 50 ns 22, ss_cold 2 us 14
+     - vcmi held, but the slow bias still let the outputs swing from one
+       rail to the other, and the summing nodes jumped above the input
+       pair's range with them
+   * - 2. Follower and a kick driven straight from a one-transistor
+       detector
+     - 40 cycles at tt, ss_cold and ff_hot for 50 ns, and at ss_cold for
+       2 us
+     - the detector's load was too strong, the kick node stayed at 0.2 to
+       0.7 V, and the kick devices pulled the bias away for good
+   * - 3. Follower and the kick behind two inverters (the design)
+     - met at every corner and ramp (section 4)
+     - kept
+
+Variants of the design that were tried without gain: vcmi at 0.40 and
+0.35 V to widen the input pair's range at ss_cold (16 cycles at ss_cold and
+15 at tt, 50 ns), and three strengths of the vbn and mirror-line kicks
+(18 to 21 cycles at ss_cold, 16 to 18 at tt, 50 ns). The remaining cycles
+are the integrators' own recovery from the swing that the bias start leaves
+on Ci1, not the bias itself, which is up about 0.15 us after the ramp.
+
+4. Results
+==========
+
+The row ``startup`` is held at every corner for both ramps by ``signoff run
+signoff/hued.toml``. The figures below are from ``signoff sim
+signoff/hued.toml startup --corner tt,ss_cold,ff_hot`` on the tree of commit
+f4a6059.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_ramp
+     - x1 (cycles)
+     - x2 (cycles)
+     - settle_cycles (at most 20)
+   * - tt
+     - 50 ns
+     - 15
+     - 5
+     - 15
+   * - tt
+     - 2 us
+     - 0
+     - 0
+     - 0
+   * - ss_cold
+     - 50 ns
+     - 18
+     - 8
+     - 18
+   * - ss_cold
+     - 2 us
+     - 6
+     - 0
+     - 6
+   * - ff_hot
+     - 50 ns
+     - 14
+     - 3
+     - 14
+   * - ff_hot
+     - 2 us
+     - 2
+     - 0
+     - 2
+
+The margin is smallest at ss_cold with the fast ramp. The row at the
+crossing corners is recorded in ``doc/crossings.rst``.
+
+5. Slow ramp
+============
+
+A 20 us ramp was run once outside CI, with ``signoff sim signoff/hued.toml
+startup --corner tt,ss_cold,ff_hot --at t_ramp=20u`` on the tree of commit
+f4a6059. Both integrators are settled when the ramp ends, and
+``settle_cycles`` is 0 at every corner. During the ramp the common modes do
+leave vcm, which ramps with the supply. The cycle means over 50 ns windows
+from t = 0, read from the same waveforms, move from 0.64 V below to 0.64 V
+above vcm, and the last cycle more than 0.1 V from vcm ends at the time
+listed below, when the supply has reached 74 to 84% of its level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - x1 settled from (us)
+     - x2 settled from (us)
+   * - tt
+     - 15.65
+     - 14.85
+   * - ss_cold
+     - 16.75
+     - 16.20
+   * - ff_hot
+     - 15.40
+     - 15.85

@@ -124,14 +124,27 @@ SNDR comes from the behavioural model (`hued/model.py`,
 with their integrator loads, the drawn quantizer, the clock generator and the
 DAC capacitors at each corner, writes the model's parameters from them, and
 runs the model on a -6 dBFS sine. Its noise terms are estimates from
-`.noise`. The `model_dc` bench reruns the `modulator_dc` stimulus and the
+`.noise`, the thermal ones integrated across the sampling capacitors in
+phase 2. Since the noise is drawn at random, the `sndr` figure averages the
+signal and in-band noise powers of 32 seeded draws, and the bench prints the
+lowest draw and the sigma beside it. The `model_dc` bench reruns the `modulator_dc` stimulus and the
 model from the same states and compares the two bitstream means. The model's
 spectrum and SNDR against input level are plotted in
 [doc/model_spectrum.png](doc/model_spectrum.png) and
 [doc/model_sndr_level.png](doc/model_sndr_level.png) by `make sndr-sweep`.
 Recovery from overload of the transistor modulator and of the model is
 recorded in [doc/overload.rst](doc/overload.rst), and the decimator, its
-testbenches and its flow in [doc/decimator.rst](doc/decimator.rst).
+testbenches and its flow in [doc/decimator.rst](doc/decimator.rst). The
+flow times the decimator at both slow views (-40 and 100 C at 1.60 V) with
+the kit's maximum RC and at both fast views with its minimum RC.
+
+After a supply ramp of 50 ns or 2 us the `startup` bench counts the cycles
+until both integrators' output common modes stay within 0.1 V of vcm. vcmi
+comes from a follower in `hued_bias`, and each amplifier has a start-up kick
+on its bias, so the count is at most 18 against 20 (ss_cold, 50 ns, tree of commit
+f4a6059). The
+cause, the attempts, the crossings and a 20 us ramp are in
+[doc/startup.rst](doc/startup.rst).
 
 ## 3. Ports
 
@@ -190,7 +203,7 @@ listed in `signoff/pending`.
 | `hued/` | the behavioural model and its parameter bench, measurement code (bitstream, overload), the crossings record, the datasheet generator and the plot scripts |
 | `tests/` | pytest tests, the decimator's testbenches (`tests/rtl/`), test inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | datasheet, design review, design failures, departures from the plan, noise, stability, layout, crossings, run time, model, overload and decimator |
+| `doc/` | datasheet, design review, design failures, departures from the plan, noise, stability, layout, crossings, run time, model, overload, decimator and start-up |
 
 The design documents are [doc/datasheet.rst](doc/datasheet.rst),
 [doc/design_review.rst](doc/design_review.rst),
@@ -198,15 +211,18 @@ The design documents are [doc/datasheet.rst](doc/datasheet.rst),
 [doc/noise.rst](doc/noise.rst), [doc/stability.rst](doc/stability.rst),
 [doc/layout.rst](doc/layout.rst), [doc/crossings.rst](doc/crossings.rst),
 [doc/runtime.rst](doc/runtime.rst), [doc/model.rst](doc/model.rst),
-[doc/overload.rst](doc/overload.rst) and [doc/decimator.rst](doc/decimator.rst).
+[doc/overload.rst](doc/overload.rst), [doc/decimator.rst](doc/decimator.rst)
+and [doc/startup.rst](doc/startup.rst).
 
 ## 6. Open items
 
 Every row that is not met stands in `signoff/pending` with its reason, and CI
 prints that list. The one open row is the quantizer's decision time in the
-analog configuration, held under a `tool:` reason (section 2). Four planted
-faults stand in `tests/faults/` and are run by `signoff run`: the first
-amplifier's compensation on the drivers' gates (phase margin), the same
-capacitors drawn ten times too wide (model SNDR), a swapped finger in the
-quantizer layout (LVS), and code 11 read as +1 in the decimator (decimator
-bench).
+analog configuration, held under a `tool:` reason (section 2). The locked
+limits of the clock generator, the DAC decoder and the first integrator
+stand there as not built, because those blocks are not drawn yet. Five
+planted faults stand in `tests/faults/` and are run by `signoff run`: the
+first amplifier's compensation on the drivers' gates (phase margin), the
+same capacitors drawn ten times too wide (model SNDR), a swapped finger in
+the quantizer layout (LVS), and in the decimator code 11 read as +1 and a
+data word that changes between words (decimator bench).
