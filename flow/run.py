@@ -80,6 +80,20 @@ exit
 """
 
 
+def run_script(tool, text, stem, what):
+    """Runs a Tcl script in OpenROAD or OpenSTA and keeps its log beside it."""
+    script, log = stem.with_suffix(".tcl"), stem.with_suffix(".log")
+    script.write_text(text)
+    result = subprocess.run([tool, "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise FlowError(f"{what} stopped, see {log}")
+    if re.search(r"^(Error|\[ERROR)", result.stdout + result.stderr, re.MULTILINE):
+        raise FlowError(f"{what} reported an error, see {log}")
+    return result, log
+
+
 def extract(rc, results, work):
     odb = results / "6_final.odb"
     rules = RULES_DIR / f"rules.openrcx.sky130A.{rc}.calibre"
@@ -89,16 +103,8 @@ def extract(rc, results, work):
 
     spef = work / f"6_final_{rc}.spef"
     spef.unlink(missing_ok=True)
-    script = work / f"rcx_{rc}.tcl"
-    script.write_text(RCX_SCRIPT.format(odb=odb, rc=rc, rules=rules, spef=spef))
-    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True)
-    log = work / f"rcx_{rc}.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise FlowError(f"extraction with {rc} RC stopped, see {log}")
-    if re.search(r"^(Error|\[ERROR)", result.stdout + result.stderr, re.MULTILINE):
-        raise FlowError(f"extraction with {rc} RC reported an error, see {log}")
+    run_script("openroad", RCX_SCRIPT.format(odb=odb, rc=rc, rules=rules, spef=spef),
+               work / f"rcx_{rc}", f"extraction with {rc} RC")
     if not re.search(r"^\*D_NET ", spef.read_text() if spef.is_file() else "", re.MULTILINE):
         raise FlowError(f"{spef} holds no net")
     return spef
@@ -141,17 +147,9 @@ def time_view(corner, spef, results, work):
         if not Path(path).is_file():
             raise FlowError(f"missing {path}")
 
-    script = work / f"sta_{corner}.tcl"
-    script.write_text(STA_SCRIPT.format(liberty=liberty, design=DESIGN,
-                                        early=DERATE_EARLY, late=DERATE_LATE, **files))
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True)
-    log = work / f"sta_{corner}.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise FlowError(f"sta stopped at the {corner} corner, see {log}")
-    if re.search(r"^(Error|\[ERROR)", result.stdout + result.stderr, re.MULTILINE):
-        raise FlowError(f"sta reported an error at the {corner} corner, see {log}")
+    result, log = run_script("sta", STA_SCRIPT.format(liberty=liberty, design=DESIGN, early=DERATE_EARLY,
+                                                     late=DERATE_LATE, **files),
+                             work / f"sta_{corner}", f"sta at the {corner} corner")
 
     figures = {}
     for name, kind in (("worst_setup", "max"), ("worst_hold", "min")):
