@@ -142,8 +142,21 @@ check: setup test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run at once, so that one's short benches fill the cores
+# that the other's last long runs leave idle. Each log is printed whole when
+# all have ended, and any failure fails the target.
+SIGNOFF := signoff
+LOGS    := $(BUILD)/signoff-logs
+
 signoff: netlist layout
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p $(LOGS)
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > $(LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(LOGS)/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Datasheet and README results from the last signoff runs
