@@ -421,12 +421,43 @@ below.
 SNDR meets 78 dB and the 84 dB stretch at every corner, and so does the
 lowest draw. A difference of 0.0039 FS is one code in 256.
 ``tests/cases/model_params_tt.json`` is the tt file of these runs
-(``build/work_model/tt``). ``doc/model_spectrum.png`` and
-``doc/model_sndr_level.png`` were written by ``make sndr-sweep
-MODEL_PARAMS=build/model/params_tt.json`` before these changes, from one
-seed and the former noise terms of the clean-clone tt file, and have not
-been rerun. In them SNDR peaks at 90.0 dB near -1 dBFS and collapses at
-0 dBFS, where x2 clips.
+(``build/work_model/tt``).
+
+The start-up circuit and the vcmi follower (``doc/startup.rst``) came after
+these runs. The clean-clone ``signoff run signoff/hued.toml`` of commit
+4420407, which holds them, gave the figures below, and its parameters differ
+from the table above in the fourth digit or beyond. The table was not
+rewritten from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR at -6 dBFS, from the mean powers of 32 draws (dB)
+     - 85.90
+     - 86.59
+     - 85.22
+   * - lowest draw (dB)
+     - 85.08
+     - 85.44
+     - 84.49
+   * - sigma of the draws (dB)
+     - 0.39
+     - 0.54
+     - 0.33
+   * - model_dc delta_fs (FS)
+     - 0
+     - 0
+     - 0
+
+``doc/model_spectrum.png`` and ``doc/model_sndr_level.png`` were written by
+``make sndr-sweep MODEL_PARAMS=build/model/params_tt.json`` from the tt
+parameter file of that run. SNDR peaks at 89.5 dB from -1.5 to -1 dBFS and
+collapses at 0 dBFS, where x2 clips. At -6 dBFS the sweep gives 85.90 dB, as
+the bench does.
 
 The ideal loop, run by ``python3 -m hued.model --params
 tests/cases/model_params_example.json --ideal`` (clock and full scale from

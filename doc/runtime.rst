@@ -157,3 +157,46 @@ corner. The decimator's testbenches take about 1 s and its flow about
 HOME took 24 min 39 s of wall time and 122 minutes of CPU, and exited 0.
 The spec check of ``signoff run signoff/hued.toml`` took 960 s and its
 fault check 239 s. The CPU time of each long run was not read in this run.
+
+5. With the start-up bench
+==========================
+
+The ``startup`` bench adds six transistor runs of the whole modulator, one
+for each corner and ramp, of 2.05 and 4 us of simulated time. In the runs
+below they took 2 to 3.5 minutes each. The ``model`` bench now takes about
+2.5 minutes a corner with its phase-2 noise decks, and the flow times four
+views. Each ``.ci/run`` below was run on a clean clone with an empty HOME,
+and the load was read every 5 s as the 1-minute load average and the
+number of ngspice processes on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - CPU (min)
+     - hued spec / faults (s)
+     - Load average
+     - ngspice processes
+   * - f4a6059
+     - 35 min 36 s
+     - 156
+     - 1486 / 306
+     - 6.6 (0.1 to 12.2)
+     - 6.4 (up to 11)
+   * - 4420407
+     - 30 min 42 s
+     - 145
+     - 1208 / 280
+     - 4.8 (0.3 to 9.4)
+     - 4.5 (up to 8)
+
+During the first 17 minutes of the run of f4a6059 three 20 us start-up runs
+(``doc/startup.rst``) shared the machine. The run of 4420407 had the machine
+to itself and exited 0, but took longer than 30 minutes. Its two
+configurations ran one after the other. From 12 minutes into the hued
+configuration only four long runs were left (the three ``model_dc`` runs and
+``modulator_dc_negative``, which ended 18 and 20 minutes in), and its fault
+check then ran for 4.7 minutes, while the quantizer configuration, about 4.4
+minutes on its own, waited for the end. ``make signoff`` now starts both
+configurations at once and prints each log whole when both have ended.
