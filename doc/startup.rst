@@ -183,8 +183,9 @@ f4a6059.
      - 0
      - 2
 
-The margin is smallest at ss_cold with the fast ramp. The row at the
-crossing corners is recorded in ``doc/crossings.rst``.
+The margin is smallest at ss_cold with the fast ramp. At the five crossing
+corners of ``make crossings`` (commit 1fb8e9e, ``doc/crossings.rst``) the row
+gives 13 to 16 cycles for the 50 ns ramp and 0 to 4 for the 2 us ramp.
 
 5. Slow ramp
 ============
