@@ -190,6 +190,12 @@ number of ngspice processes on the machine.
      - 1208 / 280
      - 4.8 (0.3 to 9.4)
      - 4.5 (up to 8)
+   * - 9eb801f
+     - 23 min 15 s
+     - 127
+     - 1105 / 254
+     - 6.4 (0.3 to 11.1)
+     - 6.0 (up to 11)
 
 During the first 17 minutes of the run of f4a6059 three 20 us start-up runs
 (``doc/startup.rst``) shared the machine. The run of 4420407 had the machine
@@ -200,3 +206,9 @@ configuration only four long runs were left (the three ``model_dc`` runs and
 check then ran for 4.7 minutes, while the quantizer configuration, about 4.4
 minutes on its own, waited for the end. ``make signoff`` now starts both
 configurations at once and prints each log whole when both have ended.
+
+The run of 9eb801f, with both configurations at once, had the machine to
+itself and exited 0 in 23 min 15 s. The quantizer configuration's spec
+check took 417 s beside the hued configuration's 1105 s. On a 2-core
+machine the 127 minutes of CPU alone give more than an hour, which was not
+measured here.

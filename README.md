@@ -46,7 +46,7 @@ quantizer) leave, and each names its run.
 <!-- results: written by hued/datasheet.py -->
 <!-- from build/signoff/hued/spec/values.csv and build/signoff/quantizer/spec/values.csv; do not edit by hand -->
 
-The table below holds the specification's rows of `signoff run signoff/hued.toml` (run hued) at commit d682a1f, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/hued.toml` (run hued) at commit 9eb801f, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -54,19 +54,20 @@ The table below holds the specification's rows of `signoff run signoff/hued.toml
 | offset_sigma_upper (mV) | at most 8 | extracted | 6.01 (sigma of 30 samples) |  |  | met |
 | offset_sigma_lower (mV) | at most 8 | extracted | 4.04 (sigma of 30 samples) |  |  | met |
 | integrator1_phase_margin (deg) | at least 55 | schematic | 73.8 | 87.8 | 62.3 | met |
-| integrator1_cm_phase_margin (deg) | at least 55 | schematic | 68.5 | 71.7 | 64.5 | met |
+| integrator1_cm_phase_margin (deg) | at least 55 | schematic | 68.5 | 71.8 | 64.5 | met |
 | integrator2_phase_margin (deg) | at least 55 | schematic | 82.6 | 88.8 | 78.9 | met |
-| integrator2_cm_phase_margin (deg) | at least 55 | schematic | 65.4 | 67.2 | 63.4 | met |
-| dc_mean_typical (FS) | at most 0.02 | extracted quantizer, other blocks schematic | 0.00391 |  |  | met |
-| dc_mean (FS) | at most 0.02 | extracted quantizer, other blocks schematic | 0.00391 | 0.00391 | 0 | met |
-| power (mW) | at most 5 | extracted quantizer, other blocks schematic | 4.49 |  |  | met |
-| sndr (dB) | at least 78 | model | 86.4 | 86.5 | 85.8 | met |
-| sndr_stretch (dB) | at least 84 (stretch) | model | 86.4 | 86.5 | 85.8 | stretch, met |
-| model_agreement (FS) | at most 0.01 | model against modulator_dc | 0.00391 | 0 | 0 | met |
+| integrator2_cm_phase_margin (deg) | at least 55 | schematic | 65.5 | 67.3 | 63.5 | met |
+| dc_mean_typical (FS) | at most 0.02 | extracted quantizer, other blocks schematic | 0 |  |  | met |
+| dc_mean (FS) | at most 0.02 | extracted quantizer, other blocks schematic | 0 | 0 | 0 | met |
+| power (mW) | at most 5 | extracted quantizer, other blocks schematic | 4.62 |  |  | met |
+| startup | at most 20 | extracted quantizer, other blocks schematic | 15 (worst of 2) | 18 (worst of 2) | 14 (worst of 2) | met |
+| sndr (dB) | at least 78 | model | 85.9 | 86.6 | 85.2 | met |
+| sndr_stretch (dB) | at least 84 (stretch) | model | 85.9 | 86.6 | 85.2 | stretch, met |
+| model_agreement (FS) | at most 0.01 | model against modulator_dc | 0 | 0 | 0 | met |
 | decimator_bench | at most 0 | RTL simulation | 0 |  |  | met |
 | decimator_reset | at most 0 | RTL simulation | 0 |  |  | met |
-| decimator_setup_slack (ns) | at least 0 | routed flow | 13.3 |  |  | met |
-| decimator_hold_slack (ns) | at least 0 | routed flow | 0.152 |  |  | met |
+| decimator_setup_slack (ns) | at least 0 | routed flow | 13.4 |  |  | met |
+| decimator_hold_slack (ns) | at least 0 | routed flow | 0.189 |  |  | met |
 | decimator_route | at most 0 | routed flow | 0 |  |  | met |
 
 - offset_sigma_upper and offset_sigma_lower are the sigma of 30 mismatch samples at tt.
@@ -76,7 +77,7 @@ The table below holds the specification's rows of `signoff run signoff/hued.toml
 - decimator_setup_slack and decimator_hold_slack are judged at tt alone (the flow times its own slow and fast corners with a 5% derate).
 - decimator_route is judged at tt alone (the flow's routing checks are corner independent).
 
-The table below holds the project's own rows of `signoff run signoff/hued.toml` (run hued) at commit d682a1f, whose last line was SIGNOFF PASS.
+The table below holds the project's own rows of `signoff run signoff/hued.toml` (run hued) at commit 9eb801f, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -88,7 +89,7 @@ The table below holds the project's own rows of `signoff run signoff/hued.toml` 
 
 - dc_mean_negative is judged at tt alone (mirror of dc_mean_typical through the -1 code).
 
-The table below holds the specification's rows of `signoff run signoff/quantizer.toml` (run quantizer) at commit d682a1f, whose last line was SIGNOFF OPEN.
+The table below holds the specification's rows of `signoff run signoff/quantizer.toml` (run quantizer) at commit 9eb801f, whose last line was SIGNOFF OPEN.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
