@@ -9,6 +9,8 @@
 * The overload decks set the parameters below after including this file
 * (the last definition holds): ramp_start = 1 starts every source at its full
 * level, and the input can step to pulse_fs from pulse_start to pulse_end.
+* The inputs sit at in_cm +/- dc_fs / 2. With t_bias above zero the bench
+* current stays at zero until t_bias after the ramp, then rises in 100 ns.
 
 .include spice/hued_mim_units.spice
 .include spice/hued_integrator1.spice
@@ -24,6 +26,8 @@
 .param pulse_start = 1
 .param pulse_end = 2
 .param t_edge = 1n
+.param in_cm = {vcm}
+.param t_bias = 0
 
 * reltol=1e-3 and KLU halve the run time, and these decks run no .noise, which
 * KLU breaks. The 0.25 ns step limit is needed: with a 5 ns limit the solver
@@ -44,18 +48,20 @@ vcm_src   vcm_pin 0 pwl(0 {ramp_start * vcm} {t_ramp} {vcm})
 rcm       vcm_pin vcm 100
 
 * bench current, 10 uA into the bias block
-ibench vdd ibias pwl(0 {ramp_start * 10u} {t_ramp} 10u)
+.param i_ramp_end = {t_bias > 0 ? 0 : 10u}
+ibench vdd ibias pwl(0 {ramp_start * 10u} {t_ramp} {i_ramp_end}
++ {t_ramp + max(t_bias, 1n)} {i_ramp_end} {t_ramp + t_bias + 100n} 10u)
 
 * -----------------------------------------------------------------------------
 * Input, dc_fs of full scale (1 V differential), pulse_fs in the pulse
 * -----------------------------------------------------------------------------
-vinp_src inp_pin 0 pwl(0 {ramp_start * (vcm + dc_fs / 2)} {t_ramp} {vcm + dc_fs / 2}
-+ {pulse_start} {vcm + dc_fs / 2} {pulse_start + t_edge} {vcm + pulse_fs / 2}
-+ {pulse_end} {vcm + pulse_fs / 2} {pulse_end + t_edge} {vcm + dc_fs / 2})
+vinp_src inp_pin 0 pwl(0 {ramp_start * (in_cm + dc_fs / 2)} {t_ramp} {in_cm + dc_fs / 2}
++ {pulse_start} {in_cm + dc_fs / 2} {pulse_start + t_edge} {in_cm + pulse_fs / 2}
++ {pulse_end} {in_cm + pulse_fs / 2} {pulse_end + t_edge} {in_cm + dc_fs / 2})
 rinp     inp_pin inp 200
-vinn_src inn_pin 0 pwl(0 {ramp_start * (vcm - dc_fs / 2)} {t_ramp} {vcm - dc_fs / 2}
-+ {pulse_start} {vcm - dc_fs / 2} {pulse_start + t_edge} {vcm - pulse_fs / 2}
-+ {pulse_end} {vcm - pulse_fs / 2} {pulse_end + t_edge} {vcm - dc_fs / 2})
+vinn_src inn_pin 0 pwl(0 {ramp_start * (in_cm - dc_fs / 2)} {t_ramp} {in_cm - dc_fs / 2}
++ {pulse_start} {in_cm - dc_fs / 2} {pulse_start + t_edge} {in_cm - pulse_fs / 2}
++ {pulse_end} {in_cm - pulse_fs / 2} {pulse_end + t_edge} {in_cm - dc_fs / 2})
 rinn     inn_pin inn 200
 
 * -----------------------------------------------------------------------------

@@ -3,8 +3,9 @@
 * =============================================================================
 * Parameters
 * =============================================================================
-* t_ramp is set by the row (50 ns and 2 us). The input is the modulator_dc
-* level, so the loop runs as it does there once the supply is up.
+* t_ramp, t_bias and in_cm are set by the rows. The input is the
+* modulator_dc level, so the loop runs as it does there once the supply and
+* the bench current are up. The count starts when both are.
 .param dc_fs = 0.25
 
 * =============================================================================
@@ -12,7 +13,8 @@
 * =============================================================================
 .include benches/modulator_dc.inc
 
-.param t_stop = {t_ramp + 40 * t_cycle + 0.5n}
+.param t_start = {t_bias > 0 ? t_ramp + t_bias + 100n : t_ramp}
+.param t_stop = {t_start + 40 * t_cycle + 0.5n}
 
 * =============================================================================
 * Run

@@ -2,8 +2,9 @@
 # startup.py : integrator common-mode settling after the supply ramp
 # =============================================================================
 """Reads the waveform that benches/startup.sp writes and prints the clock
-cycles from the end of the supply ramp until the output common mode of each
-integrator, averaged over each clock cycle, stays within 0.1 V of vcm."""
+cycles from the end of the supply ramp, or from the bench current's arrival
+where it comes late, until the output common mode of each integrator,
+averaged over each clock cycle, stays within 0.1 V of vcm."""
 
 import argparse
 import os
@@ -18,11 +19,18 @@ COLUMNS = ("time", "v(clk)", "v(vcm)", "v(xdut.x1p)", "v(xdut.x1n)",
            "v(xdut.x2p)", "v(xdut.x2n)")
 BAND_V = 0.1
 CYCLES = 40
+BIAS_RISE_S = 100e-9  # the deck's rise of a late bench current
 
 
 # -----------------------------------------------------------------------------
 # Measurement
 # -----------------------------------------------------------------------------
+def count_start(ramp_end, bias_delay):
+    """End of the supply ramp, or of the bench current's rise when it is held
+    back by bias_delay after the ramp."""
+    return ramp_end + bias_delay + BIAS_RISE_S if bias_delay > 0 else ramp_end
+
+
 def cycle_edges(wave, vdd, ramp_end, cycles=CYCLES):
     """Rising clock edges that bound the first cycles after the ramp. The
     clock's amplitude follows the supply, so its edges are read at half of
@@ -62,14 +70,15 @@ def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = os.environ.get("SIGNOFF_VDD")
     ramp = os.environ.get("SIGNOFF_T_RAMP")
+    bias = os.environ.get("SIGNOFF_T_BIAS", "0")
     if vdd is None or ramp is None:
         print("startup: SIGNOFF_VDD and SIGNOFF_T_RAMP must be set", file=sys.stderr)
         return 2
 
     try:
-        ramp_end = spice_number(ramp)
+        start = count_start(spice_number(ramp), spice_number(bias))
         wave = read_waveform(Path(folder) / args.waveform, COLUMNS)
-        edges = cycle_edges(wave, float(vdd), ramp_end, args.cycles)
+        edges = cycle_edges(wave, float(vdd), start, args.cycles)
         x1 = cycle_means(wave, edges, "v(xdut.x1p)", "v(xdut.x1n)")
         x2 = cycle_means(wave, edges, "v(xdut.x2p)", "v(xdut.x2n)")
     except (WaveformError, ValueError) as error:

@@ -65,6 +65,11 @@ def test_too_few_cycles_fail():
         startup.cycle_edges(wave, VDD, RAMP)
 
 
+def test_count_starts_after_a_late_bench_current():
+    assert startup.count_start(50e-9, 0) == pytest.approx(50e-9)
+    assert startup.count_start(50e-9, startup.spice_number("2u")) == pytest.approx(2.15e-6)
+
+
 def test_ramp_value_with_suffix():
     assert startup.spice_number("50n") == pytest.approx(50e-9)
     assert startup.spice_number("2u") == pytest.approx(2e-6)
