@@ -41,20 +41,24 @@ modulator: setup netlist layout
 	signoff sim signoff/hued.toml modulator_dc --corner tt
 
 # -----------------------------------------------------------------------------
-# Quantizer layout
+# Drawn blocks: one Magic script a block, sharing layout/common.tcl
 # -----------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := quantizer clockgen dac_logic
+GDS     := $(DRAWN:%=$(BUILD)/gds/hued_%.gds)
 
-layout: $(BUILD)/gds/hued_quantizer.gds
+layout: $(GDS)
 
-$(BUILD)/gds/hued_quantizer.gds: layout/quantizer.tcl
+$(BUILD)/gds/hued_%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(BUILD)/gds && rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/quantizer.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 
-# committed as doc/quantizer_layout.png
+# committed as doc/<block>_layout.png
 layout-png: layout
-	$(PYTHON) -m hued.plot_layout $(BUILD)/gds/hued_quantizer.gds doc/quantizer_layout.png
+	for block in $(DRAWN); do \
+	    $(PYTHON) -m hued.plot_layout $(BUILD)/gds/hued_$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # states and codes of the last tt run, committed as doc/modulator_dc_tt.png
 plots:
@@ -165,6 +169,7 @@ signoff: netlist layout
 
 datasheet:
 	$(PYTHON) -m hued.datasheet $(BUILD)/signoff/hued $(BUILD)/signoff/quantizer \
+	    $(BUILD)/signoff/clockgen $(BUILD)/signoff/dac_logic \
 	    --template doc/datasheet.rst.in --output doc/datasheet.rst --readme README.md
 
 clean:

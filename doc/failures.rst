@@ -358,3 +358,45 @@ a PMOS load. The load was too strong for the detector, the kick node stayed
 between 0.2 and 0.7 V after start-up, and the kick devices held the bias
 away from its level, so no corner settled within 40 cycles. The detector now
 drives two inverters, and its node ends below 0.11 V at every corner.
+
+8. Drawn clock generator and DAC decoder
+========================================
+
+8.1 Clock phases short on the extracted clock generator
+-------------------------------------------------------
+The first drawn clock generator met its row (gap 1.36 ns at ff_hot against
+0.3 ns) but p1 was 20.1 ns wide at ss_cold against the plan's 22 ns, and its
+gap was 1.8 times the schematic's. The delay chains and set gates had 5 to
+10 fF of wiring on nodes with a few femtofarads of gate load, and the chain
+sits twice in the path that opens a phase. Shorter chain devices could not
+hold both budgets: ``clockgen_timing`` on copies of the extracted netlist
+with the chain's L changed gave 21.2 ns with a 0.45 ns lag at ff_hot for
+L = 0.3 um, and 22.3 ns with 0.22 ns for L = 0.15 um. Each delay inverter is now fast on the
+opening edge and slow on the closing one (``doc/layout.rst``, section 3.2),
+which gives 22.26 ns at ss_cold with a 0.48 ns lag at ff_hot.
+
+8.2 Multi-finger clock drivers overlapped their neighbours
+----------------------------------------------------------
+The first placement of the 40 um drivers as eight fingers overlapped the
+next device. Below L = 0.26 um the generator spaces fingers 0.48 um apart,
+not L + 0.29 um, and contacts every second gate over the channel. The
+device procedure now draws such devices at that pitch and straps the upper
+gate pads round the device's left edge to the lower ones.
+
+8.3 Metal1 spacing at the gate straps
+-------------------------------------
+The first full check of the clock generator found 32 met1.2 violations in
+the KLayout deck and 384 in Magic's rules. The vertical gate strap sat
+0.13 um from the first strip's via1 pad, measured from the strip rather
+than the wider pad. The strap now runs along the guard ring's inner edge.
+
+8.4 DAC channels out of step
+----------------------------
+In the first drawn DAC decoder, dac_p and dac_n switched about 9 ps after
+dac_za and dac_zb through the NAND3 stage, in a delay deck run on the
+extracted netlist outside the project's benches, because p2d ran beside the
+flip-flop outputs in the lower channel and beside the NAND inputs in the
+upper one. p2d and ck_b now run behind empty tracks, the NAND inputs have
+empty tracks beside them, and the p2d, vdd and vss columns stand in the gaps
+between channels, which brought the four channels within 0.3 ps in the same
+deck.

@@ -28,11 +28,13 @@ REASON_WORDS = 8
 
 # Source of each bench's figures. The netlist column of values.csv can't tell
 # them apart, because signoff calls a run schematic while any cell that its
-# bench drives is undrawn, even where the bench holds the extracted quantizer.
-MODULATOR = "extracted quantizer, other blocks schematic"
+# bench drives is undrawn, even where the bench holds extracted blocks.
+MODULATOR = "extracted quantizer, clock generator and DAC decoder, other blocks schematic"
 SOURCES = {
     "quantizer_decision":    "extracted",
     "quantizer_offset":      "extracted",
+    "clockgen_timing":       "extracted",
+    "dac_logic_check":       "extracted",
     "integrator1_loop":      "schematic",
     "integrator2_loop":      "schematic",
     "switch_ron":            "schematic",

@@ -48,7 +48,7 @@ def test_table_lines(root):
     assert "| delay (ns) | at most 4 | extracted | 2.03 | 4.50 | 1.82 | not met |" in lines
     assert "| margin (deg) | at least 55 | schematic | 73.8 | 87.8 | 62.3 | met |" in lines
     assert "| offset (mV) | at most 8 | extracted | 6.01 (sigma of 30 samples) |  |  | met |" in lines
-    assert "| power (mW) | at most 5 | extracted quantizer, other blocks schematic | 4.49 |  |  | met |" in lines
+    assert "| power (mW) | at most 5 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 4.49 |  |  | met |" in lines
     assert "- offset is the sigma of 30 mismatch samples at tt." in lines
     assert "- power is judged at tt alone (stated at 1.8 V and 27 C)." in lines
 

@@ -39,18 +39,18 @@ C {devices/lab_pin.sym} 420 330 0 0 {name=l13 lab=ck1}
 C {devices/lab_pin.sym} 380 360 0 0 {name=l14 lab=ck_n}
 C {devices/lab_pin.sym} 420 390 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 420 360 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 380 480 0 0 {name=l18 lab=ck1}
 C {devices/lab_pin.sym} 420 510 0 0 {name=l19 lab=ck2}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l21 lab=ck2}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l22 lab=ck1}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l24 lab=vss}
 T {phase 1 set gate, opens only once p2d and p2d_b are off} 760 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l26 lab=p2d}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l27 lab=fb1}
@@ -90,33 +90,33 @@ C {devices/lab_pin.sym} 820 810 0 0 {name=l53 lab=set1_s2}
 C {devices/lab_pin.sym} 780 840 0 0 {name=l54 lab=fb1}
 C {devices/lab_pin.sym} 820 870 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 820 840 0 0 {name=l56 lab=vss}
-T {phase 1 delay, three L = 0.45 inverters hold the p1d lag above 0.3 ns at ff_hot} 1160 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M15 L=0.45 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {phase 1 delay, L = 0.3 devices slow only the closing edge, the p1d lag reaches 0.3 ns at ff_hot only with the drawn wiring} 1160 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l58 lab=set1_b}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l59 lab=dl1_1}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=M16 L=0.45 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=M16 L=0.3 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l61 lab=dl1_1}
 C {devices/lab_pin.sym} 1180 120 0 0 {name=l62 lab=set1_b}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=M17 L=0.45 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=M17 L=0.3 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 210 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1180 240 0 0 {name=l66 lab=dl1_1}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l67 lab=dl1_2}
 C {devices/lab_pin.sym} 1220 240 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=M18 L=0.45 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l69 lab=dl1_2}
 C {devices/lab_pin.sym} 1180 360 0 0 {name=l70 lab=dl1_1}
 C {devices/lab_pin.sym} 1220 390 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1220 360 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=M19 L=0.45 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 450 0 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 1180 480 0 0 {name=l74 lab=dl1_2}
 C {devices/lab_pin.sym} 1220 510 0 0 {name=l75 lab=on1}
 C {devices/lab_pin.sym} 1220 480 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M20 L=0.45 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M20 L=0.3 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l77 lab=on1}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l78 lab=dl1_2}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l79 lab=vss}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1620 810 0 0 {name=l109 lab=g1d_s1}
 C {devices/lab_pin.sym} 1580 840 0 0 {name=l110 lab=on1}
 C {devices/lab_pin.sym} 1620 870 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1620 840 0 0 {name=l112 lab=vss}
-T {p1 drivers, 11/40 final stage gives 0.6 pF edges under 300 ps at ss_cold} 1960 -60 0 0 0.2 0.2 {}
+T {p1 drivers, 11/40 final stage, 0.6 pF edges near 0.3 ns at ss_cold (316 ps drawn)} 1960 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M29 L=0.15 W=1.8 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l114 lab=g1}
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 2020 1050 0 0 {name=l149 lab=p1_b}
 C {devices/lab_pin.sym} 1980 1080 0 0 {name=l150 lab=p1_l1}
 C {devices/lab_pin.sym} 2020 1110 0 0 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 2020 1080 0 0 {name=l152 lab=vss}
-T {p1d drivers, 11/40 final stage gives 0.6 pF edges under 300 ps at ss_cold} 2360 -60 0 0 0.2 0.2 {}
+T {p1d drivers, 11/40 final stage, 0.6 pF edges near 0.3 ns at ss_cold (316 ps drawn)} 2360 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M39 L=0.15 W=1.8 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l154 lab=g1d}
@@ -265,7 +265,7 @@ C {devices/lab_pin.sym} 2380 1080 0 0 {name=l190 lab=p1d_l1}
 C {devices/lab_pin.sym} 2420 1110 0 0 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 2420 1080 0 0 {name=l192 lab=vss}
 T {phase 2 set gate, opens only once p1d and p1d_b are off} 2760 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M49 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M49 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 0 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l194 lab=p1d}
 C {devices/lab_pin.sym} 2820 30 0 0 {name=l195 lab=fb2}
@@ -305,33 +305,33 @@ C {devices/lab_pin.sym} 2820 810 0 0 {name=l221 lab=set2_s2}
 C {devices/lab_pin.sym} 2780 840 0 0 {name=l222 lab=fb2}
 C {devices/lab_pin.sym} 2820 870 0 0 {name=l223 lab=vss}
 C {devices/lab_pin.sym} 2820 840 0 0 {name=l224 lab=vss}
-T {phase 2 delay, three L = 0.45 inverters hold the p2d lag above 0.3 ns at ff_hot} 3160 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=M57 L=0.45 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {phase 2 delay, L = 0.3 devices slow only the closing edge, the p2d lag reaches 0.3 ns at ff_hot only with the drawn wiring} 3160 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=M57 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -30 0 0 {name=l225 lab=vdd}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l226 lab=set2_b}
 C {devices/lab_pin.sym} 3220 30 0 0 {name=l227 lab=dl2_1}
 C {devices/lab_pin.sym} 3220 0 0 0 {name=l228 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 120 0 0 {name=M58 L=0.45 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 120 0 0 {name=M58 L=0.3 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 90 0 0 {name=l229 lab=dl2_1}
 C {devices/lab_pin.sym} 3180 120 0 0 {name=l230 lab=set2_b}
 C {devices/lab_pin.sym} 3220 150 0 0 {name=l231 lab=vss}
 C {devices/lab_pin.sym} 3220 120 0 0 {name=l232 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 240 0 0 {name=M59 L=0.45 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 240 0 0 {name=M59 L=0.3 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 210 0 0 {name=l233 lab=vdd}
 C {devices/lab_pin.sym} 3180 240 0 0 {name=l234 lab=dl2_1}
 C {devices/lab_pin.sym} 3220 270 0 0 {name=l235 lab=dl2_2}
 C {devices/lab_pin.sym} 3220 240 0 0 {name=l236 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 360 0 0 {name=M60 L=0.45 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 360 0 0 {name=M60 L=0.15 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 330 0 0 {name=l237 lab=dl2_2}
 C {devices/lab_pin.sym} 3180 360 0 0 {name=l238 lab=dl2_1}
 C {devices/lab_pin.sym} 3220 390 0 0 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 3220 360 0 0 {name=l240 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 480 0 0 {name=M61 L=0.45 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 480 0 0 {name=M61 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 450 0 0 {name=l241 lab=vdd}
 C {devices/lab_pin.sym} 3180 480 0 0 {name=l242 lab=dl2_2}
 C {devices/lab_pin.sym} 3220 510 0 0 {name=l243 lab=on2}
 C {devices/lab_pin.sym} 3220 480 0 0 {name=l244 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=M62 L=0.45 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=M62 L=0.3 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 570 0 0 {name=l245 lab=on2}
 C {devices/lab_pin.sym} 3180 600 0 0 {name=l246 lab=dl2_2}
 C {devices/lab_pin.sym} 3220 630 0 0 {name=l247 lab=vss}
@@ -377,7 +377,7 @@ C {devices/lab_pin.sym} 3620 810 0 0 {name=l277 lab=g2d_s1}
 C {devices/lab_pin.sym} 3580 840 0 0 {name=l278 lab=on2}
 C {devices/lab_pin.sym} 3620 870 0 0 {name=l279 lab=vss}
 C {devices/lab_pin.sym} 3620 840 0 0 {name=l280 lab=vss}
-T {p2 drivers, 11/40 final stage gives 0.6 pF edges under 300 ps at ss_cold} 3960 -60 0 0 0.2 0.2 {}
+T {p2 drivers, 11/40 final stage, 0.6 pF edges near 0.3 ns at ss_cold (316 ps drawn)} 3960 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=M71 L=0.15 W=1.8 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -30 0 0 {name=l281 lab=vdd}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l282 lab=g2}
@@ -428,7 +428,7 @@ C {devices/lab_pin.sym} 4020 1050 0 0 {name=l317 lab=p2_b}
 C {devices/lab_pin.sym} 3980 1080 0 0 {name=l318 lab=p2_l1}
 C {devices/lab_pin.sym} 4020 1110 0 0 {name=l319 lab=vss}
 C {devices/lab_pin.sym} 4020 1080 0 0 {name=l320 lab=vss}
-T {p2d drivers, 11/40 final stage gives 0.6 pF edges under 300 ps at ss_cold} 4360 -60 0 0 0.2 0.2 {}
+T {p2d drivers, 11/40 final stage, 0.6 pF edges near 0.3 ns at ss_cold (316 ps drawn)} 4360 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 0 0 0 {name=M81 L=0.15 W=1.8 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4420 -30 0 0 {name=l321 lab=vdd}
 C {devices/lab_pin.sym} 4380 0 0 0 {name=l322 lab=g2d}

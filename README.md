@@ -25,6 +25,10 @@ so the first integrator carries almost no signal.
  clk ──> [clockgen] ──> p1 p1d p2 p2d latch           ibias ──> [bias] ──> ibias1 ibias2 vcmi
 ```
 
+The quantizer, the clock generator (clockgen) and the DAC decoder
+(dac_logic) are drawn in Magic, and every bench that holds them simulates
+their extracted netlists. The two integrators and the bias are schematics.
+
 The loop equations, with v = up - dn and all four coefficients 1/2, are
 
     x1[n+1] = x1[n] + a1 (u[n] - v[n])
@@ -37,8 +41,9 @@ The tables give each row with its figure at the corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C).
 The column "from" says whether a figure is from the behavioural model, the
 extracted layout, the schematic, RTL simulation or the routed flow. The
-quantizer is drawn, so every bench that holds it simulates its extracted
-netlist, and the other blocks are schematics. The tables are written by
+quantizer, the clock generator and the DAC decoder are drawn, so every bench
+that holds them simulates their extracted netlists, and the other blocks are
+schematics. The tables are written by
 `make datasheet` (`hued/datasheet.py`) from the values that `signoff run
 signoff/hued.toml` (run hued) and `signoff run signoff/quantizer.toml` (run
 quantizer) leave, and each names its run.
@@ -177,14 +182,14 @@ listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, netlists every xschem cell, draws the quantizer, then runs `modulator_dc` at tt on its extracted netlist and prints its figures |
+| `make` | installs the Python packages, netlists every xschem cell, draws the quantizer, the clock generator and the DAC decoder, then runs `modulator_dc` at tt on their extracted netlists and prints its figures |
 | `make check` | installs the Python packages, runs the pytest tests and `signoff run` on every configuration in `signoff/` |
 | `make sndr-sweep` | runs the model from -80 dBFS to 0 dBFS on the tt parameters (running the `model` bench first if they are missing) and writes `doc/model_spectrum.png` and `doc/model_sndr_level.png` |
 | `make overload` | runs the transistor modulator through three overloads at tt, outside CI (`signoff/overload/overload.toml`, recorded in `doc/overload.rst`) |
 | `make decimator`, `make flow` | run the decimator's Icarus testbenches, and its stock OpenROAD flow with timing at the slow and fast corners |
-| `make datasheet` | writes `doc/datasheet.rst` and the results tables of this file from the last `signoff run` of both configurations |
-| `make layout` | draws the quantizer in Magic (`layout/quantizer.tcl`) and writes `build/gds/hued_quantizer.gds` |
-| `make layout-png` | writes `doc/quantizer_layout.png` from the built GDS (`hued/plot_layout.py`) |
+| `make datasheet` | writes `doc/datasheet.rst` and the results tables of this file from the last `signoff run` of every configuration |
+| `make layout` | draws the quantizer, the clock generator and the DAC decoder in Magic (`layout/quantizer.tcl`, `layout/clockgen.tcl`, `layout/dac_logic.tcl`, sharing `layout/common.tcl`) and writes their GDS files to `build/gds/` |
+| `make layout-png` | writes `doc/quantizer_layout.png`, `doc/clockgen_layout.png` and `doc/dac_logic_layout.png` from the built GDS files (`hued/plot_layout.py`) |
 | `make crossings` | runs each block's shortest bench at the crossing corners of `signoff/crossings/crossings.toml`, outside CI, and writes `doc/crossings.rst` |
 | `make records` | runs the benches that print figures for the record with no row (amplifier gain and slew, noise estimate, clock timing, bias, DAC decode) at the three corners |
 | `signoff sim signoff/hued.toml BENCH --corner tt` | one bench at one corner |
@@ -197,13 +202,13 @@ listed in `signoff/pending`.
 |---|---|
 | `xschem/` | leaf cells: hued_ota1 (first amplifier), hued_ota (second), hued_comparator, hued_tgate, hued_clockgen, hued_bias, hued_dac_logic |
 | `spice/` | levels above the leaves: hued_integrator1, hued_integrator2, hued_quantizer, hued_modulator, MIM unit arrays (hued_mim_unit and its multiples) |
-| `layout/` | Magic Tcl layout of the quantizer |
+| `layout/` | Magic Tcl layouts of the quantizer, the clock generator and the DAC decoder, and the drawing procedures they share |
 | `rtl/` | the sinc3 decimator, `hued_sinc3.sv` |
 | `flow/` | the script, configuration and constraints that take the decimator through the stock OpenROAD flow |
 | `benches/` | ngspice decks, one for each row or printed figure |
 | `hued/` | the behavioural model and its parameter bench, measurement code (bitstream, overload), the crossings record, the datasheet generator and the plot scripts |
 | `tests/` | pytest tests, the decimator's testbenches (`tests/rtl/`), test inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations (the modulator and each drawn block), locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, departures from the plan, noise, stability, layout, crossings, run time, model, overload, decimator and start-up |
 
 The design documents are [doc/datasheet.rst](doc/datasheet.rst),
