@@ -214,3 +214,45 @@ listed below, when the supply has reached 74 to 84% of its level.
    * - ff_hot
      - 15.40
      - 15.85
+
+6. Late bench current and input common mode
+===========================================
+
+Two more rows run the same bench. ``startup_late_bias`` holds the bench
+current at zero until ``t_bias`` = 2 us after a 50 ns ramp, then raises it
+in 100 ns, and counts from the end of that rise. ``input_common_mode`` moves
+the inputs' common mode to ``in_cm`` = 0.65 or 1.15 V with a 2 us ramp,
+which is what a user gets by driving one input alone over +/-0.5 FS while
+the other sits at vcm. Both parameters are set in the shared stimulus
+(``benches/modulator_dc.inc``), whose defaults (``t_bias`` = 0, ``in_cm`` =
+vcm) leave every other bench as it was. The figures below are from
+``signoff run signoff/hued.toml`` on a clean clone of commit e0ca95d, with
+the quantizer, the clock generator and the DAC decoder extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row and case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``startup_late_bias``, t_bias = 2 us (x1, x2 cycles)
+     - 13, 5
+     - 23, 14
+     - 11, 7
+   * - ``input_common_mode``, in_cm = 0.65 V (x1, x2 cycles)
+     - 0, 0
+     - 40, 0
+     - 0, 0
+   * - ``input_common_mode``, in_cm = 1.15 V (x1, x2 cycles)
+     - 0, 0
+     - 3, 0
+     - 2, 0
+
+Both rows are missed at ss_cold and stand in ``signoff/pending``. With the
+late current, x1 settles 3 cycles too late. With in_cm = 0.65 V the first
+integrator's output common mode stays 0.72 V from vcm for all 40 cycles,
+while x2 stays right through the feed-forward branch. The likely cause is
+that the summing nodes settle near vcmi + (vcm - in_cm), above the range of
+``hued_ota1``'s input pair at ss_cold; the summing nodes were not saved in
+these runs, so this is not confirmed here. Neither case has been mended yet.

@@ -43,10 +43,10 @@ The column "from" says whether a figure is from the behavioural model, the
 extracted layout, the schematic, RTL simulation or the routed flow. The
 quantizer, the clock generator and the DAC decoder are drawn, so every bench
 that holds them simulates their extracted netlists, and the other blocks are
-schematics. The tables are written by
-`make datasheet` (`hued/datasheet.py`) from the values that `signoff run
-signoff/hued.toml` (run hued) and `signoff run signoff/quantizer.toml` (run
-quantizer) leave, and each names its run.
+schematics. The tables are written by `make datasheet` (`hued/datasheet.py`)
+from the values that `signoff run` leaves for `signoff/hued.toml` (run hued)
+and for the drawn blocks' `signoff/quantizer.toml`, `signoff/clockgen.toml`
+and `signoff/dac_logic.toml`, and each names its run.
 
 <!-- results: written by hued/datasheet.py -->
 <!-- from build/signoff/hued/spec/values.csv and build/signoff/quantizer/spec/values.csv; do not edit by hand -->
@@ -102,14 +102,16 @@ The table below holds the specification's rows of `signoff run signoff/quantizer
 
 <!-- end of results -->
 
-The quantizer has zero DRC errors in the kit's KLayout deck and in Magic's
-full rules, and its LVS matches (`signoff run signoff/quantizer.toml`,
-[doc/layout.rst](doc/layout.rst)). Its decision time is measured on the
-extracted netlist and meets 4 ns at every corner, but signoff marks the row
-as met on the schematic, because the clock generator and DAC decoder that
-drive the bench are not drawn. The row therefore stands in `signoff/pending`
-under a `tool:` reason. On the schematic, before the layout, the decision
-took 1.09, 1.29 and 1.06 ns. The states and codes of a tt run are plotted in
+The quantizer, the clock generator and the DAC decoder have zero DRC errors
+in the kit's KLayout deck and in Magic's full rules, and their LVS matches
+(`signoff run` of `signoff/quantizer.toml`, `signoff/clockgen.toml` and
+`signoff/dac_logic.toml`, [doc/layout.rst](doc/layout.rst)). The quantizer's
+decision time is measured with all three blocks extracted, so signoff judges
+it on extracted netlists alone. On the schematic, before the layout, the
+decision took 1.09, 1.29 and 1.06 ns. The clock generator's delay chains are
+sized against its drawn wiring: its extracted phases are at least 22.26 ns
+wide at ss_cold and its p1d lag is 0.48 ns at ff_hot, where the schematic
+alone gives 0.21 ns (doc/layout.rst, section 3.2). The states and codes of a tt run are plotted in
 [doc/modulator_dc_tt.png](doc/modulator_dc_tt.png), which `make plots`
 (`hued/plot_states.py`) writes from the waveform that `make` leaves.
 
@@ -223,12 +225,15 @@ and [doc/startup.rst](doc/startup.rst).
 ## 6. Open items
 
 Every row that is not met stands in `signoff/pending` with its reason, and CI
-prints that list. The one open row is the quantizer's decision time in the
-analog configuration, held under a `tool:` reason (section 2). The locked
-limits of the clock generator, the DAC decoder and the first integrator
-stand there as not built, because those blocks are not drawn yet. Five
-planted faults stand in `tests/faults/` and are run by `signoff run`: the
-first amplifier's compensation on the drivers' gates (phase margin), the
-same capacitors drawn ten times too wide (model SNDR), a swapped finger in
-the quantizer layout (LVS), and in the decimator code 11 read as +1 and a
-data word that changes between words (decimator bench).
+prints that list. Two rows of the modulator are open. `startup_late_bias`
+(start-up with the bench current arriving 2 us after the supply) is missed at
+ss_cold, and `input_common_mode` (start-up with the input's common mode at
+0.65 or 1.15 V) is missed at ss_cold with 0.65 V, where the first
+integrator's output common mode never settles. The locked limits of the
+first and second integrators and of the bias stand there as not built,
+because those blocks are not drawn yet. Five planted faults stand in
+`tests/faults/` and are run by `signoff run`: the first amplifier's
+compensation on the drivers' gates (phase margin), the same capacitors drawn
+ten times too wide (model SNDR), a swapped finger in the quantizer layout
+(LVS), and in the decimator code 11 read as +1 and a data word that changes
+between words (decimator bench).
