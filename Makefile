@@ -146,21 +146,17 @@ check: setup test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run at once, so that the short ones fill the cores that
-# the modulator's last long runs leave idle. The modulator's configuration
-# holds the long runs, so the others run at a lower priority and take only
-# what it leaves. Each log is printed whole when all have ended, and any
-# failure fails the target.
+# The configurations run at once, so that one's short benches fill the cores
+# that the other's last long runs leave idle. Each log is printed whole when
+# all have ended, and any failure fails the target.
 SIGNOFF := signoff
 LOGS    := $(BUILD)/signoff-logs
-LONGEST := signoff/hued.toml
 
 signoff: netlist layout
 	@mkdir -p $(LOGS)
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    priority=10; [ "$$config" = "$(LONGEST)" ] && priority=0; \
-	    nice -n $$priority $(SIGNOFF) run $$config > $(LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	    $(SIGNOFF) run $$config > $(LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat $(LOGS)/$$(basename $$config .toml).log; done; \

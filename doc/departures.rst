@@ -112,13 +112,9 @@ its level (``doc/startup.rst``). It is off in normal operation.
 ---------------------
 At +0.25 FS the loop uses the -1 code rarely or never (none on the first
 cut, three in 256 cycles at tt with the extracted quantizer), so a fault in
-the negative DAC path would cost the +0.25 FS run too little to fail it.
-``modulator_dc`` therefore runs a second transient from power-up at
--0.25 FS in the same deck, and the row ``dc_mean_negative`` holds its
-bitstream mean to the same 0.02 FS at tt. It is a row of the project's own
-configuration. The -0.25 FS run was first a bench of its own, which signoff
-started only after every locked row's runs and which then set the end of CI
-(``doc/runtime.rst``, section 6).
+the negative DAC path would cost ``modulator_dc`` too little to fail it. ``modulator_dc_negative`` runs the same
+bench at -0.25 FS, and its row ``dc_mean_negative`` holds it to the same
+0.02 FS at tt. It is a row of the project's own configuration.
 
 2.2 Common-mode loop gain
 -------------------------

@@ -84,7 +84,7 @@ for none, and the test or run that covers it.
      - moderate
      - ``modulator_dc`` ramps vdd, the references, vcm, the bench current and
        the input together from zero.
-     - ``modulator_dc``, both of its runs (+0.25 and -0.25 FS).
+     - ``modulator_dc`` and ``modulator_dc_negative``.
    * - 6
      - The amplifier targets need about 0.65 mA an amplifier, not 0.55 mA, and
        slew is a cliff (at 40 V/us the ideal loop loses 10 dB).
@@ -118,8 +118,7 @@ for none, and the test or run that covers it.
        every row met while half the input range is broken.
      - serious
      - A second whole-circuit run at -0.25 FS with its own row.
-     - The -0.25 FS run of the ``modulator_dc`` bench and the
-       ``dc_mean_negative`` row at tt.
+     - ``modulator_dc_negative`` bench and the ``dc_mean_negative`` row at tt.
    * - 10
      - The decimator's 2-bit input is undefined. Read as a signed number, the
        modulator's {up, dn} turns +0.25 FS into -0.5 FS, and a bench fed with

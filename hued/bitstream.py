@@ -167,7 +167,6 @@ def main(argv=None):
     parser.add_argument("--waveform", default="waveform.txt")
     parser.add_argument("--settle", type=int, default=64)
     parser.add_argument("--cycles", type=int, default=256)
-    parser.add_argument("--prefix", default="", help="put before every printed name")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -183,12 +182,14 @@ def main(argv=None):
         print(f"bitstream: {error}", file=sys.stderr)
         return 1
 
-    figures = [("mean_fs", f"{result.mean_fs:.5f}"), ("mean_error_fs", f"{result.mean_error_fs:.5f}"),
-               ("input_fs", f"{result.input_fs:.5f}"), ("power_mw", f"{result.power_mw:.4f}"),
-               ("plus_codes", result.plus_codes), ("zero_codes", result.zero_codes),
-               ("minus_codes", result.minus_codes), ("decision_errors", result.decision_errors)]
-    for name, value in figures:
-        print(f"{args.prefix}{name} = {value}")
+    print(f"mean_fs = {result.mean_fs:.5f}")
+    print(f"mean_error_fs = {result.mean_error_fs:.5f}")
+    print(f"input_fs = {result.input_fs:.5f}")
+    print(f"power_mw = {result.power_mw:.4f}")
+    print(f"plus_codes = {result.plus_codes}")
+    print(f"zero_codes = {result.zero_codes}")
+    print(f"minus_codes = {result.minus_codes}")
+    print(f"decision_errors = {result.decision_errors}")
     return 0
 
 

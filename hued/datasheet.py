@@ -39,6 +39,7 @@ SOURCES = {
     "integrator2_loop":      "schematic",
     "switch_ron":            "schematic",
     "modulator_dc":          MODULATOR,
+    "modulator_dc_negative": MODULATOR,
     "startup":               MODULATOR,
     "model":                 "model",
     "model_dc":              "model against modulator_dc",

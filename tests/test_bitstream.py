@@ -193,17 +193,6 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["power_mw"]) == pytest.approx(2.7, rel=1e-3)
 
 
-def test_main_prefixes_every_name(tmp_path, monkeypatch, capsys):
-    write_wave(tmp_path / "mirror.txt", make_wave([-1, 0, 0, 0] * (CYCLES // 4), input_fs=-0.25))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert bitstream.main(["--input", "-0.25", "--waveform", "mirror.txt", "--prefix", "negative_"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert all(name.startswith("negative_") for name in printed)
-    assert float(printed["negative_mean_fs"]) == pytest.approx(-0.25, abs=1e-9)
-    assert int(printed["negative_minus_codes"]) > 0
-
-
 def test_main_fails_without_a_waveform(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
