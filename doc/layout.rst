@@ -184,7 +184,7 @@ section 4), so the wiring follows these rules.
 -----------
 
 The table gives the figures of the drawn block. Area and wiring capacitance
-are from ``signoff run signoff/quantizer.toml`` (@quantizer_run@). Decision
+are from ``signoff run signoff/quantizer.toml`` (the clean-clone run of e0ca95d). Decision
 time and trip points are from ``quantizer_decision`` in the same run, on the
 extracted quantizer driven by the extracted clock generator and DAC decoder.
 The schematic figures, with estimated wire loads, are from ``signoff sim
@@ -251,13 +251,13 @@ within 0.1 fF).
      - 21.1
      - 20.4
 
-``signoff/hued.toml`` lists the quantizer with its layout, so its benches
-simulate the extracted netlist in place of their own copy of
-``spice/hued_quantizer.spice``. At tt, ``quantizer_decision`` gives 2.03 ns
-there as well, ``quantizer_offset`` gives offset sigmas of 6.01 mV (upper)
-and 4.04 mV (lower) over 30 samples against 3.68 and 3.19 mV on the
-schematic (limit 8 mV), and ``modulator_dc`` gives a mean error of
-0.0039 FS with no code that disagrees with x2.
+``signoff/hued.toml`` lists the three drawn blocks with their layouts, so
+its benches simulate the extracted netlists in place of their own copies. In
+its run (the clean-clone run of e0ca95d), ``quantizer_offset`` gives offset sigmas of
+6.01 mV (upper) and 4.04 mV (lower) over 30 samples
+against 3.68 and 3.19 mV on the schematic (limit 8 mV), and ``modulator_dc``
+gives a mean error of 0 FS at +0.25 FS at every corner and at -0.25 FS at
+tt, with no code that disagrees with x2.
 
 The extracted comparator is slower than the schematic because its internal
 nodes carry 6 to 23 fF of wiring against the schematic's 2 fF estimates. The
@@ -306,7 +306,7 @@ inverter is now fast on the edge that opens the next phase and slow (L =
 0.3 um) on the edge that closes the delayed phase, so the chain sets the
 p1d and p2d lag but leaves the opening path. The table gives the figures of
 ``clockgen_timing`` on the extracted netlist, from ``signoff run
-signoff/clockgen.toml`` (@clockgen_run@), beside the schematic's.
+signoff/clockgen.toml`` (the clean-clone run of e0ca95d), beside the schematic's.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +373,10 @@ signoff/clockgen.toml`` (@clockgen_run@), beside the schematic's.
      - 24.22
      -
 
-The two gaps agree within 2 ps at every corner. The schematic alone, without
+The two gaps agree within 2 ps at every corner. At the five crossing corners
+of ``make crossings`` (commit 146bbcb, ``doc/crossings.rst``) the phases are
+at least 22.31 ns wide, the p1d lag at least 0.469 ns and the gap at least
+0.613 ns. The schematic alone, without
 wiring, now gives a p1d lag of only 0.21 ns at ff_hot (``signoff sim
 signoff/clockgen.toml clockgen_timing --schematic``): the lag reaches the
 plan's 0.3 ns only with the drawn wiring, which every bench that holds the
@@ -405,7 +408,7 @@ ports are those of the schematic, in its order: vdd, vss, up, dn, p2d,
 dac_p, dac_p_b, dac_n, dac_n_b, dac_za, dac_za_b, dac_zb and dac_zb_b.
 
 The table gives the figures of ``dac_logic_check`` on the extracted netlist,
-from ``signoff run signoff/dac_logic.toml`` (@dac_run@). The sequence holds
+from ``signoff run signoff/dac_logic.toml`` (the clean-clone run of e0ca95d). The sequence holds
 16 codes from power-up with 10 zero codes.
 
 .. list-table::

@@ -20,7 +20,8 @@ then come back to normal operation within a bounded number of cycles.
 =======
 
 ``make overload`` runs three decks on the transistor modulator at tt, with
-the extracted quantizer, through ``signoff sim signoff/overload/overload.toml
+the extracted quantizer, clock generator and DAC decoder, through ``signoff
+sim signoff/overload/overload.toml
 overload_dc overload_pulse overload_rails --corner tt -j 3 --out
 build/overload``. All three share the ``modulator_dc`` stimulus
 (``benches/modulator_dc.inc``) over 320 cycles, and ``hued/overload.py``
@@ -50,7 +51,7 @@ number of cycles until every 64-cycle running mean of the codes stays within
 ==========
 
 The loop recovered in every run. The table gives what the run of section 2
-printed on this tree.
+printed on the tree of commit 146bbcb.
 
 .. list-table::
    :header-rows: 1
@@ -60,11 +61,11 @@ printed on this tree.
      - overload_pulse
      - overload_rails
    * - peak abs(x1) (FS)
-     - 0.39 (last 256 cycles)
+     - 0.36 (last 256 cycles)
      - 1.78
      - 1.78
    * - peak abs(x2) (FS)
-     - 1.77 (last 256 cycles)
+     - 1.71 (last 256 cycles)
      - 1.77
      - 1.77
    * - state recovery (cycles)
@@ -74,15 +75,17 @@ printed on this tree.
    * - mean recovery (cycles)
      -
      - 74
-     - 78
+     - 81
    * - mean of the last 256 codes (FS)
      - 0.94922
      - (holds the overload)
      - 0.25000
 
-At 0.95 FS x2 reaches its swing of 1.77 FS, yet the bitstream mean of the
-last 256 cycles is 0.94922, within 0.001 FS of the input. During the pulse
-x1 and x2 both clip. Once the input returns to 0.25 FS, x1 falls by about
+At 0.95 FS x2 comes within 0.06 FS of its swing of 1.77 FS, yet the bitstream mean of the
+last 256 cycles is 0.94922, within 0.001 FS of the input. The waveforms of
+the earlier run, with the quantizer alone drawn, show the recovery in
+detail (they were not read again for this run). During the pulse x1 and x2
+both clip. Once the input returns to 0.25 FS, x1 falls by about
 0.375 FS a cycle. x2 stays at its clipped level until x1 turns negative, six
 cycles after the pulse, and then falls by 0.47 to 0.85 FS a cycle, so the
 second amplifier leaves clipping in the first phase in which the loop drives
@@ -114,7 +117,7 @@ cycles after the pulse and to 18 and 94 cycles from the rails.
      - 14
      - 11
    * - rails, mean recovery (cycles)
-     - 78
+     - 81
      - 75
    * - 0.95 FS, mean of the last 256 codes (FS)
      - 0.94922

@@ -212,3 +212,71 @@ itself and exited 0 in 23 min 15 s. The quantizer configuration's spec
 check took 417 s beside the hued configuration's 1105 s. On a 2-core
 machine the 127 minutes of CPU alone give more than an hour, which was not
 measured here.
+
+6. With the clock generator and DAC decoder drawn
+=================================================
+
+The lock now holds two more start-up rows, which add nine ``startup`` runs.
+Every whole-modulator run holds the extracted quantizer, clock generator and
+DAC decoder, and ``make signoff`` runs four configurations. Each
+``.ci/run`` below was run on a clean clone with an empty HOME and had the
+machine to itself, with the load read every 5 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - CPU (min)
+     - hued spec / faults (s)
+     - Load average
+     - ngspice processes
+   * - e0ca95d
+     - 40 min 1 s
+     - 206
+     - 1993 / 374
+     - 6.2 (1.0 to 11.2)
+     - 5.9 (up to 17)
+   * - 47a299b
+     - 42 min 10 s
+     - 270
+     - 2114 / 371
+     - 9.9 (0.4 to 16.9)
+     - 9.4 (up to 17)
+
+The run of e0ca95d exited 0 but took 40 minutes. The whole-modulator
+transient now takes about twice the CPU of section 2: the -0.25 FS run,
+alone at the end, took 693 s of ngspice time against 333 to 370 s there.
+The drawn blocks are a small part of this. A 2.05 us ``startup`` deck at tt,
+run outside CI from that run's folder, took 49.6 s with the clock generator
+and DAC decoder extracted and 41.0 s with their schematics, at nearly the
+same number of time points (11698 and 12070 accepted). The project's own
+-0.25 FS run was a bench of its own, and signoff starts a configuration's
+runs in the order of its rows, the locked ones first. It started 22.2
+minutes in, behind the 15 ``startup`` runs, and ended at 33.8 minutes. The
+three small configurations ran beside it at the same priority, which kept
+the load near 11 for the first 20 minutes.
+
+Two changes were then tried together in commit 47a299b. ``modulator_dc``
+ran the -0.25 FS case as a second transient from power-up in the same deck,
+so that both signs started at t = 0 beside ``model_dc``, and ``make
+signoff`` ran the three drawn blocks' configurations at a lower priority
+(``nice -n 10``), so that the modulator's configuration kept the cores. The
+run took longer, 42 min 10 s, and failed. Each two-sign run took 31 to 33
+minutes of ngspice time under a load near 11, and the quantizer
+configuration's ``quantizer_decision`` runs, starved at the lower priority,
+passed signoff's 30-minute time-out. Both changes were taken back in commit
+146bbcb, whose benches, configurations and scripts equal those of e0ca95d
+(only the reasons in ``signoff/pending`` differ), so the run of e0ca95d is
+the one recorded for it.
+
+CI therefore takes about 40 minutes on 8 cores, over the 30 minutes aimed
+at, and the cause is CPU rather than order alone. The run of e0ca95d used
+206 minutes of CPU, which on 8 cores is 26 minutes even with perfect
+packing, and most of it is the locked rows' whole-modulator runs:
+``modulator_dc`` and ``model_dc`` at three corners, 15 ``startup`` runs, and
+``quantizer_decision`` in both the modulator's and the quantizer's
+configuration. Bringing CI under 30 minutes needs the whole-modulator
+transient itself to run faster, or the -0.25 FS run to start with the
+locked ones without doubling another run, and neither is built yet. A
+2-core machine was not measured.

@@ -184,8 +184,9 @@ f4a6059.
      - 2
 
 The margin is smallest at ss_cold with the fast ramp. At the five crossing
-corners of ``make crossings`` (commit 1fb8e9e, ``doc/crossings.rst``) the row
-gives 13 to 16 cycles for the 50 ns ramp and 0 to 4 for the 2 us ramp.
+corners of ``make crossings`` (commit 146bbcb, with the clock generator and
+DAC decoder drawn, ``doc/crossings.rst``) the row gives 13 to 16 cycles for
+the 50 ns ramp and 0 to 4 for the 2 us ramp.
 
 5. Slow ramp
 ============
@@ -256,3 +257,6 @@ while x2 stays right through the feed-forward branch. The likely cause is
 that the summing nodes settle near vcmi + (vcm - in_cm), above the range of
 ``hued_ota1``'s input pair at ss_cold; the summing nodes were not saved in
 these runs, so this is not confirmed here. Neither case has been mended yet.
+At the five crossing corners (commit 146bbcb) both rows are met, at worst
+19 cycles with the late current (ff_hot at high R and C and 1.62 V) and 10
+with in_cm = 0.65 V (ss_cold at low R and C and 1.62 V).

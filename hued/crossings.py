@@ -51,6 +51,18 @@ class Row:
     def limit(self):
         return limit_text(self.minimum, self.maximum)
 
+    def holds(self, value):
+        return ((self.minimum is None or value >= self.minimum)
+                and (self.maximum is None or value <= self.maximum))
+
+
+def missed(run, row):
+    """signoff judges a row with several deck-parameter settings as a whole,
+    so one of its settings is missed only where its own value is outside."""
+    if not run.statuses[row.name].startswith("missed"):
+        return False
+    return not row.variant or row.key not in run.values or not row.holds(run.values[row.key])
+
 
 @dataclass
 class Corner:
@@ -212,7 +224,7 @@ def cell(run, row):
     text = f"{run.values[row.key]:.4g}"
     if not row.applies(run.corner):
         return f"({text})"
-    return text + " missed" if run.statuses[row.name].startswith("missed") else text
+    return text + " missed" if missed(run, row) else text
 
 
 def table(lines, header, body):
@@ -313,7 +325,7 @@ def record(config, folder, benches, corner_names, command):
 
     problems = [f"{bench} failed at {name}" for name, run in runs.items() for bench in run.faults]
     problems += [f"{row.key} {run.statuses[row.name]} at {name}" for name, run in runs.items() for row in rows
-                 if run.statuses[row.name].startswith(("missed", "not measured"))
+                 if (missed(run, row) or run.statuses[row.name].startswith("not measured"))
                  and row.bench not in run.faults and row.applies(name)]
     text = render(corners, rows, runs, benches, read_source(folder / "source.txt"), command)
     return text, problems

@@ -277,3 +277,18 @@ def test_failed_run_of_one_parameter_value(project):
 
     assert problems == ["ramp failed at tt"]
     assert "ngspice stopped" in text
+
+
+@pytest.mark.parametrize("late, early", [("24", "2"), ("2", "24")])
+def test_missed_row_marks_only_its_setting_outside(project, late, early):
+    runs = ramp_runs(project, [("50n", late), ("2u", early)])
+    log = runs / "tt.log"
+    log.write_text(log.read_text().replace("row settle, met on the schematic: 3 (at most 20) at tt t_ramp=50n",
+                                           "row settle, missed on the schematic: 24 (at most 20) at tt"))
+    text, problems = crossings.record("crossings.toml", runs, ["ramp"], CORNERS, "x")
+
+    outside = "50n" if late == "24" else "2u"
+    inside = "2u" if late == "24" else "50n"
+    assert problems == [f"settle t_ramp={outside} missed on the schematic at tt"]
+    assert f"   * - settle t_ramp={outside}\n     - ramp\n     - at most 20\n     - 24 missed\n" in text
+    assert f"   * - settle t_ramp={inside}\n     - ramp\n     - at most 20\n     - 2\n" in text

@@ -49,56 +49,70 @@ and for the drawn blocks' `signoff/quantizer.toml`, `signoff/clockgen.toml`
 and `signoff/dac_logic.toml`, and each names its run.
 
 <!-- results: written by hued/datasheet.py -->
-<!-- from build/signoff/hued/spec/values.csv and build/signoff/quantizer/spec/values.csv; do not edit by hand -->
+<!-- from build/signoff/hued/spec/values.csv and build/signoff/quantizer/spec/values.csv and build/signoff/clockgen/spec/values.csv and build/signoff/dac_logic/spec/values.csv; do not edit by hand -->
 
-The table below holds the specification's rows of `signoff run signoff/hued.toml` (run hued) at commit 9eb801f, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/hued.toml` (run hued) at commit e0ca95d, whose last line was SIGNOFF OPEN.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| decision_time (ns) | at most 4 | extracted | 2.03 | 2.88 | 1.82 | met |
+| model_agreement (FS) | at most 0.01 | model against modulator_dc | 0 | 0.00391 | 0 | met |
+| dc_mean_typical (FS) | at most 0.02 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 0 |  |  | met |
+| dc_mean (FS) | at most 0.02 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 0 | 0 | 0 | met |
+| power (mW) | at most 5 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 4.67 |  |  | met |
+| startup | at most 20 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 15 (worst of 2) | 18 (worst of 2) | 14 (worst of 2) | met |
+| startup_late_bias | at most 20 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 13 | 23 | 11 | not met, open in signoff/pending (not met: 23 cycles at ss_cold against at ...) |
+| input_common_mode | at most 20 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 0 (worst of 2) | 40 (worst of 2) | 2 (worst of 2) | not met, open in signoff/pending (not met: at ss_cold with in_cm = 0.65 ...) |
+| sndr (dB) | at least 78 | model | 86.0 | 86.6 | 85.2 | met |
+| sndr_stretch (dB) | at least 84 (stretch) | model | 86.0 | 86.6 | 85.2 | stretch, met |
+| decimator_bench | at most 0 | RTL simulation | 0 |  |  | met |
+| decimator_reset | at most 0 | RTL simulation | 0 |  |  | met |
+| decimator_setup_slack (ns) | at least 0 | routed flow | 13.4 |  |  | met |
+| decimator_hold_slack (ns) | at least 0 | routed flow | 0.189 |  |  | met |
+| decimator_route | at most 0 | routed flow | 0 |  |  | met |
+| decision_time (ns) | at most 4 | extracted | 2.08 | 2.95 | 1.86 | met |
 | offset_sigma_upper (mV) | at most 8 | extracted | 6.01 (sigma of 30 samples) |  |  | met |
 | offset_sigma_lower (mV) | at most 8 | extracted | 4.04 (sigma of 30 samples) |  |  | met |
 | integrator1_phase_margin (deg) | at least 55 | schematic | 73.8 | 87.8 | 62.3 | met |
 | integrator1_cm_phase_margin (deg) | at least 55 | schematic | 68.5 | 71.8 | 64.5 | met |
 | integrator2_phase_margin (deg) | at least 55 | schematic | 82.6 | 88.8 | 78.9 | met |
 | integrator2_cm_phase_margin (deg) | at least 55 | schematic | 65.5 | 67.3 | 63.5 | met |
-| dc_mean_typical (FS) | at most 0.02 | extracted quantizer, other blocks schematic | 0 |  |  | met |
-| dc_mean (FS) | at most 0.02 | extracted quantizer, other blocks schematic | 0 | 0 | 0 | met |
-| power (mW) | at most 5 | extracted quantizer, other blocks schematic | 4.62 |  |  | met |
-| startup | at most 20 | extracted quantizer, other blocks schematic | 15 (worst of 2) | 18 (worst of 2) | 14 (worst of 2) | met |
-| sndr (dB) | at least 78 | model | 85.9 | 86.6 | 85.2 | met |
-| sndr_stretch (dB) | at least 84 (stretch) | model | 85.9 | 86.6 | 85.2 | stretch, met |
-| model_agreement (FS) | at most 0.01 | model against modulator_dc | 0 | 0 | 0 | met |
-| decimator_bench | at most 0 | RTL simulation | 0 |  |  | met |
-| decimator_reset | at most 0 | RTL simulation | 0 |  |  | met |
-| decimator_setup_slack (ns) | at least 0 | routed flow | 13.4 |  |  | met |
-| decimator_hold_slack (ns) | at least 0 | routed flow | 0.189 |  |  | met |
-| decimator_route | at most 0 | routed flow | 0 |  |  | met |
 
-- offset_sigma_upper and offset_sigma_lower are the sigma of 30 mismatch samples at tt.
 - dc_mean_typical is judged at tt alone (the main function on transistors at the typical corner alone).
 - power is judged at tt alone (the specification states power at 1.8 V and 27 C).
 - decimator_bench and decimator_reset are judged at tt alone (logic bench, no analog corner bears on it).
 - decimator_setup_slack and decimator_hold_slack are judged at tt alone (the flow times its own slow and fast corners with a 5% derate).
 - decimator_route is judged at tt alone (the flow's routing checks are corner independent).
+- offset_sigma_upper and offset_sigma_lower are the sigma of 30 mismatch samples at tt.
 
-The table below holds the project's own rows of `signoff run signoff/hued.toml` (run hued) at commit 9eb801f, whose last line was SIGNOFF PASS.
+The table below holds the project's own rows of `signoff run signoff/hued.toml` (run hued) at commit e0ca95d, whose last line was SIGNOFF OPEN.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | switch_input_ron (ohm) | at most 2000 | schematic | 469 | 1661 | 315 | met |
 | switch_x1_ron (ohm) | at most 10000 | schematic | 1877 | 6646 | 1260 | met |
 | switch_x2_ron (ohm) | at most 10000 | schematic | 1877 | 6646 | 1260 | met |
-| loop_decisions | at most 0 | extracted quantizer, other blocks schematic | 0 | 0 | 0 | met |
-| dc_mean_negative (FS) | at most 0.02 | extracted quantizer, other blocks schematic | 0 |  |  | met |
+| loop_decisions | at most 0 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 0 | 0 | 0 | met |
+| dc_mean_negative (FS) | at most 0.02 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 0 |  |  | met |
 
 - dc_mean_negative is judged at tt alone (mirror of dc_mean_typical through the -1 code).
 
-The table below holds the specification's rows of `signoff run signoff/quantizer.toml` (run quantizer) at commit 9eb801f, whose last line was SIGNOFF OPEN.
+The table below holds the specification's rows of `signoff run signoff/quantizer.toml` (run quantizer) at commit e0ca95d, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| decision_time (ns) | at most 4 | extracted | 2.03 | 2.88 | 1.82 | met, open in signoff/pending (tool: signoff holds a row of a drawn ...) |
+| decision_time (ns) | at most 4 | extracted | 2.08 | 2.95 | 1.86 | met |
+
+The table below holds the specification's rows of `signoff run signoff/clockgen.toml` (run clockgen) at commit e0ca95d, whose last line was SIGNOFF PASS.
+
+| row | limit | from | tt | ss_cold | ff_hot | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| clock_gap (ns) | at least 0.3 | extracted | 0.752 | 1.10 | 0.585 | met |
+
+The table below holds the specification's rows of `signoff run signoff/dac_logic.toml` (run dac_logic) at commit e0ca95d, whose last line was SIGNOFF PASS.
+
+| row | limit | from | tt | ss_cold | ff_hot | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| dac_decode_errors | at most 0 | extracted | 0 | 0 | 0 | met |
 
 <!-- end of results -->
 
@@ -149,8 +163,8 @@ the kit's maximum RC and at both fast views with its minimum RC.
 After a supply ramp of 50 ns or 2 us the `startup` bench counts the cycles
 until both integrators' output common modes stay within 0.1 V of vcm. vcmi
 comes from a follower in `hued_bias`, and each amplifier has a start-up kick
-on its bias, so the count is at most 18 against 20 (ss_cold, 50 ns, tree of commit
-f4a6059). The
+on its bias, so the count is at most 18 against 20 (ss_cold, 50 ns, the
+clean-clone run of e0ca95d). The
 cause, the attempts, the crossings and a 20 us ramp are in
 [doc/startup.rst](doc/startup.rst).
 
@@ -237,3 +251,9 @@ compensation on the drivers' gates (phase margin), the same capacitors drawn
 ten times too wide (model SNDR), a swapped finger in the quantizer layout
 (LVS), and in the decimator code 11 read as +1 and a data word that changes
 between words (decimator bench).
+
+`.ci/run` takes about 40 minutes on 8 cores (40 min 1 s on the clean clone of
+e0ca95d), over the 30 minutes aimed at. Its 206 minutes of CPU are mostly the
+locked rows' whole-modulator runs, and the project's -0.25 FS run starts
+only after them; what was tried is in [doc/runtime.rst](doc/runtime.rst),
+section 6.
