@@ -34,6 +34,11 @@ def load_settings(path, root=Path(".")):
     return loaded
 
 
+def within_limits(value, minimum, maximum):
+    """True where value meets a row's minimum and maximum, either of which may be None."""
+    return (minimum is None or value >= minimum) and (maximum is None or value <= maximum)
+
+
 def limit_text(minimum, maximum):
     """A row's limit in words, such as 'at least 78'."""
     words = []

@@ -15,7 +15,7 @@ import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hued.config import ConfigError, finite_value, limit_text, load_settings
+from hued.config import ConfigError, finite_value, limit_text, load_settings, within_limits
 
 FINAL_LINE = "Not a sign-off."
 CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -52,8 +52,7 @@ class Row:
         return limit_text(self.minimum, self.maximum)
 
     def holds(self, value):
-        return ((self.minimum is None or value >= self.minimum)
-                and (self.maximum is None or value <= self.maximum))
+        return within_limits(value, self.minimum, self.maximum)
 
 
 def missed(run, row):

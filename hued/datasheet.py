@@ -16,7 +16,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hued.config import ConfigError, finite_value, limit_text, load_settings
+from hued.config import ConfigError, finite_value, limit_text, load_settings, within_limits
 
 CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
@@ -80,8 +80,7 @@ class Row:
         return text + " (stretch)" if self.stretch else text
 
     def holds(self, value):
-        return ((self.minimum is None or value >= self.minimum)
-                and (self.maximum is None or value <= self.maximum))
+        return within_limits(value, self.minimum, self.maximum)
 
     def worst(self, readings):
         if self.maximum is not None and self.minimum is None:
