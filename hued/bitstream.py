@@ -1,5 +1,5 @@
 # =============================================================================
-# bitstream.py : bitstream mean and power from a modulator waveform
+# bitstream.py : bitstream mean, DC estimate and power of a waveform
 # =============================================================================
 """Reads the waveform that benches/modulator_dc.sp writes with wrdata and
 prints the bitstream mean over the last measured cycles and the supply power.
@@ -7,7 +7,23 @@ prints the bitstream mean over the last measured cycles and the supply power.
 A code is v = up - dn, read at each falling clock edge, about 20 ns after the
 decision, as the decimator reads it. x2 is read at the same edge, where it
 still holds the level that the quantizer judged, so each code can be checked
-against it."""
+against it.
+
+The mean moves in steps of 1/N FS over N codes. The rest of the input is held
+on the first integrator, which the loop sets to
+
+    x1[n+1] = x1[n] + a1 (u - v[n])
+
+with x1 = (x1p - x1n) / (vrefp - vrefn), rising with the input. Its change
+over the window, read at the two rising clock edges that bound it, gives the
+input to well below one code:
+
+    input_estimate_fs = mean(v) + (x1[stop] - x1[start]) / (a1 N)
+
+On the ideal loop the estimate equals the input exactly. dc_error_fs is the
+estimate minus the stated input, signed as the reading error of a DC meter,
+so an offset or a gain error keeps its direction. The signoff rows stay on
+the mean (mean_error_fs)."""
 
 import argparse
 import os
@@ -18,10 +34,12 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "v(clk)", "v(up)", "v(dn)", "v(inp)", "v(inn)",
-           "v(vrefp)", "v(vrefn)", "i(vsupply)", "v(xdut.x2p)", "v(xdut.x2n)")
+           "v(vrefp)", "v(vrefn)", "i(vsupply)", "v(xdut.x1p)", "v(xdut.x1n)",
+           "v(xdut.x2p)", "v(xdut.x2n)")
 INPUT_TOLERANCE_FS = 0.005
-THRESHOLD_FS = 0.25
-GUARD_FS = 0.01
+THRESHOLD_FS       = 0.25
+GUARD_FS           = 0.01
+A1                 = 0.5    # Cs1 / Ci1, 1.5 pF / 3 pF
 
 
 class WaveformError(Exception):
@@ -34,6 +52,8 @@ class Result:
     mean_error_fs: float
     power_mw: float
     input_fs: float
+    input_estimate_fs: float
+    dc_error_fs: float
     plus_codes: int
     zero_codes: int
     minus_codes: int
@@ -133,6 +153,10 @@ def window(wave, vdd, settle=64, cycles=256):
 
 
 def measure(wave, vdd, expected_fs, settle=64, cycles=256):
+    missing = [name for name in COLUMNS if name not in wave]
+    if missing:
+        raise WaveformError(f"the waveform has no column {missing[0]}")
+
     time = wave["time"]
     half = vdd / 2
     start, stop, falls = window(wave, vdd, settle, cycles)
@@ -144,14 +168,21 @@ def measure(wave, vdd, expected_fs, settle=64, cycles=256):
     if abs(input_fs - expected_fs) > INPUT_TOLERANCE_FS:
         raise WaveformError(f"input is {input_fs:.4f} FS in the waveform, {expected_fs} FS stated")
 
+    # residue on the first integrator
+    x1_fs = (wave["v(xdut.x1p)"] - wave["v(xdut.x1n)"]) / scale
+    x1_start, x1_stop = np.interp([start, stop], time, x1_fs)
+
     # the supply source's current is negative while it delivers power
     power_mw = -average(time, wave["i(vsupply)"], start, stop) * vdd * 1e3
 
     mean = float(np.mean(codes))
+    estimate = mean + float(x1_stop - x1_start) / (A1 * cycles)
     return Result(mean_fs=mean,
                   mean_error_fs=abs(mean - expected_fs),
                   power_mw=power_mw,
                   input_fs=input_fs,
+                  input_estimate_fs=estimate,
+                  dc_error_fs=estimate - expected_fs,
                   plus_codes=int(np.sum(codes == 1)),
                   zero_codes=int(np.sum(codes == 0)),
                   minus_codes=int(np.sum(codes == -1)),
@@ -185,6 +216,8 @@ def main(argv=None):
     print(f"mean_fs = {result.mean_fs:.5f}")
     print(f"mean_error_fs = {result.mean_error_fs:.5f}")
     print(f"input_fs = {result.input_fs:.5f}")
+    print(f"input_estimate_fs = {result.input_estimate_fs:.6f}")
+    print(f"dc_error_fs = {result.dc_error_fs:.6f}")
     print(f"power_mw = {result.power_mw:.4f}")
     print(f"plus_codes = {result.plus_codes}")
     print(f"zero_codes = {result.zero_codes}")

@@ -1,22 +1,25 @@
 # =============================================================================
-# test_bitstream.py : bitstream mean and power on synthetic waveforms
+# test_bitstream.py : bitstream mean, DC estimate and power on synthetic waveforms
 # =============================================================================
 
 import numpy as np
 import pytest
 
-from hued import bitstream
+from hued import bitstream, model
 from hued.bitstream import WaveformError
 
 VDD = 1.8
 PERIOD = 50e-9
 CYCLES = 320
-HEADER = "time v(clk) v(up) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) i(vsupply) v(xdut.x2p) v(xdut.x2n)"
+HEADER = ("time v(clk) v(up) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) i(vsupply) "
+          "v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)")
 
 
-def make_wave(codes, current=-1.5e-3, input_fs=0.25, edge=0.2e-9, decision=5e-9, x2=None):
+def make_wave(codes, current=-1.5e-3, input_fs=0.25, edge=0.2e-9, decision=5e-9, x2=None, x1=None):
     """A waveform whose code in cycle k is codes[k], decided 5 ns after clk rises
-    on an x2 of x2[k] (by default 0.5 FS times the code)."""
+    on an x2 of x2[k] (by default 0.5 FS times the code). x1 holds one more
+    state than there are codes, x1[k] at the rising edge of cycle k and the
+    last one at the final edge (by default 0)."""
     time = np.arange(0, len(codes) * PERIOD + 0.5e-9, 0.1e-9)
     phase = np.mod(time, PERIOD)
     clk = np.clip(np.minimum(phase / edge, (PERIOD / 2 - phase) / edge + 1), 0, 1) * VDD
@@ -32,12 +35,35 @@ def make_wave(codes, current=-1.5e-3, input_fs=0.25, edge=0.2e-9, decision=5e-9,
     cycle = np.clip(np.floor(time / PERIOD).astype(int), 0, len(codes) - 1)
     x2_diff = states[cycle]
 
+    # x1 settles to x1[k + 1] in phase 2 of cycle k
+    x1_states = np.zeros(len(codes) + 1) if x1 is None else np.asarray(x1, dtype=float)
+    step = np.clip(np.floor(time / PERIOD + 0.25).astype(int), 0, len(codes))
+    x1_diff = x1_states[step]
+
     ones = np.ones_like(time)
     supply = current * ones if np.isscalar(current) else current(time)
     return {"time": time, "v(clk)": clk, "v(up)": up, "v(dn)": dn,
             "v(inp)": (0.9 + input_fs / 2) * ones, "v(inn)": (0.9 - input_fs / 2) * ones,
             "v(vrefp)": 1.4 * ones, "v(vrefn)": 0.4 * ones, "i(vsupply)": supply,
+            "v(xdut.x1p)": 0.9 + x1_diff / 2, "v(xdut.x1n)": 0.9 - x1_diff / 2,
             "v(xdut.x2p)": 0.9 + x2_diff / 2, "v(xdut.x2n)": 0.9 - x2_diff / 2}
+
+
+def ideal_wave(input_fs):
+    """Waveform of the ideal difference-equation loop from a zero state."""
+    run = model.simulate(model.ideal_parameters(), np.full(CYCLES, input_fs))
+    x1 = np.append(run.x1, run.final.x1)
+    return make_wave(run.codes, input_fs=input_fs, x2=run.x2, x1=x1)
+
+
+def scale_reference(wave, factor):
+    """The same waveform against a reference factor times as wide, every
+    differential level scaled with it around 0.9 V."""
+    scaled = dict(wave)
+    for name in ("v(inp)", "v(inn)", "v(vrefp)", "v(vrefn)",
+                 "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"):
+        scaled[name] = 0.9 + factor * (wave[name] - 0.9)
+    return scaled
 
 
 def write_wave(path, wave):
@@ -134,6 +160,49 @@ def test_decisions_inside_the_guard_band_are_not_judged():
 
 
 # -----------------------------------------------------------------------------
+# DC estimate
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("input_fs", [0.253, -0.253, 0.1234])
+def test_estimate_of_the_ideal_loop(input_fs):
+    result = bitstream.measure(ideal_wave(input_fs), VDD, input_fs)
+    assert result.input_estimate_fs == pytest.approx(input_fs, abs=1e-6)
+    assert result.dc_error_fs == pytest.approx(0.0, abs=1e-6)
+
+    # x1 must carry a correction well above the tolerance, or a halved or
+    # reversed term would pass unseen
+    assert abs(result.input_estimate_fs - result.mean_fs) > 5e-4
+
+
+def test_estimate_resolves_inputs_of_one_mean():
+    levels = (0.251, 0.253, 0.255)
+    results = [bitstream.measure(ideal_wave(level), VDD, level) for level in levels]
+    assert len({result.mean_fs for result in results}) == 1
+    for level, result in zip(levels, results):
+        assert result.input_estimate_fs == pytest.approx(level, abs=1e-6)
+    steps = np.diff([result.input_estimate_fs for result in results])
+    assert steps == pytest.approx([0.002, 0.002], abs=1e-6)
+
+
+def test_estimate_reads_x1_against_the_reference():
+    result = bitstream.measure(scale_reference(ideal_wave(0.253), 2.0), VDD, 0.253)
+    assert result.input_estimate_fs == pytest.approx(0.253, abs=1e-6)
+
+
+def test_dc_error_is_signed():
+    # a 0.253 FS loop stated as 0.254 FS reads 1 mFS low
+    result = bitstream.measure(ideal_wave(0.253), VDD, 0.254)
+    assert result.dc_error_fs == pytest.approx(-0.001, abs=1e-6)
+    assert result.mean_error_fs == pytest.approx(abs(result.mean_fs - 0.254), abs=1e-12)
+
+
+def test_swapped_x1_moves_the_estimate():
+    wave = ideal_wave(0.253)
+    wave["v(xdut.x1p)"], wave["v(xdut.x1n)"] = wave["v(xdut.x1n)"], wave["v(xdut.x1p)"]
+    result = bitstream.measure(wave, VDD, 0.253)
+    assert result.input_estimate_fs == pytest.approx(2 * result.mean_fs - 0.253, abs=1e-6)
+
+
+# -----------------------------------------------------------------------------
 # Bad input
 # -----------------------------------------------------------------------------
 def test_stated_input_must_match_the_waveform():
@@ -156,6 +225,23 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time v(clk) v(up)\n0 0 0\n1e-9 1 0\n2e-9 1 0\n")
     with pytest.raises(WaveformError, match="no column"):
         bitstream.read_waveform(path)
+
+
+def test_missing_x1_column_fails(tmp_path):
+    wave = make_wave(quarter_codes())
+    names = [name for name in HEADER.split() if name != "v(xdut.x1n)"]
+    path = tmp_path / "waveform.txt"
+    np.savetxt(path, np.column_stack([wave[name] for name in names]),
+               header=" ".join(names), comments="")
+    with pytest.raises(WaveformError, match=r"no column v\(xdut.x1n\)"):
+        bitstream.read_waveform(path)
+
+
+def test_measure_without_x1_fails():
+    wave = make_wave(quarter_codes())
+    del wave["v(xdut.x1p)"]
+    with pytest.raises(WaveformError, match=r"no column v\(xdut.x1p\)"):
+        bitstream.measure(wave, VDD, 0.25)
 
 
 def damaged_wave(tmp_path, damage):
@@ -191,6 +277,27 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["mean_error_fs"]) == pytest.approx(0.0, abs=1e-9)
     assert float(printed["power_mw"]) == pytest.approx(2.7, rel=1e-3)
+
+
+def test_main_prints_the_dc_estimate(tmp_path, monkeypatch, capsys):
+    write_wave(tmp_path / "waveform.txt", ideal_wave(0.253))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert bitstream.main(["--input", "0.254"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["mean_fs"]) == pytest.approx(0.25391, abs=1e-9)
+    assert float(printed["input_estimate_fs"]) == pytest.approx(0.253, abs=2e-6)
+    assert float(printed["dc_error_fs"]) == pytest.approx(-0.001, abs=2e-6)
+
+
+def test_main_fails_without_x1(tmp_path, monkeypatch):
+    wave = make_wave(quarter_codes())
+    names = [name for name in HEADER.split() if name != "v(xdut.x1p)"]
+    np.savetxt(tmp_path / "waveform.txt", np.column_stack([wave[name] for name in names]),
+               header=" ".join(names), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert bitstream.main(["--input", "0.25"]) != 0
 
 
 def test_main_fails_without_a_waveform(tmp_path, monkeypatch):
