@@ -22,9 +22,11 @@ CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
 BEGIN = "<!-- results: written by hued/datasheet.py -->"
 END = "<!-- end of results -->"
-PLACEHOLDERS = ("@corners@", "@results@")
+PLACEHOLDERS = ("@corners@", "@results@", "@offset@")
 SOURCE_FOLDERS = ["Makefile", "benches", "flow", "hued", "layout", "rtl", "signoff", "spice", "xschem"]
 REASON_WORDS = 8
+OFFSET_FIGURE = "ota1_offset.offset_mv"
+OFFSET_STATISTICS = ("sigma", "mean")
 
 # Source of each bench's figures. The netlist column of values.csv can't tell
 # them apart, because signoff calls a run schematic while any cell that its
@@ -36,6 +38,7 @@ SOURCES = {
     "clockgen_timing":       "extracted",
     "dac_logic_check":       "extracted",
     "integrator1_loop":      "schematic",
+    "ota1_offset":           "schematic",
     "integrator2_loop":      "schematic",
     "switch_ron":            "schematic",
     "modulator_dc":          MODULATOR,
@@ -121,6 +124,7 @@ class Run:
     rows: list
     readings: dict
     pending: dict
+    goals: dict = field(default_factory=dict)
 
 
 # -----------------------------------------------------------------------------
@@ -150,6 +154,16 @@ def read_config(path, root):
         if row.bench not in SOURCES:
             raise DatasheetError(f"row {row.name}: bench {row.bench} has no source in hued/datasheet.py")
     return corners, rows
+
+
+def read_goals(path, root):
+    """Bounds of each [[goal]] as {figure: (minimum, maximum)}."""
+    try:
+        loaded = load_settings(Path(path), root)
+    except ConfigError as error:
+        raise DatasheetError(str(error)) from None
+    return {entry["figure"]: (entry.get("min"), entry.get("max"))
+            for _, settings, _ in loaded for entry in settings.get("goal", []) if "figure" in entry}
 
 
 def read_pending(path):
@@ -232,7 +246,7 @@ def check_report(report, run, path):
     for row in run.rows:
         readings = run.readings[row.name]
         figure = figures.get(f"spec.{row.name}", figures.get(f"spec.{row.name}.schematic"))
-        if figure is not None and (row.minimum is None) != (row.maximum is None):
+        if figure is not None and ((row.minimum is None) != (row.maximum is None) or len(readings) == 1):
             if not readings or not math.isclose(figure, row.worst(readings).value, rel_tol=1e-9, abs_tol=1e-12):
                 raise DatasheetError(f"{path} gives {row.name} = {figure}, which values.csv does not hold as its "
                                      "worst, so the two files are from different runs")
@@ -253,7 +267,8 @@ def read_run(folder, root, pending):
     corners, rows = read_config(root / config, root)
     readings = read_values(folder / "spec" / "values.csv", rows, [corner.name for corner in corners])
     report = read_report(folder / "report.json", name)
-    run = Run(name, folder, config, f"SIGNOFF {report['verdict']}", corners, rows, readings, {})
+    run = Run(name, folder, config, f"SIGNOFF {report['verdict']}", corners, rows, readings, {},
+              read_goals(root / config, root))
     check_report(report, run, folder / "report.json")
 
     for row in rows:
@@ -318,7 +333,9 @@ def cell(row, readings):
 def status(row, readings, pending):
     """Met or not, and the pending reason as (reason, row whose key holds it)."""
     words = []
-    if readings:
+    if readings and row.minimum is None and row.maximum is None:
+        words.append("measured")
+    elif readings:
         words.append("met" if all(row.holds(reading.value) for reading in readings) else "not met")
     if pending is not None:
         reason, key = pending
@@ -429,6 +446,56 @@ def corner_table(corners):
     return "\n".join(rst_list_table(header, lines, [16, 14, 14, 18, 14, 24])) + "\n"
 
 
+def full_scale(run, corner):
+    """Differential full scale in volts, vrefp - vrefn at the corner."""
+    params = next((entry.params for entry in run.corners if entry.name == corner), {})
+    if "vrefp" not in params or "vrefn" not in params:
+        raise DatasheetError(f"corner {corner} of {run.config} sets no vrefp and vrefn, so the offset has no full scale")
+    return float(params["vrefp"]) - float(params["vrefn"])
+
+
+def offset_rows(runs):
+    """The run and rows that hold the statistics of the first amplifier's offset."""
+    found = [(run, row) for run in runs for row in run.rows
+             if row.figure == OFFSET_FIGURE and row.statistic in OFFSET_STATISTICS]
+    if not any(row.statistic == "sigma" for _, row in found):
+        raise DatasheetError(f"no run has a row with the sigma of {OFFSET_FIGURE}, which the offset table needs")
+    if len({run.name for run, _ in found}) > 1:
+        raise DatasheetError(f"rows on {OFFSET_FIGURE} are in more than one run")
+    if wrong := [row.name for _, row in found if row.unit != "mV"]:
+        raise DatasheetError(f"row {wrong[0]} is not in mV, as the offset table is")
+    rows = sorted((row for _, row in found), key=lambda row: OFFSET_STATISTICS.index(row.statistic))
+    return found[0][0], rows
+
+
+def offset_table(runs, commit):
+    """Introduction and table of the converter's offset in mV and in ppm of full scale."""
+    run, rows = offset_rows(runs)
+    header = ["quantity", "mV", "ppm of full scale", "goal (mV)"]
+    lines, samples = [], set()
+    for row in rows:
+        readings = run.readings[row.name]
+        goal = run.goals.get(f"spec.{row.name}")
+        bound = limit_text(*goal) if goal else ""
+        if not readings:
+            lines.append([f"offset, {row.statistic}", "not measured", "", bound])
+            continue
+        if len(readings) > 1:
+            raise DatasheetError(f"row {row.name} has {len(readings)} values, and the offset table takes one")
+        reading = readings[0]
+        match = re.fullmatch(r"([^,]+), \S+ of (\d+) samples", reading.where)
+        if not match:
+            raise DatasheetError(f"row {row.name} is at {reading.where!r}, which is no statistic of samples")
+        samples.add(f"{match[2]} mismatch samples at {match[1]}")
+        ppm = reading.value * 1e3 / full_scale(run, reading.corner)
+        lines.append([f"offset, {row.statistic}", number(reading.value), number(ppm), bound])
+
+    taken = f" with {' and '.join(sorted(samples))}" if samples else ""
+    intro = (f"The table below gives the offset from ``signoff run {run.config}`` (run {run.name}) at commit "
+             f"{commit}{taken}, on the {SOURCES[OFFSET_FIGURE.split('.')[0]]}.")
+    return [intro, ""] + rst_list_table(header, lines, [28, 18, 26, 28])
+
+
 # -----------------------------------------------------------------------------
 # Output files
 # -----------------------------------------------------------------------------
@@ -454,7 +521,8 @@ def datasheet(template, runs, commit):
            f"   Generated by hued/datasheet.py from {template} and the values files",
            "   below, with the report.json beside each. Do not edit by hand.",
            *[f"     {run.folder / 'spec' / 'values.csv'}" for run in runs], ""]
-    fills = {"@corners@": corner_table(runs[0].corners).rstrip("\n"), "@results@": restructured(runs, commit).rstrip("\n")}
+    fills = {"@corners@": corner_table(runs[0].corners).rstrip("\n"), "@results@": restructured(runs, commit).rstrip("\n"),
+             "@offset@": "\n".join(offset_table(runs, commit))}
     out += [fills.get(line, line) for line in lines]
     return "\n".join(out).rstrip("\n") + "\n"
 

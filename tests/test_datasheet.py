@@ -51,6 +51,8 @@ def test_table_lines(root):
     assert "| power (mW) | at most 5 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 4.49 |  |  | met |" in lines
     assert "- offset is the sigma of 30 mismatch samples at tt." in lines
     assert "- power is judged at tt alone (stated at 1.8 V and 27 C)." in lines
+    assert ("| amp_offset_sigma (mV) | none (stretch) | schematic | 1.04 (sigma of 30 samples) |  |  "
+            "| stretch, measured |") in lines
 
 
 def test_project_rows_follow(root):
@@ -96,6 +98,61 @@ def test_corners_in_both_orders(root, order):
 
 
 # -----------------------------------------------------------------------------
+# Offset table
+# -----------------------------------------------------------------------------
+def offset_section(root):
+    assert generate(root) == 0
+    return (root / "datasheet.rst").read_text().split("3. DC accuracy")[1]
+
+
+def test_offset_table(root):
+    text = offset_section(root)
+    assert ("The table below gives the offset from ``signoff run signoff/demo.toml`` (run demo) at commit "
+            "abc1234 with 30 mismatch samples at tt, on the schematic.") in text
+    assert "   * - offset, sigma\n     - 1.04\n     - 1041\n     - at most 1.67\n" in text
+    assert "   * - offset, mean\n     - -0.287\n     - -287\n     -\n" in text
+    assert text.index("offset, sigma") < text.index("offset, mean")
+
+
+def test_offset_ppm_of_corner_full_scale(root):
+    edit(root / "signoff" / "demo.limits.toml", "params  = {vcm = 0.9, vrefp = 1.4, vrefn = 0.4}\n\n[[corner]]\nname    = \"ss_cold\"",
+         "params  = {vcm = 0.9, vrefp = 1.65, vrefn = 0.15}\n\n[[corner]]\nname    = \"ss_cold\"")
+    assert "   * - offset, sigma\n     - 1.04\n     - 694\n" in offset_section(root)
+
+
+def test_offset_open_row(root):
+    edit(root / "runs" / "demo" / "spec" / "values.csv", 'amp_offset_sigma,"tt, sigma of 30 samples",1.0412637,mV,schematic\n', "")
+    edit(root / "runs" / "demo" / "report.json", '"spec.amp_offset_sigma": 1.0412637, ', "")
+    (root / "signoff" / "pending").write_text((root / "signoff" / "pending").read_text()
+                                              + "demo:spec:amp_offset_sigma   not run yet\n")
+    text = offset_section(root)
+    assert "   * - offset, sigma\n     - not measured\n     -\n     - at most 1.67\n" in text
+    assert "30 mismatch samples at tt" in text
+
+
+def test_offset_in_project_template(root):
+    template = Path(__file__).parents[1] / "doc" / "datasheet.rst.in"
+    assert datasheet.main([str(root / "runs" / "demo"), "--root", str(root), "--commit", "abc1234",
+                           "--template", str(template), "--output", str(root / "datasheet.rst"),
+                           "--readme", str(root / "README.md"), "--readme-output", str(root / "README.out.md")]) == 0
+    text = (root / "datasheet.rst").read_text()
+    section = text.split("6. DC accuracy")[1].split("7. Plots")[0]
+    assert "   * - offset, sigma\n     - 1.04\n     - 1041\n     - at most 1.67\n" in section
+
+
+def test_offset_rows_of_project():
+    project = Path(__file__).parents[1]
+    _, rows = datasheet.read_config(project / "signoff" / "hued.toml", project)
+    run = datasheet.Run("hued", project, "signoff/hued.toml", "", [], rows, {}, {},
+                        datasheet.read_goals(project / "signoff" / "hued.toml", project))
+    found, chosen = datasheet.offset_rows([run])
+    assert found is run and [row.statistic for row in chosen] == ["sigma", "mean"]
+    assert all(row.samples == 30 and row.stretch for row in chosen)
+    minimum, maximum = run.goals[f"spec.{chosen[0].name}"]
+    assert minimum is None and maximum is not None
+
+
+# -----------------------------------------------------------------------------
 # Inputs that must fail
 # -----------------------------------------------------------------------------
 def fails(root, capsys, words):
@@ -133,6 +190,25 @@ def test_report_of_another_run(root, capsys):
     fails(root, capsys, "from different runs")
 
 
+def test_offset_without_sigma_row(root, capsys):
+    edit(root / "signoff" / "demo.toml", 'figure    = "ota1_offset.offset_mv"\nunit      = "mV"\nstretch   = true\n'
+         'samples   = 30\nstatistic = "sigma"', 'figure    = "ota1_offset.offset_mv"\nunit      = "mV"\nstretch   = true\n'
+         'samples   = 30\nstatistic = "3sigma"')
+    edit(root / "runs" / "demo" / "report.json", '"spec.amp_offset_sigma": 1.0412637, ', "")
+    fails(root, capsys, "no run has a row with the sigma")
+
+
+def test_offset_report_of_another_run(root, capsys):
+    edit(root / "runs" / "demo" / "report.json", '"spec.amp_offset_sigma": 1.0412637', '"spec.amp_offset_sigma": 1.2')
+    fails(root, capsys, "from different runs")
+
+
+def test_offset_without_full_scale(root, capsys):
+    edit(root / "signoff" / "demo.limits.toml", "params  = {vcm = 0.9, vrefp = 1.4, vrefn = 0.4}\n\n[[corner]]\nname    = \"ss_cold\"",
+         "params  = {vcm = 0.9}\n\n[[corner]]\nname    = \"ss_cold\"")
+    fails(root, capsys, "sets no vrefp and vrefn")
+
+
 def test_missing_marker(root, capsys):
     edit(root / "README.md", "<!-- end of results -->", "")
     fails(root, capsys, "the README must hold")
@@ -155,7 +231,7 @@ def test_datasheet_header_and_fill(root):
     text = (root / "datasheet.rst").read_text()
     assert text.startswith("..\n") and "Generated by hued/datasheet.py" in text.split("\n\n")[0]
     assert "runs/demo/spec/values.csv" in text.split("\n\n")[0]
-    assert "@corners@" not in text and "@results@" not in text
+    assert "@corners@" not in text and "@results@" not in text and "@offset@" not in text
     assert "     - 1.62\n     - -40\n     - high\n" in text
 
 

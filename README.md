@@ -139,7 +139,12 @@ The modulator's noise is not simulated in transient. The first amplifier's
 noise is an estimate from `.noise` in [doc/noise.rst](doc/noise.rst). With
 its own amplifier cell, `hued_ota1`, it is under both budget lines at the
 three corners, at worst 0.35e-10 V^2 of flicker and 0.60e-10 V^2 of folded
-thermal noise at ff_hot against 0.7e-10 V^2 each.
+thermal noise at ff_hot against 0.7e-10 V^2 each. Its offset reaches the
+converter's input one for one. Over 30 mismatch samples at tt it is 0.94 mV
+sigma, or 940 ppm of full scale, against the project's goal of 1.67 mV
+(`signoff sim signoff/hued.toml ota1_offset --corner tt` at 5c3da0a, on the
+schematic). What a system must calibrate, and what chopping would bring, are
+in [doc/offset.rst](doc/offset.rst).
 
 SNDR comes from the behavioural model (`hued/model.py`,
 [doc/model.rst](doc/model.rst)). The `model` bench simulates the amplifiers
@@ -225,16 +230,16 @@ listed in `signoff/pending`.
 | `hued/` | the behavioural model and its parameter bench, measurement code (bitstream, overload), the crossings record, the datasheet generator and the plot scripts |
 | `tests/` | pytest tests, the decimator's testbenches (`tests/rtl/`), test inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configurations (the modulator and each drawn block), locked limits and the pending list |
-| `doc/` | datasheet, design review, design failures, departures from the plan, noise, stability, layout, crossings, run time, model, overload, decimator and start-up |
+| `doc/` | datasheet, design review, design failures, departures from the plan, noise, offset, stability, layout, crossings, run time, model, overload, decimator and start-up |
 
 The design documents are [doc/datasheet.rst](doc/datasheet.rst),
 [doc/design_review.rst](doc/design_review.rst),
 [doc/departures.rst](doc/departures.rst), [doc/failures.rst](doc/failures.rst),
-[doc/noise.rst](doc/noise.rst), [doc/stability.rst](doc/stability.rst),
-[doc/layout.rst](doc/layout.rst), [doc/crossings.rst](doc/crossings.rst),
-[doc/runtime.rst](doc/runtime.rst), [doc/model.rst](doc/model.rst),
-[doc/overload.rst](doc/overload.rst), [doc/decimator.rst](doc/decimator.rst)
-and [doc/startup.rst](doc/startup.rst).
+[doc/noise.rst](doc/noise.rst), [doc/offset.rst](doc/offset.rst),
+[doc/stability.rst](doc/stability.rst), [doc/layout.rst](doc/layout.rst),
+[doc/crossings.rst](doc/crossings.rst), [doc/runtime.rst](doc/runtime.rst),
+[doc/model.rst](doc/model.rst), [doc/overload.rst](doc/overload.rst),
+[doc/decimator.rst](doc/decimator.rst) and [doc/startup.rst](doc/startup.rst).
 
 ## 6. Open items
 
