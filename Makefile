@@ -67,7 +67,7 @@ plots:
 	    doc/modulator_dc_tt.png --title "modulator_dc, tt, +0.25 FS, schematic"
 
 # benches with printed figures and no row, which signoff run leaves out
-RECORDS := ota_characterize ota_noise clockgen_timing bias_check dac_logic_check
+RECORDS := ota_characterize ota1_input_range ota_noise clockgen_timing bias_check dac_logic_check
 records: netlist
 	signoff sim signoff/hued.toml $(RECORDS) --corner tt,ss_cold,ff_hot
 
@@ -77,7 +77,7 @@ records: netlist
 .PHONY: crossings
 
 CROSSING_BENCHES := quantizer_decision switch_ron integrator1_loop integrator2_loop \
-                    ota_characterize clockgen_timing bias_check dac_logic_check modulator_dc startup
+                    ota_characterize ota1_input_range clockgen_timing bias_check dac_logic_check modulator_dc startup
 CROSSING_CORNERS := tt ss_cold ff_hot ff_hot_low ss_cold_lowrc_low ss_cold_lowrc_high \
                     ff_hot_highrc_low ff_hot_highrc_high
 CROSSING_CORES   ?= 3

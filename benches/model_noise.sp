@@ -3,12 +3,14 @@
 * model_noise.sp : amplifier noise densities for the model
 * ============================================================================
 
+.include benches/vcmi.inc
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 vdd    vdd    0  {vdd}
 vss    vss    0  0
-vcmis  vcmis  0  0.5
+vcmis  vcmis  0  {vcmi_level}
 rcmi   vcmis  vcmi   100
 vcms   vcms   0  {vcm}
 rcm    vcms   vcm    100

@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include spice/hued_mim_units.spice
+.include benches/vcmi.inc
 .include spice/hued_integrator2.spice
 
 * ----------------------------------------------------------------------------
@@ -13,7 +14,7 @@
 * the product.
 vdd    vdd    0  {vdd}
 vss    vss    0  0
-vcmis  vcmis  0  0.5
+vcmis  vcmis  0  {vcmi_level}
 rcmi   vcmis  vcmi   100 noisy=0
 vrps   vrps   0  dc {vrefp} ac 1
 rrp    vrps   vrefp  100 noisy=0

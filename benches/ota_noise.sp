@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include spice/hued_mim_units.spice
+.include benches/vcmi.inc
 .include spice/hued_integrator1.spice
 .include spice/hued_integrator2.spice
 
@@ -12,7 +13,7 @@
 * ----------------------------------------------------------------------------
 vdd    vdd    0  {vdd}
 vss    vss    0  0
-vcmis  vcmis  0  0.5
+vcmis  vcmis  0  {vcmi_level}
 rcmi   vcmis  vcmi   100
 vrps   vrps   0  {vrefp}
 rrp    vrps   vrefp  100

@@ -22,8 +22,10 @@ void, since a miswired -1 path would still cost only those few codes. Cases
 built after them. Cases 12 to 16 were found
 by reading the landed netlists, benches, waveforms and documents, and cases
 17 to 26 by a further reading of the netlists, waveforms, model and flow with
-runs of the modulator from short supply ramps. Each is covered by a run or a
-check.
+runs of the modulator from short supply ramps. Cases 27 to 29 were found by
+a reading of the netlists, with runs of the modulator at a moved input
+common mode made outside the project's benches. Each is covered by a run or
+a check.
 Each row below gives the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it.
 
@@ -279,3 +281,39 @@ for none, and the test or run that covers it.
        first), and any change counts.
      - ``decimator_bench`` and the planted fault
        ``tests/faults/decimator_data_glitch.patch``.
+   * - 27
+     - The input's common mode at 0.65 V (inp driven alone over +/-0.5 FS,
+       inn at vcm) at ss_cold. The summing nodes settle near vcmi + (vcm -
+       input common mode), 0.75 V with vcmi at 0.5 V, above the top of
+       ``hued_ota1``'s input range (about 0.67 V at ss_cold, 1.62 V). x1 sat
+       at the supply while the feed-forward branch kept the bitstream mean
+       right.
+     - serious
+     - vcmi lowered to 0.32 V at tt (0.33 V at ss_cold, 0.30 V at ff_hot),
+       so the summing nodes stay between 0 and 0.59 V for an input common
+       mode of vcm +/- 0.25 V (``doc/startup.rst`` section 6). The datasheet
+       gives the range.
+     - ``input_common_mode`` at every corner, and at the crossing corners
+       (``doc/crossings.rst``).
+   * - 28
+     - The bitstream mean over 256 codes moves in steps of 0.0039 FS, so on
+       the ideal loop 0.251, 0.253 and 0.255 FS give the same mean and no DC
+       figure sees an error of a few millivolts.
+     - serious
+     - ``hued.bitstream`` prints ``input_estimate_fs``, the mean plus x1's
+       change over the window divided by a1 N, and ``dc_error_fs``. The rows
+       stay on the mean.
+     - ``tests/test_bitstream.py`` (ideal loop within 1e-6 FS, and inputs
+       of one mean told apart), and ``dc_error_fs`` at +/-0.25 FS at three
+       corners in ``doc/offset.rst`` section 5.
+   * - 29
+     - The converter's offset is ``hued_ota1``'s input offset, passed one
+       for one, about 1.1 mV sigma by hand from the kit's mismatch slopes.
+       Only the comparators' offsets, which the loop shapes, were measured.
+     - serious
+     - ``ota1_offset`` measures it over 30 fixed-seed mismatch samples at
+       tt, with a goal on its sigma. The datasheet gives it in mV and ppm of
+       full scale, and ``doc/offset.rst`` says what a system must calibrate
+       and weighs chopping.
+     - ``ota1_offset_sigma`` and ``ota1_offset_mean`` in
+       ``signoff/hued.toml``.

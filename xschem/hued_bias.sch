@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {hued_bias: mirrors of the bench current and vcmi} -400 -360 0 0 0.4 0.4 {}
-T {10 uA in, 20 uA to each ota, vcmi near 0.5 V from a follower} -400 -320 0 0 0.25 0.25 {}
+T {10 uA in, 20 uA to each ota, vcmi near 0.29 V from a follower} -400 -320 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -230 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -200 0 0 {name=p3 lab=ibias}
@@ -56,8 +56,8 @@ C {devices/lab_pin.sym} 1620 210 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1580 240 0 0 {name=l30 lab=vcm_p}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l31 lab=vcmg}
 C {devices/lab_pin.sym} 1620 240 0 0 {name=l32 lab=vdd}
-T {vcmi reference, 10 uA through about 50 kohm, filtered} 1960 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R1 W=1 L=152 model=res_high_po spiceprefix=X mult=1}
+T {vcmi reference, 10 uA through about 28 kohm, low so that the summing nodes keep inside the input range for an input common mode of vcm +/- 0.25 V} 1960 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R1 W=1 L=86 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l33 lab=vcmr}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l35 lab=vss}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 420 370 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l45 lab=vcmg}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l46 lab=vcmi}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l47 lab=vss}
-T {60 uA follower sink, six units, matches the replica density} 840 340 0 0 0.2 0.2 {}
+T {60 uA follower sink, six units, matches the replica density; near the edge of saturation at vcmi, 51 to 68 uA at ff_hot to ss_cold} 840 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M11 L=4 W=12 nf=1 mult=1 ad="'W * 0.29'" pd="'2*(W + 0.29)'" as="'W * 0.29'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l48 lab=vcmi}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l49 lab=ibias}

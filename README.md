@@ -182,7 +182,7 @@ Its ports are listed below.
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | in | differential input, full scale +/-1 V around vcm |
+| inp, inn | in | differential input, full scale +/-1 V around vcm, common mode 0.65 to 1.15 V |
 | vrefp, vrefn | in | bench reference, 1.4 and 0.4 V |
 | vcm | in | output common mode of both amplifiers, 0.9 V |
 | ibias | in | bench current, 10 uA into the pin |
