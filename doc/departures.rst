@@ -105,6 +105,22 @@ pull the mirror gate line and the PMOS cascode bias down until vbn is near
 its level (``doc/startup.rst``). It is off in normal operation.
 
 
+1.8 vcmi at 0.29 V
+------------------
+The plan put vcmi near 0.5 V. With the input's common mode at vcm - 0.25 V
+the summing nodes of the first integrator then settle near 0.75 V, above
+the top of ``hued_ota1``'s input range at ss_cold (about 0.62 V at 1.62 V),
+and the first integrator stops integrating. The range reaches below ground at
+every corner, so vcmi is lowered instead: R1 of ``hued_bias`` is 86 um long
+in place of 152 um, and vcmi is 0.288, 0.301 and 0.275 V at tt, ss_cold and
+ff_hot. The summing nodes then stay inside the range for an input common
+mode of vcm +/- 0.25 V with 64 mV to spare at the top (ss_cold) and 95 mV
+at the bottom (ff_hot), as ``ota1_input_range`` prints. The top-plate
+switches to vcmi and to the summing nodes work closer to ground, where their
+NMOS is stronger. The follower's sink now works near the edge of saturation
+and carries 51 to 68 uA from ff_hot to ss_cold, against 60 uA nominal. The
+amplifier benches hold vcmi at 0.29 V from ``benches/vcmi.inc``.
+
 2. Verification
 ===============
 

@@ -45,7 +45,7 @@ for none, and the test or run that covers it.
        NMOS sinks add up to 1.3e-9 V\ :sup:`2`.
      - serious
      - pfet_01v8_lvt input pair of at least 40 um\ :sup:`2` a device at a
-       0.5 V virtual ground, NMOS sinks with L of 4 um or more, a flicker line
+       low virtual ground (vcmi, now 0.29 V), NMOS sinks with L of 4 um or more, a flicker line
        of 0.7e-10 V\ :sup:`2` in the noise budget. Chopping at fs/2 if the
        estimate misses.
      - The .noise estimate of the first amplifier in ``doc/noise.rst``. The
@@ -57,7 +57,7 @@ for none, and the test or run that covers it.
        the input and x2 switches work.
      - serious
      - No switch to a fixed level works at mid-rail. Top plates sit at vcmi
-       (0.5 V), the DAC uses only vrefp and vrefn, the threshold plates reset
+       (0.29 V), the DAC uses only vrefp and vrefn, the threshold plates reset
        to vrefp, and the Cs2a halves return through vrefp and vrefn. The three
        signal-tracking switches are sized for their worst on-resistance from
        0.4 to 1.4 V.

@@ -400,3 +400,22 @@ upper one. p2d and ck_b now run behind empty tracks, the NAND inputs have
 empty tracks beside them, and the p2d, vdd and vss columns stand in the gaps
 between channels, which brought the four channels within 0.3 ps in the same
 deck.
+
+9. Input common mode
+====================
+
+9.1 First integrator dead at a low input common mode
+----------------------------------------------------
+With the inputs' common mode at 0.65 V (one input driven alone over
++/-0.5 FS, the other at vcm) the first integrator's output common mode stayed
+0.72 V from vcm for all 40 cycles of the ``startup`` run at ss_cold, while
+the bitstream mean stayed right through the feed-forward branch. The top
+plates are reset to vcmi while the input is sampled and the DAC returns the
+bottom plates to 0.9 V, so the summing nodes settle near vcmi + (vcm - input
+common mode). A rerun with the summing nodes saved showed them at 0.70 to
+0.78 V with vcmi at 0.51 V, and a DC sweep of ``hued_ota1`` put the top of
+its input range near 0.62 V at ss_cold, 1.62 V, where the tail leaves
+saturation. x1 sat at the supply. vcmi now sits at 0.29 V at tt
+(``doc/departures.rst`` section 1.8), which holds the summing nodes inside
+the range for an input common mode of vcm +/- 0.25 V at every corner
+(``doc/startup.rst`` section 6).

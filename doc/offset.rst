@@ -1,11 +1,11 @@
 ..
    ============================================================================
-   offset.rst : first amplifier offset and its calibration
+   offset.rst : converter offset, reading error and calibration
    ============================================================================
 
-=========================
-First amplifier offset
-=========================
+=============================
+Offset and DC reading error
+=============================
 
 1. Design
 =========
@@ -40,7 +40,7 @@ offset, with the sign of section 1, divided by one plus the inverse of the
 loop gain. The deck prints no offset when the output common mode is more than
 50 mV from vcm or the offset is beyond 50 mV, because the amplifier is then
 not in its operating point. Mismatch acts on ``hued_bias`` too, so vcmi and
-the output common mode move from sample to sample, by 7.7 mV and 13.6 mV
+the output common mode move from sample to sample, by 4.5 mV and 13.8 mV
 sigma at tt.
 
 The testbench was checked without mismatch while it was written. The
@@ -63,9 +63,10 @@ sigma of each printed figure.
 3. Results
 ==========
 
-The first table gives the offset at tt from ``signoff sim signoff/hued.toml
-ota1_offset --corner tt -j 2`` at commit 5c3da0a, on the schematic, with 30
-mismatch samples. Full scale is vrefp - vrefn, 1 V differential.
+The first table gives the offset at tt from ``signoff run
+signoff/hued.toml`` in ``.ci/run`` on a clean clone of commit 3e31694, on
+the schematic with vcmi at 0.29 V, with 30 mismatch samples. Full scale is
+vrefp - vrefn, 1 V differential.
 
 .. list-table::
    :header-rows: 1
@@ -76,35 +77,37 @@ mismatch samples. Full scale is vrefp - vrefn, 1 V differential.
      - ppm of full scale
      - Goal
    * - sigma
-     - 0.940
-     - 940
+     - 0.936
+     - 936
      - at most 1.67 mV
    * - mean
      - -0.169
      - -169
      -
    * - 3 sigma
-     - 2.82
-     - 2820
+     - 2.81
+     - 2810
      -
    * - lowest and highest sample
-     - -2.00, 1.50
-     - -2000, 1500
+     - -2.00, 1.48
+     - -2000, 1480
      -
 
-The goal is met with the sigma at 56% of it. With 30 samples the 90%
+The goal is met with the sigma at 56% of it. The same samples at commit
+5c3da0a, with vcmi at 0.49 V, gave 0.940 mV sigma and -0.169 mV mean, so
+the lower vcmi leaves the offset as it was. With 30 samples the 90%
 confidence interval of the sigma is 0.78 to 1.20 mV, which holds the hand
 estimate of 1.1 mV. The mean lies within one standard error (0.17 mV) of
 zero, so the schematic shows no systematic offset beyond the mismatch. The
 3-sigma offset is about 140 times the 20 uV rms in-band noise of the budget
-sum in ``doc/noise.rst``, section 5. The nominal run at the same commit
+sum in ``doc/noise.rst``, section 5. The nominal run at commit 5c3da0a
 (``signoff sim signoff/hued.toml ota1_offset --corner tt --samples 0 -j 2
 --out build/signoff/ota1_offset_nominal``) gives -1.7e-12 mV.
 
 The second table gives the same samples at three temperatures from
 ``signoff sim signoff/hued.toml ota1_offset --corner tt --at
 temp=-40,27,105 -j 2 --out build/signoff/ota1_offset_temp`` at commit
-5c3da0a. The corner stays tt at 1.8 V, and each sample keeps its seed, so
+5c3da0a, with vcmi at 0.49 V. The corner stays tt at 1.8 V, and each sample keeps its seed, so
 the drift of each sample is read from its three runs.
 
 .. list-table::
@@ -151,7 +154,66 @@ silicon is not measured, the offset should be measured again whenever the
 die temperature has moved from that of the last calibration, which the
 transceiver's own temperature channel shows.
 
-5. Chopping the first amplifier
+5. Reading error finer than one code
+====================================
+
+The bitstream mean over the 256 cycles of ``modulator_dc`` moves in steps of
+1/256 FS (3.9 mV), so the rows on it cannot see an error of a few
+millivolts. The rest of the input is held on the first integrator, whose
+loop equation x1[n+1] = x1[n] + a1 (u - v[n]) gives the input over a window
+of N cycles as
+
+    u = mean(v) + (x1[end] - x1[start]) / (a1 N)
+
+with x1 = (x1p - x1n) / (vrefp - vrefn) read at the two rising clock edges
+that bound the window and a1 = 0.5. ``hued.bitstream`` prints this as
+``input_estimate_fs`` and its difference from the stated input, signed, as
+``dc_error_fs``. On the ideal loop it equals the input within 1e-6 FS
+(``tests/test_bitstream.py``). The rows stay on the mean, as the
+specification defines them.
+
+The table below gives ``dc_error_fs`` on the schematic with vcmi at 0.29 V
+and no mismatch. The +0.25 FS figures and the -0.25 FS figure at tt are from
+``signoff run signoff/hued.toml`` in ``.ci/run`` on a clean clone of commit
+3e31694. The -0.25 FS figures at ss_cold and ff_hot are from ``signoff sim
+signoff/hued.toml modulator_dc_negative --corner ss_cold,ff_hot -j 2`` on the
+same circuit. The input comes from a source behind 200 ohm on each pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Input
+     - tt
+     - ss_cold
+     - ff_hot
+   * - +0.25 FS, ``dc_error_fs``
+     - +99e-6
+     - +105e-6
+     - +63e-6
+   * - -0.25 FS, ``dc_error_fs``
+     - -106e-6
+     - -105e-6
+     - -62e-6
+   * - offset, half the sum
+     - -3.5e-6
+     - 0
+     - +0.5e-6
+   * - gain error, the difference over 0.5 FS
+     - +410 ppm
+     - +420 ppm
+     - +250 ppm
+
+The error changes sign with the input, so without mismatch it is a gain
+error of 250 to 420 ppm and the offset is below 5 ppm of full scale. Both
+bitstream means are exactly +/-0.25 FS, so the rows see none of this. The
+cause of the gain error was not isolated by a run. A hand estimate from the
+netlists, not checked here, puts the code-dependent channel charge of the
+top-plate switches at about 500 ppm of gain at tt, and the reference's
+signal-dependent charge through the bench's 20 ohm sources would act the
+same way. A two-point calibration (section 4) removes it at the temperature where it is made.
+
+6. Chopping the first amplifier
 ===============================
 
 Chopping the first amplifier at fs/2 is not built. It would swap the
@@ -180,13 +242,12 @@ Chopping has the following costs.
   or in the coupling of the chop clock into the summing nodes returns as
   offset, so the switches, their wiring and the clock lines must be mirrored.
 
-6. What was run
+7. What was run
 ===============
 
-Only the runs of sections 2 and 3 were simulated, on the schematic at tt.
-Mismatch samples were not run at ss_cold or ff_hot, nor at another supply.
+Only the runs of sections 2, 3 and 5 were simulated, on the schematic.
+Mismatch samples were run at tt alone, not at ss_cold or ff_hot, nor at
+another supply.
 Neither the whole modulator with mismatch, nor the offset of the switches
 and the DAC, nor any chopper was simulated. The datasheet's offset table is
-filled from the ``signoff run`` of ``signoff/hued.toml`` by
-``hued/datasheet.py``, and the current ``doc/datasheet.rst`` is from a run
-that had no offset rows yet.
+filled from the ``signoff run`` of section 3 by ``hued/datasheet.py``.

@@ -243,6 +243,12 @@ machine to itself, with the load read every 5 s.
      - 2114 / 371
      - 9.9 (0.4 to 16.9)
      - 9.4 (up to 17)
+   * - 3e31694
+     - 43 min 27 s
+     - 224
+     - 2232 / 328
+     - 6.2 (0.5 to 11.3)
+     - 5.9 (up to 17)
 
 The run of e0ca95d exited 0 but took 40 minutes. The whole-modulator
 transient now takes about twice the CPU of section 2: the -0.25 FS run,
@@ -280,3 +286,10 @@ configuration. Bringing CI under 30 minutes needs the whole-modulator
 transient itself to run faster, or the -0.25 FS run to start with the
 locked ones without doubling another run, and neither is built yet. A
 2-core machine was not measured.
+
+Commit 3e31694 lowered vcmi and added the ``ota1_offset`` rows, 30 small
+mismatch runs at tt. Its run took 43 min 27 s and 224 minutes of CPU, 18
+more than e0ca95d. The -0.25 FS run again started last, 24.5 minutes in, and
+took 808 s of ngspice time against 693 s, so it set the end of the spec
+phase at 38 minutes. Why that run took longer than at e0ca95d was not
+studied. The run time stays over the 30 minutes aimed at.

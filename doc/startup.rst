@@ -16,7 +16,7 @@ their common mode within 20 clock cycles, at every corner, for a ramp of
 
 - vcmi, the common mode of the summing nodes and of the top plates in
   phase 1, comes from an NMOS source follower in ``hued_bias``. Its gate is
-  set one Vgs above the 0.5 V reference by a replica diode at the same
+  set one Vgs above the 0.29 V reference by a replica diode at the same
   current density, so the follower copies the reference without a level
   shift. At 60 uA its output resistance is near 1 kohm, well below the
   12.5 kohm of the 4 pF of top plates that switch onto vcmi at 20 MHz.
@@ -140,9 +140,9 @@ on Ci1, not the bias itself, which is up about 0.15 us after the ramp.
 ==========
 
 The row ``startup`` is held at every corner for both ramps by ``signoff run
-signoff/hued.toml``. The figures below are from ``signoff sim
-signoff/hued.toml startup --corner tt,ss_cold,ff_hot`` on the tree of commit
-f4a6059.
+signoff/hued.toml``. The figures below are from that run in ``.ci/run`` on a
+clean clone of commit 3e31694, with vcmi at 0.29 V and the quantizer, the
+clock generator and the DAC decoder extracted.
 
 .. list-table::
    :header-rows: 1
@@ -164,14 +164,14 @@ f4a6059.
      - 0
    * - ss_cold
      - 50 ns
-     - 18
+     - 16
      - 8
-     - 18
+     - 16
    * - ss_cold
      - 2 us
-     - 6
+     - 4
      - 0
-     - 6
+     - 4
    * - ff_hot
      - 50 ns
      - 14
@@ -226,9 +226,73 @@ the inputs' common mode to ``in_cm`` = 0.65 or 1.15 V with a 2 us ramp,
 which is what a user gets by driving one input alone over +/-0.5 FS while
 the other sits at vcm. Both parameters are set in the shared stimulus
 (``benches/modulator_dc.inc``), whose defaults (``t_bias`` = 0, ``in_cm`` =
-vcm) leave every other bench as it was. The figures below are from
-``signoff run signoff/hued.toml`` on a clean clone of commit e0ca95d, with
-the quantizer, the clock generator and the DAC decoder extracted.
+vcm) leave every other bench as it was.
+
+6.1 Input common mode
+---------------------
+
+The top plates of Cs1 are reset to vcmi while the input is sampled, and the
+DAC returns the bottom plates to a 0.9 V common mode. The common-mode charge
+into Ci1 must be zero once the outputs sit at vcm, so the summing nodes
+settle near vcmi + (vcm - in_cm), and those of the second integrator move
+by half as much. With vcmi at 0.51 V and in_cm = 0.65 V at ss_cold, the
+first integrator's output common mode stayed 0.72 V from vcm for all 40
+cycles (``signoff run`` on a clean clone of e0ca95d). A rerun of that case
+with the summing nodes and vcmi saved showed the summing nodes at 0.70 to
+0.78 V and x1 at the supply, while x2 stayed at vcm through the
+feed-forward branch and the bitstream mean stayed right.
+
+The ``ota1_input_range`` testbench sweeps the summing-node level of
+``hued_ota1`` at DC in unity differential feedback, and takes the range as
+the levels where the DC gain is at least 60 dB and the output common mode
+within 50 mV of vcm. The top of the range is 0.615 V at ss_cold, where the
+tail leaves saturation at 1.62 V. The bottom lies below ground at every
+corner (-0.07 V at ff_hot, below the -0.2 V end of the sweep at tt and
+ss_cold). The input pair therefore has room below vcmi and none to spare
+above it, and vcmi was lowered. Each attempt below was run with ``signoff
+sim signoff/hued.toml startup --corner tt,ss_cold,ff_hot`` on a copy of
+commit 4c0a047 with the length of R1 in ``hued_bias`` changed and the
+summing nodes saved. The summing-node figures are the common mode over the
+last 0.5 us at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - vcmi at tt (R1)
+     - ``input_common_mode`` at ss_cold, 0.65 / 1.15 V (cycles)
+     - Summing nodes at ss_cold, 0.65 / 1.15 V (V)
+     - Result
+   * - 0.49 V (152 um)
+     - 40 / 3 (clean clone of e0ca95d)
+     - 0.70 to 0.78 / not run
+     - missed, x1 at the supply
+   * - 0.35 V (108 um)
+     - 10 / 2
+     - 0.545 to 0.628 / 0.036 to 0.164
+     - met, but x1's common mode 50 mV high at 0.65 V
+   * - 0.32 V (96 um)
+     - 8 / 2
+     - 0.504 to 0.588 / -0.002 to 0.123
+     - met, 31 mV below the top of the range at ss_cold against 122 mV
+       above the bottom at ff_hot
+   * - 0.29 V (86 um, the design)
+     - 8 / 2
+     - 0.470 to 0.556 / -0.036 to 0.091
+     - met, 64 mV below the top at ss_cold and 95 mV above the bottom at
+       ff_hot
+
+At 0.29 V the two margins are close to equal. ``ota1_input_range`` prints
+them as ``margin_high_v`` and ``margin_low_v``, and ``make crossings`` holds
+both at or above zero at the crossing corners.
+
+6.2 Results
+-----------
+
+The figures below are from ``signoff run signoff/hued.toml`` in ``.ci/run``
+on a clean clone of commit 3e31694, with vcmi at 0.29 V and the quantizer,
+the clock generator and the DAC decoder extracted. Both rows are met at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -238,25 +302,21 @@ the quantizer, the clock generator and the DAC decoder extracted.
      - ss_cold
      - ff_hot
    * - ``startup_late_bias``, t_bias = 2 us (x1, x2 cycles)
-     - 13, 5
-     - 23, 14
+     - 14, 5
+     - 18, 12
      - 11, 7
    * - ``input_common_mode``, in_cm = 0.65 V (x1, x2 cycles)
      - 0, 0
-     - 40, 0
-     - 0, 0
+     - 8, 0
+     - 1, 0
    * - ``input_common_mode``, in_cm = 1.15 V (x1, x2 cycles)
      - 0, 0
-     - 3, 0
      - 2, 0
+     - 3, 0
 
-Both rows are missed at ss_cold and stand in ``signoff/pending``. With the
-late current, x1 settles 3 cycles too late. With in_cm = 0.65 V the first
-integrator's output common mode stays 0.72 V from vcm for all 40 cycles,
-while x2 stays right through the feed-forward branch. The likely cause is
-that the summing nodes settle near vcmi + (vcm - in_cm), above the range of
-``hued_ota1``'s input pair at ss_cold; the summing nodes were not saved in
-these runs, so this is not confirmed here. Neither case has been mended yet.
-At the five crossing corners (commit 146bbcb) both rows are met, at worst
-19 cycles with the late current (ff_hot at high R and C and 1.62 V) and 10
-with in_cm = 0.65 V (ss_cold at low R and C and 1.62 V).
+``startup_late_bias`` was missed before the change, with 23 cycles at
+ss_cold (``signoff run`` on a clean clone of e0ca95d). The lower vcmi met it
+without a change aimed at it, and the attempts gave 20 cycles at 0.35 V
+and 19 at 0.32 V. Why the lower vcmi shortens the recovery was not read
+from the waveforms, and the late-current case was not studied further, so
+its margin of 2 cycles at ss_cold is the only figure for it.
