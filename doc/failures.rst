@@ -419,3 +419,27 @@ saturation. x1 sat at the supply. vcmi now sits at 0.29 V at tt
 (``doc/departures.rst`` section 1.8), which holds the summing nodes inside
 the range for an input common mode of vcm +/- 0.25 V at every corner
 (``doc/startup.rst`` section 6).
+
+10. First amplifier sized for power
+===================================
+
+10.1 One Cc left at the old size
+--------------------------------
+In the first cut of the lower-power ``hued_ota1``, C1 was 1.6 pF and C2 was
+left at 2.9 pF. ``ota_characterize`` gave 46.9 V/us on the side with the
+larger Cc at ff_hot, against the 60 V/us line. Both are now 28 x 28 um.
+
+10.2 Phase-1 margin at ff_hot with the smaller Cc
+-------------------------------------------------
+With Cc at 1.6 pF and the nulling resistors at about 550 ohm, the
+``integrator1_loop`` margin was 54.9 deg at ff_hot. The resistors are now
+2.4/3.6 um (about 850 ohm), which puts the zero near the output pole and
+gives 62.3 deg.
+
+10.3 Output common mode out of range under mismatch
+---------------------------------------------------
+With the controlled sinks M12 and M13 at 5.35/2 um (about 20 uA), one of the
+30 mismatch samples of ``ota1_offset`` at tt left the output common mode
+51 mV below vcm, where the bench finds no operating point. Controlled sinks
+at 10.7/2 um give every sample an operating point and a 1.32 mV sigma, but
+a common-mode phase margin of 52.6 deg at ff_hot. This failure is open.

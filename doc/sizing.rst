@@ -1,0 +1,313 @@
+..
+   ============================================================================
+   sizing.rst : amplifier currents traded against noise and power
+   ============================================================================
+
+=====================================
+Amplifier sizing for power
+=====================================
+
+1. Design
+=========
+
+The first amplifier, ``hued_ota1``, drew 1.644 mA of the modulator's 2.6 mA
+at tt, so the modulator used 4.68 mW of its 5 mW. Its currents were cut to
+0.958 mA, which brings the modulator to 3.40 mW, and the model's SNDR stays
+above the 84 dB stretch goal at every corner.
+
+The slew current of the folded cascode is a top source, which is half the
+tail, and it charges Cc. The slew rate is therefore set by the ratio of the
+tail to Cc, and the first stage draws twice the tail. The tail was halved to
+240 uA and Cc cut from 2.9 to 1.6 pF, which keeps the slew rate above
+60 V/us at ss_cold. The folded thermal noise goes as the excess noise factor
+over beta Cc, so the smaller Cc raises it. The input pair was halved to
+220/1 um at the old current density of 0.55 uA/um. This keeps its Vsg, and
+with it the top of the input range, and halves the gate load on the summing
+nodes, which raises the feedback factor beta in phase 2 and recovers part of
+the noise. The sinks, cascodes and controlled sinks were scaled with the
+current at their old densities, so the folding nodes stay near 0.41 V.
+
+The output sources of both amplifiers were drawn at L = 1 um and mirrored
+M0 at L = 2 um, so their current ratio moved with the corner. They are now
+at L = 2 um, like M0 and the other mirrors. The output source of
+``hued_ota1`` carries 160 uA and that of ``hued_ota`` 140 uA, against 265
+and 155 uA before. A nulling resistor of about 850 ohm, against 380 ohm,
+puts the zero near the output pole and holds the phase-1 margin at ff_hot
+with the smaller Cc.
+
+Every device wider than about 13 um is drawn with fingers of 10 to 16 um and
+a multiplier, as the layout will place it, and the drain and source areas
+and perimeters follow the kit's formula for shared diffusions.
+
+2. Sizes
+========
+
+The first table lists the devices of ``hued_ota1`` that changed (W/L in um,
+total width, currents at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 30 24
+
+   * - Device
+     - Before (1e981a8)
+     - After (ab0b435)
+     - Reason
+   * - tail M7
+     - 960/2, 1 finger, 480 uA
+     - 480/2, 6 x 8 fingers, 240 uA
+     - slew with Cc
+   * - input pair M8, M9
+     - 440/1, 1 finger
+     - 220/1, 2 x 11 fingers
+     - same Vsg, half the summing-node load
+   * - fixed sinks M10, M11
+     - 157/6, 1 finger
+     - 78/6, 6 fingers
+     - current scaled, Vdsat near 0.32 V
+   * - controlled sinks M12, M13
+     - 10.7/2, about 40 uA
+     - 5.35/2, about 20 uA
+     - same share of the sink current
+   * - cascodes M14/M15, M16/M17
+     - 48/0.5, 96/0.5
+     - 24/0.5 (2 fingers), 48/0.5 (4 fingers)
+     - current scaled
+   * - top sources M18, M19
+     - 500/2, 1 finger, 243 uA
+     - 250/2, 5 x 5 fingers, 120 uA
+     - half the tail, for slewing
+   * - output driver M20, M21
+     - 80/0.5, 1 finger
+     - 80/0.5, 8 fingers
+     - fingers only
+   * - output sources M22, M23
+     - 220/1, 1 finger, 265 uA
+     - 320/2, 4 x 8 fingers, 160 uA
+     - L of M0, output slew
+   * - nulling resistors R3, R4
+     - 2.4/1.6, 380 ohm
+     - 2.4/3.6, about 850 ohm
+     - phase-1 margin at ff_hot
+   * - Cc, C1 and C2
+     - 38 x 38, 2.9 pF
+     - 28 x 28, 1.6 pF
+     - slew and folded thermal noise
+   * - M0, M1, M3, M25, M26, M29
+     - 1 finger
+     - 2 to 4 fingers
+     - fingers only
+
+The second table lists the devices of ``hued_ota`` that changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 30 24
+
+   * - Device
+     - Before (1e981a8)
+     - After (ab0b435)
+     - Reason
+   * - output sources M22, M23
+     - 128/1, 1 finger, 155 uA
+     - 280/2, 4 x 7 fingers, 140 uA
+     - L of M0
+   * - tail M7
+     - 260/2, 1 finger
+     - 260/2, 2 x 13 fingers
+     - fingers only
+   * - input pair M8, M9
+     - 80/0.5, 1 finger
+     - 80/0.5, 2 x 4 fingers
+     - fingers only
+   * - top sources M18, M19
+     - 176/2, 1 finger
+     - 176/2, 2 x 8 fingers
+     - fingers only
+   * - sinks, cascodes, driver, M0, M1, M3, M29
+     - 1 finger
+     - 2 to 6 fingers
+     - fingers only
+
+3. Results
+==========
+
+3.1 Power and noise
+-------------------
+
+The table gives the power and the model's SNDR and first-amplifier noise
+terms before and after. The power is from ``signoff sim signoff/hued.toml
+modulator_dc --corner tt -j 1``, at 1e981a8 from the datasheet's run and at
+ab0b435 in ``build/work/power_after``. The model figures are from
+``signoff sim signoff/hued.toml model --corner tt,ss_cold,ff_hot``, with
+``--out build/work/model_before`` at 1e981a8 and ``--out
+build/work/model_after`` at ab0b435. The noise terms are the model bench's
+in-band estimates of the first amplifier at the first integrator's input
+(differential, V^2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Before tt / ss_cold / ff_hot
+     - After tt / ss_cold / ff_hot
+   * - power (mW), at most 5, goal 3.5
+     - 4.68 / - / -
+     - 3.398 / - / -
+   * - sndr (dB), at least 78, goal 84
+     - 85.98 / 86.76 / 85.38
+     - 85.13 / 85.86 / 84.31
+   * - amplifier thermal in band (1e-11 V^2)
+     - 4.15 / 2.68 / 6.51
+     - 7.73 / 4.95 / 12.15
+   * - amplifier flicker in band (1e-11 V^2)
+     - 3.12 / 2.65 / 3.37
+     - 6.43 / 5.54 / 6.79
+   * - kT/C of Cs1 in band (1e-11 V^2)
+     - 8.62 / 5.87 / 12.51
+     - 8.62 / 5.87 / 12.51
+   * - noise and distortion in band (1e-10 V^2)
+     - 3.17 / 2.65 / 3.64
+     - 3.86 / 3.26 / 4.65
+   * - integrator1 time constant (ns)
+     - 1.60 / 1.75 / 1.38
+     - 1.58 / 1.72 / 1.39
+   * - integrator1 slew rate (V/us)
+     - 125 / 113 / 137
+     - 118 / 106 / 132
+
+The thermal term rose by 1.9 times, which is the ratio of the Cc values
+less the gain in beta, and the flicker term doubled with the input pair's
+area. The time constant is unchanged because the loop's crossover stays
+near 90 MHz. The SNDR at ff_hot is 0.31 dB above the goal.
+
+3.2 Amplifier and loop figures
+------------------------------
+
+The next table gives the loop and amplifier figures. Those after are from
+``signoff sim signoff/hued.toml integrator1_loop ota_characterize --corner
+tt,ss_cold,ff_hot -j 2 --out build/work/a1c_quick``, ``... ota1_input_range
+... --out build/work/a1b_quick`` and ``... integrator2_loop ... --out
+build/work/ota_quick``, run on the netlists that ab0b435 holds before the
+commit was made. The input-range run had the 550 ohm nulling resistor of the
+second attempt, which does not act at DC. The phase margins before are those
+of the datasheet at 1e981a8, and the amplifier figures before are those of
+``doc/noise.rst`` section 4 and ``doc/startup.rst`` section 6 for the same
+netlist of ``hued_ota1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Line
+     - Before tt / ss_cold / ff_hot
+     - After tt / ss_cold / ff_hot
+   * - integrator1 phase margin (deg)
+     - at least 55
+     - 73.5 / 88.1 / 62.1
+     - 73.6 / 88.1 / 62.3
+   * - integrator1 common-mode phase margin (deg)
+     - at least 55
+     - see ``doc/stability.rst``
+     - 73.0 / 75.0 / 70.2
+   * - integrator2 phase margin (deg)
+     - at least 55
+     - see ``doc/stability.rst``
+     - 81.3 / 87.1 / 78.2
+   * - integrator2 common-mode phase margin (deg)
+     - at least 55
+     - see ``doc/stability.rst``
+     - 65.6 / 67.5 / 63.7
+   * - DC gain (dB)
+     - at least 60
+     - 91.2 / 93.0 / 80.4
+     - 91.6 / 94.7 / 76.1
+   * - unity-gain frequency (MHz)
+     - at least 80
+     - 152.0 / 181.5 / 140.6
+     - 137.8 / 159.6 / 126.0
+   * - slew rate, slower side (V/us)
+     - at least 60
+     - 88.3 / 76.1 / 90.0
+     - 82.2 / 71.4 / 81.6
+   * - open-loop phase margin, 1.5 pF (deg)
+     -
+     - 63.2 / 76.2 / 47.9
+     - 59.9 / 69.0 / 48.8
+   * - input range margin, high (V)
+     - at least 0
+     - 0.064 at ss_cold, the lowest
+     - 0.422 / 0.094 / 0.675
+   * - input range margin, low (V)
+     - at least 0
+     - 0.095 at ff_hot, the lowest
+     - 0.238 / 0.251 / 0.065
+   * - supply current, integrator1 (mA)
+     -
+     - 1.644 / - / -
+     - 0.958 / 0.927 / 0.987
+   * - supply current, integrator2 (mA)
+     -
+     - 0.727 / 0.708 / 0.738
+     - 0.707 / 0.679 / 0.731
+
+The low input-range margin at ff_hot fell from 95 to 65 mV and is now the
+smaller of the two.
+
+3.3 Offset and start-up
+-----------------------
+
+The offset of ``hued_ota1`` was run with ``signoff sim signoff/hued.toml
+ota1_offset --corner tt -j 1 --out build/work/offset_after`` at ab0b435.
+Sample 7 of 30 gave no operating point, with the output common mode at
+0.849 V, 51 mV below vcm, so the sigma is not measured for this commit
+(``doc/failures.rst`` section 10.3). The other 29 samples lay from -2.84 to
+2.09 mV. The sigma before was 0.936 mV at 3e31694 (``doc/offset.rst``).
+
+A fourth sizing, not committed, put the controlled sinks back at 10.7/2 um
+(about 40 uA) and the fixed sinks at 71/6 um. It gave a sigma of 1.32 mV
+and a mean of -0.24 mV over all 30 samples (``--out
+build/work/offset_a4``), but a common-mode phase margin of 52.6 deg at
+ff_hot (``signoff sim signoff/hued.toml integrator1_loop ota_characterize
+--corner tt,ss_cold,ff_hot -j 1 --out build/work/a4_quick``), under the
+55 deg line. ab0b435 therefore stands, and the controlled sinks' range and
+the common-mode margin remain to be traded.
+
+The ``startup``, ``startup_late_bias`` and ``input_common_mode`` rows were
+not run to completion on ab0b435. Only the tt runs were started (``signoff
+sim signoff/hued.toml startup --corner tt -j 1 --out
+build/work/startup_tt``), and the ss_cold and ff_hot runs were not made.
+The counts before are those of ``doc/startup.rst`` section 6 and the
+datasheet at 3e31694: 15 / 16 / 14 cycles for ``startup``, 14 / 18 / 11 for
+``startup_late_bias`` and 0 / 8 / 3 for ``input_common_mode``.
+
+4. Attempts
+===========
+
+The table lists the recorded attempts on ``hued_ota1``. The first three
+share their currents and differ in Cc and the nulling resistor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Figures (tt / ss_cold / ff_hot)
+     - Outcome
+   * - 1: tail 240 uA, output sources 160 uA, C1 at 1.6 pF with C2 left at
+       2.9 pF, 550 ohm (``build/work/a1_quick``)
+     - slew 80.0 / 70.3 / 46.9 V/us, phase margin 71.0 / 82.2 / 62.1 deg
+     - missed the slew line at ff_hot on the side with the larger Cc
+       (``doc/failures.rst`` section 10.1)
+   * - 2: as 1 with both Cc at 1.6 pF (``build/work/a1b_quick``)
+     - slew 81.1 / 71.0 / 82.9 V/us, phase margin 64.0 / 76.2 / 54.9 deg
+     - missed the phase-1 margin at ff_hot (section 10.2)
+   * - 3: as 2 with about 850 ohm nulling resistors, and ``hued_ota`` with
+       140 uA output sources at L = 2 (ab0b435)
+     - the figures of section 3
+     - the design; its offset run misses one sample of 30
+   * - 4: as 3 with 40 uA controlled sinks and 71/6 um fixed sinks (not
+       committed, ``build/work/a4_quick``)
+     - offset sigma 1.32 mV, common-mode phase margin 60.0 / 67.6 / 52.6
+       deg
+     - missed the common-mode margin at ff_hot

@@ -241,7 +241,7 @@ listed in `signoff/pending`.
 | `hued/` | the behavioural model and its parameter bench, measurement code (bitstream, overload), the crossings record, the datasheet generator and the plot scripts |
 | `tests/` | pytest tests, the decimator's testbenches (`tests/rtl/`), test inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configurations (the modulator and each drawn block), locked limits and the pending list |
-| `doc/` | datasheet, design review, design failures, departures from the plan, noise, offset, stability, layout, crossings, run time, model, overload, decimator and start-up |
+| `doc/` | datasheet, design review, design failures, departures from the plan, noise, offset, stability, layout, crossings, run time, model, overload, decimator, start-up and amplifier sizing |
 
 The design documents are [doc/datasheet.rst](doc/datasheet.rst),
 [doc/design_review.rst](doc/design_review.rst),
@@ -250,7 +250,8 @@ The design documents are [doc/datasheet.rst](doc/datasheet.rst),
 [doc/stability.rst](doc/stability.rst), [doc/layout.rst](doc/layout.rst),
 [doc/crossings.rst](doc/crossings.rst), [doc/runtime.rst](doc/runtime.rst),
 [doc/model.rst](doc/model.rst), [doc/overload.rst](doc/overload.rst),
-[doc/decimator.rst](doc/decimator.rst) and [doc/startup.rst](doc/startup.rst).
+[doc/decimator.rst](doc/decimator.rst), [doc/startup.rst](doc/startup.rst) and
+[doc/sizing.rst](doc/sizing.rst).
 
 ## 6. Open items
 
