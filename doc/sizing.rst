@@ -276,7 +276,10 @@ the common-mode margin remain to be traded.
 The ``startup``, ``startup_late_bias`` and ``input_common_mode`` rows were
 not run to completion on ab0b435. Only the tt runs were started (``signoff
 sim signoff/hued.toml startup --corner tt -j 1 --out
-build/work/startup_tt``), and the ss_cold and ff_hot runs were not made.
+build/work/startup_tt``), and they were stopped after two of the five
+finished. ``startup`` settled in 9 cycles for t_ramp = 50 ns and in 0 cycles
+for t_ramp = 2 us at tt. The ``startup_late_bias`` and
+``input_common_mode`` runs and every ss_cold and ff_hot run were not made.
 The counts before are those of ``doc/startup.rst`` section 6 and the
 datasheet at 3e31694: 15 / 16 / 14 cycles for ``startup``, 14 / 18 / 11 for
 ``startup_late_bias`` and 0 / 8 / 3 for ``input_common_mode``.
