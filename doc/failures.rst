@@ -442,4 +442,10 @@ With the controlled sinks M12 and M13 at 5.35/2 um (about 20 uA), one of the
 30 mismatch samples of ``ota1_offset`` at tt left the output common mode
 51 mV below vcm, where the bench finds no operating point. Controlled sinks
 at 10.7/2 um give every sample an operating point and a 1.32 mV sigma, but
-a common-mode phase margin of 52.6 deg at ff_hot. This failure is open.
+a common-mode phase margin of 52.6 deg at ff_hot. The pair was also off
+balance without mismatch, with the output common mode 12.5 mV under vcm at
+tt. The controlled sinks are now 4/1 um, 3/4 of a 5.35/1 um diode, and the
+fixed sinks 75.6/6 um, which centres the pair and raises the loop gain by
+half. The shorter devices keep the vcmfb pole above the common-mode
+crossover, so the margin is 68.8 deg at ff_hot and every sample lies within
+22 mV of vcm (``doc/sizing.rst`` section 5).

@@ -51,7 +51,7 @@ total width, currents at tt).
 
    * - Device
      - Before (1e981a8)
-     - After (ab0b435)
+     - After (ab0b435, a6312c0)
      - Reason
    * - tail M7
      - 960/2, 1 finger, 480 uA
@@ -63,12 +63,16 @@ total width, currents at tt).
      - same Vsg, half the summing-node load
    * - fixed sinks M10, M11
      - 157/6, 1 finger
-     - 78/6, 6 fingers
-     - current scaled, Vdsat near 0.32 V
+     - 75.6/6, 6 fingers
+     - centres the common-mode pair at tt
    * - controlled sinks M12, M13
      - 10.7/2, about 40 uA
-     - 5.35/2, about 20 uA
-     - same share of the sink current
+     - 4/1, about 30 uA
+     - 3/4 of M30, see section 5
+   * - sink diode M30
+     - 10.7/2
+     - 5.35/1
+     - vcmfb pole above the common-mode crossover
    * - cascodes M14/M15, M16/M17
      - 48/0.5, 96/0.5
      - 24/0.5 (2 fingers), 48/0.5 (4 fingers)
@@ -262,7 +266,8 @@ ota1_offset --corner tt -j 1 --out build/work/offset_after`` at ab0b435.
 Sample 7 of 30 gave no operating point, with the output common mode at
 0.849 V, 51 mV below vcm, so the sigma is not measured for this commit
 (``doc/failures.rst`` section 10.3). The other 29 samples lay from -2.84 to
-2.09 mV. The sigma before was 0.936 mV at 3e31694 (``doc/offset.rst``).
+2.09 mV. The common-mode loop was re-sized at a6312c0 (section 5), where
+every sample has its operating point. The sigma before was 0.936 mV at 3e31694 (``doc/offset.rst``).
 
 A fourth sizing, not committed, put the controlled sinks back at 10.7/2 um
 (about 40 uA) and the fixed sinks at 71/6 um. It gave a sigma of 1.32 mV
@@ -314,3 +319,105 @@ share their currents and differ in Cc and the nulling resistor.
      - offset sigma 1.32 mV, common-mode phase margin 60.0 / 67.6 / 52.6
        deg
      - missed the common-mode margin at ff_hot
+
+5. Common-mode loop under mismatch
+==================================
+
+The controlled sinks make up the difference between the fixed sinks and the
+sum of a top source and an input device. The common-mode pair converts the
+output common-mode error into that current with a gain of gm26 / 2 times the
+M29/M28 ratio (about 2.3) and the M12/M30 ratio. At ab0b435 the last ratio
+was 1/2 and the loop moved M12 by only about 0.2 uA per mV. At tt without
+mismatch the controlled sinks needed 23.4 uA against the 20 uA of a balanced
+pair, so the output common mode already sat 12.5 mV under vcm. In sample 7
+the sinks and sources are some 3.7 uA apart per side, and the small pair
+loads M27 to M29 (8/0.5 um) add a mirror error of a few percent, which
+together took the error to 51 mV.
+
+The fix raises the M12/M30 ratio to 3/4 and re-centres the fixed sinks, so
+the pair sits balanced at tt. The higher loop gain moves the common-mode
+crossover from 16 to 24 MHz, where the pole of the vcmfb node, which carries
+the gates of M12, M13 and M30 at L = 2 um, cost the margin. The three devices
+are therefore at L = 1 um with their W/L kept, which cuts that node's
+capacitance by four. The supply current is unchanged, because the fixed and
+controlled sinks share the same total.
+
+5.1 Attempts
+------------
+
+The three attempts below were simulated with ngspice on copies of the
+``integrator1_loop`` decks at tt, ss_cold and ff_hot and of the 30
+``ota1_offset`` decks of ``build/work/offset_after``, with only the listed
+devices of ``hued_ota1`` changed. The output common-mode error is the span
+over the 30 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - Figures (tt / ss_cold / ff_hot)
+     - Outcome
+   * - 5: as ab0b435 with fixed sinks at 79/6 um and C3, C4 at 9.7 x 9.7 um
+       (about 200 fF)
+     - error -31.7 to +25.2 mV, common-mode margin 75.0 / 77.2 / 71.7 deg,
+       phase margin 71.4 / 85.2 / 60.4 deg
+     - every sample in, but the loop gain is unchanged and the larger C3, C4
+       cost 2 deg of the phase-1 margin for 2 deg of common-mode margin
+   * - 6: controlled sinks 8/2 um (3/4 of M30) and fixed sinks 76.6/6 um
+     - error -6.4 to +33.5 mV, common-mode margin 65.7 / 70.7 / 60.5 deg
+     - every sample in, common-mode margin only 5.5 deg over its line at
+       ff_hot
+   * - 7: controlled sinks 4/1 um, M30 5.35/1 um, fixed sinks 75.6/6 um
+       (a6312c0)
+     - error -21.1 to +21.5 mV, common-mode margin 73.0 / 76.7 / 68.8 deg,
+       phase margin 73.7 / 88.2 / 62.5 deg
+     - the design
+
+5.2 Results at a6312c0
+----------------------
+
+The table gives the figures of a6312c0. Each was made with ``signoff sim
+signoff/hued.toml`` and the bench, corners and output folder named in the
+second column, after ``make netlist``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Quantity (line)
+     - Run
+     - tt / ss_cold / ff_hot
+   * - offset sigma and mean, 30 samples (mV)
+     - ``ota1_offset --corner tt -j 1 --out build/work/cm_offset``
+     - sigma 1.345, mean -0.240, every sample in, output common mode 0.879
+       to 0.922 V
+   * - integrator1 phase margin (at least 55 deg)
+     - ``integrator1_loop integrator2_loop ota_characterize
+       ota1_input_range --corner tt,ss_cold,ff_hot -j 1 --out
+       build/work/cm_loops``
+     - 73.7 / 88.2 / 62.5
+   * - integrator1 common-mode margin (at least 55 deg)
+     - same run
+     - 73.0 / 76.7 / 68.8
+   * - integrator2 phase margin (at least 55 deg)
+     - same run
+     - 81.3 / 87.1 / 78.2
+   * - integrator2 common-mode margin (at least 55 deg)
+     - same run
+     - 65.6 / 67.5 / 63.7
+   * - DC gain (at least 60 dB)
+     - same run
+     - 91.5 / 94.7 / 76.0
+   * - unity-gain frequency (at least 80 MHz)
+     - same run
+     - 137.7 / 159.5 / 126.0
+   * - slew rate, slower side (at least 60 V/us)
+     - same run
+     - 79.6 / 71.8 / 80.0
+   * - input range margin, low / high (at least 0 V)
+     - same run
+     - 0.238 / 0.251 / 0.065 low, 0.427 / 0.109 / 0.675 high
+   * - supply current, integrator1 (mA)
+     - same run
+     - 0.951 / 0.921 / 0.978
