@@ -421,3 +421,35 @@ second column, after ``make netlist``.
    * - supply current, integrator1 (mA)
      - same run
      - 0.951 / 0.921 / 0.978
+
+5.3 Model, start-up and power at a6312c0
+----------------------------------------
+
+The figures below are from ``signoff sim signoff/hued.toml model --corner
+tt,ss_cold,ff_hot -j 2``, ``signoff sim signoff/hued.toml startup --corner
+tt,ss_cold,ff_hot -j 5`` and ``signoff sim signoff/hued.toml modulator_dc
+--corner tt -j 1`` on the tree of commit dd89713, whose circuit is that of
+a6312c0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt / ss_cold / ff_hot
+   * - sndr (goal at least 84 dB)
+     - 84.32 / 85.18 / 83.41
+   * - startup, worst of both ramps (at most 20)
+     - worst 10, at ss_cold with the 50 ns ramp
+   * - startup_late_bias (at most 20)
+     - 3 to 9, worst at ff_hot
+   * - input_common_mode (at most 20)
+     - 0 to 1
+   * - power at tt (goal at most 3.5 mW)
+     - 3.385 mW
+
+The SNDR goal is missed at ff_hot by 0.6 dB, and the locked stretch row
+``sndr_stretch`` with it. The likely cause is the flicker noise of the
+controlled sinks at L = 1 um, which feed the folding nodes, but the noise
+terms of this run have not been read yet. Attempt 6 of section 5.1 keeps
+them at L = 2 um and is the next candidate. This sizing is not the design
+of record until the goal is met.
