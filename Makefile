@@ -44,7 +44,7 @@ modulator: setup netlist layout
 # Drawn blocks: one Magic script a block, sharing layout/common.tcl
 # -----------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN   := quantizer clockgen dac_logic
+DRAWN   := quantizer clockgen dac_logic ota1 integrator1_network
 GDS     := $(DRAWN:%=$(BUILD)/gds/hued_%.gds)
 
 layout: $(GDS)

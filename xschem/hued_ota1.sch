@@ -73,26 +73,26 @@ C {devices/lab_pin.sym} 1220 190 0 0 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 1180 220 0 0 {name=l38 lab=inn}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l39 lab=fold2}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l40 lab=vdd}
-T {fixed sink near 213 uA, 6 fingers of 12.6 um, L = 6 for low gm, width centres the common-mode pair at tt} 1640 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=M10 L=6 W=75.6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fixed sink near 213 uA, 6 fingers of 12.77 um, L = 6 for low gm, width centres the common-mode pair at tt} 1640 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=M10 L=6 W=76.6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 190 0 0 {name=l41 lab=fold1}
 C {devices/lab_pin.sym} 1580 220 0 0 {name=l42 lab=vbn}
 C {devices/lab_pin.sym} 1620 250 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1620 220 0 0 {name=l44 lab=vss}
 T {fixed sink} 2040 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 220 0 0 {name=M11 L=6 W=75.6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 220 0 0 {name=M11 L=6 W=76.6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 190 0 0 {name=l45 lab=fold2}
 C {devices/lab_pin.sym} 1980 220 0 0 {name=l46 lab=vbn}
 C {devices/lab_pin.sym} 2020 250 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 2020 220 0 0 {name=l48 lab=vss}
-T {common-mode controlled sink near 30 uA, 3/4 of M30 for range, L = 1 keeps the vcmfb pole past the loop crossover} 40 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M12 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {common-mode controlled sink near 30 uA, 3/4 of M30 for range, L = 2 for low flicker into the folding nodes} 40 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M12 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l49 lab=fold1}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l50 lab=vcmfb}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l52 lab=vss}
 T {common-mode controlled sink} 440 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 440 0 0 {name=M13 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 440 0 0 {name=M13 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 410 0 0 {name=l53 lab=fold2}
 C {devices/lab_pin.sym} 380 440 0 0 {name=l54 lab=vcmfb}
 C {devices/lab_pin.sym} 420 470 0 0 {name=l55 lab=vss}
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 1980 880 0 0 {name=l118 lab=pb}
 C {devices/lab_pin.sym} 2020 910 0 0 {name=l119 lab=vcmfb}
 C {devices/lab_pin.sym} 2020 880 0 0 {name=l120 lab=vdd}
 T {sink diode at the length of the controlled sinks} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M30 L=1 W=5.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M30 L=2 W=10.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l121 lab=vcmfb}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l122 lab=vcmfb}
 C {devices/lab_pin.sym} 20 1130 0 0 {name=l123 lab=vss}
