@@ -24,6 +24,9 @@ xnet vdd vss inp inn sump sumn x1p x1n vrefp vrefn vcmi
 * Capacitors and switches around the amplifier
 * =============================================================================
 * The loop benches open the loop between this network and its amplifier.
+* Every capacitor is a number of 125 fF MIM units, each a 7.76 um square as
+* drawn and extracted in layout/integrator1_network.tcl. The extracted
+* netlist adds the wiring loads.
 
 .subckt hued_integrator1_network vdd vss inp inn sump sumn x1p x1n vrefp vrefn vcmi
 + p1 p1_b p1d p1d_b p2 p2_b
@@ -33,9 +36,9 @@ xnet vdd vss inp inn sump sumn x1p x1n vrefp vrefn vcmi
 * Positive side
 * -----------------------------------------------------------------------------
 * sampling caps and integrating cap
-xcs_pa top_p bot_pa hued_mim_x6
-xcs_pb top_p bot_pb hued_mim_x6
-xci_p  sump  x1p    hued_mim_x24
+xcs_pa top_p bot_pa sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=6
+xcs_pb top_p bot_pb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=6
+xci_p  sump  x1p    sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=24
 
 * input switches, two units a half
 xin_pa1 vdd vss inp bot_pa p1d p1d_b hued_tgate
@@ -63,9 +66,9 @@ xtop_p4 vdd vss top_p sump p2 p2_b hued_tgate
 * Negative side
 * -----------------------------------------------------------------------------
 * sampling caps and integrating cap
-xcs_na top_n bot_na hued_mim_x6
-xcs_nb top_n bot_nb hued_mim_x6
-xci_n  sumn  x1n    hued_mim_x24
+xcs_na top_n bot_na sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=6
+xcs_nb top_n bot_nb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=6
+xci_n  sumn  x1n    sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=24
 
 * input switches, two units a half
 xin_na1 vdd vss inn bot_na p1d p1d_b hued_tgate
@@ -90,17 +93,9 @@ xtop_n3 vdd vss top_n sumn p2 p2_b hued_tgate
 xtop_n4 vdd vss top_n sumn p2 p2_b hued_tgate
 
 * -----------------------------------------------------------------------------
-* Estimated wire loads
+* Dummy ring
 * -----------------------------------------------------------------------------
-cw_sump sump   vss 15f
-cw_sumn sumn   vss 15f
-cw_topp top_p  vss 10f
-cw_topn top_n  vss 10f
-cw_bpa  bot_pa vss 40f
-cw_bpb  bot_pb vss 40f
-cw_bna  bot_na vss 40f
-cw_bnb  bot_nb vss 40f
-cw_x1p  x1p    vss 20f
-cw_x1n  x1n    vss 20f
+* The 40 units around the array have both plates on vss.
+xcdummy vss vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=40
 
 .ends hued_integrator1_network
