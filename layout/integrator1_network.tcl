@@ -41,10 +41,12 @@ set cap_kinds {
 set cap_columns 14
 set cap_rows    8
 
-# Bottom plates are 1.2 um apart (capm.2b). The generator draws the plate
-# 9.62 x 8.16 um about the unit centre, the capm offset 0.1 um to the left.
+# Bottom plates are at least 1.2 um apart (capm.2b). Rows are 1.24 um apart,
+# so that the stubs in the gaps keep 0.4 um from the wide top plates
+# (met4.5b). The generator draws the plate 9.62 x 8.16 um about the unit
+# centre, the capm offset 0.1 um to the left.
 set cap_pitch_x 10.82
-set cap_pitch_y 9.36
+set cap_pitch_y 9.40
 set plate_x     4.81
 set plate_y     4.08
 
@@ -53,8 +55,19 @@ set bottom_offsets {
     bot_pa -1.4  bot_pb -0.7  x1p -0.7  vss 0.0  x1n 0.7  bot_nb 0.7  bot_na 1.4
 }
 
-# metal5 top tracks over each row
-set top_offsets {top_p 2.0  sump 2.0  top_n -2.0  sumn -2.0}
+# metal5 top tracks of each core row, counted from the bottom, as offsets
+# from the row centre or as gaps (below, above). A track over a row also runs
+# over the units of the other net, so each row has at most one, and the rest
+# lie in the gaps between rows, where the top plates reach them on metal4
+# stubs. The middle gap would need both sides' nets, so it stays empty.
+set top_tracks {
+    1 {sump  below  sumn  above}
+    2 {sumn  below  sump  1.2}
+    3 {top_p below  top_n 1.2}
+    4 {top_p -1.2   top_n above}
+    5 {sumn  -1.2   sump  above}
+    6 {sump  below  sumn  above}
+}
 
 proc cap_kind {row column} {
     if {$row == 0 || $row == $::cap_rows - 1 || $column == 0 || $column == $::cap_columns - 1} {
@@ -131,17 +144,25 @@ proc cap_array {x0 y0} {
             # top plate up to its metal5 track, a dummy's onto its own bottom
             if {$kind eq "D"} {
                 rect metal4 [expr {$x + 2.8}] [expr {$y - 0.5}] [expr {$x + 4.4}] [expr {$y + 0.5}]
-            } else {
-                via4 [expr {$x - 0.73}] [expr {$y + [dict get $::top_offsets $top]}]
-                dict lappend top_vias $top [expr {$x - 0.73}]
+                continue
             }
+            set place [dict get $::top_tracks $row $top]
+            set side [expr {$place eq "above" ? 1 : -1}]
+            if {$place in {above below}} {
+                set ty [expr {$y + $side * $::cap_pitch_y / 2.0}]
+                rect metal4 [expr {$x - 1.33}] [expr {$y + $side * 3.0}] [expr {$x - 0.13}] [expr {$ty + $side * 0.6}]
+            } else {
+                set ty [expr {$y + $place}]
+            }
+            via4 [expr {$x - 0.73}] $ty
+            dict lappend top_vias [list $top $ty] [expr {$x - 0.73}]
         }
 
         dict for {net xs} $bottom_vias {
             row_track metal2 $net [expr {$y + [dict get $::bottom_offsets $net]}] $xs 0.15
         }
-        dict for {net xs} $top_vias {
-            row_track metal5 $net [expr {$y + [dict get $::top_offsets $net]}] $xs 0.8
+        dict for {track xs} $top_vias {
+            row_track metal5 [lindex $track 0] [lindex $track 1] $xs 0.8
         }
     }
 }
