@@ -44,10 +44,18 @@ modulator: setup netlist layout
 # Drawn blocks: one Magic script a block, sharing layout/common.tcl
 # -----------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN   := quantizer clockgen dac_logic ota1 integrator1_network
+DRAWN   := quantizer clockgen dac_logic ota1 integrator1_network tgate
 GDS     := $(DRAWN:%=$(BUILD)/gds/hued_%.gds)
 
-layout: $(GDS)
+# Leaves that every whole-modulator bench holds, extracted with their parallel
+# fingers merged into one device each, which simulates three times faster
+MERGED  := $(BUILD)/merged/hued_ota1.spice $(BUILD)/merged/hued_integrator1_network.spice
+
+layout: $(GDS) $(MERGED)
+
+$(BUILD)/merged/hued_%.spice: $(BUILD)/gds/hued_%.gds hued/parallel.py | netlist
+	signoff extract signoff/integrator1.toml hued_$*
+	$(PYTHON) -m hued.parallel $(BUILD)/extracted/hued_$*.spice $@
 
 $(BUILD)/gds/hued_%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(BUILD)/gds && rm -f $@
@@ -169,7 +177,7 @@ signoff: netlist layout
 
 datasheet:
 	$(PYTHON) -m hued.datasheet $(BUILD)/signoff/hued $(BUILD)/signoff/quantizer \
-	    $(BUILD)/signoff/clockgen $(BUILD)/signoff/dac_logic \
+	    $(BUILD)/signoff/clockgen $(BUILD)/signoff/dac_logic $(BUILD)/signoff/integrator1 \
 	    --template doc/datasheet.rst.in --output doc/datasheet.rst --readme README.md
 
 clean:

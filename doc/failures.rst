@@ -433,7 +433,7 @@ larger Cc at ff_hot, against the 60 V/us line. Both are now 28 x 28 um.
 -------------------------------------------------
 With Cc at 1.6 pF and the nulling resistors at about 550 ohm, the
 ``integrator1_loop`` margin was 54.9 deg at ff_hot. The resistors are now
-2.4/3.6 um (about 850 ohm), which puts the zero near the output pole and
+2.4/3.6 um (about 640 ohm), which puts the zero near the output pole and
 gives 62.3 deg.
 
 10.3 Output common mode out of range under mismatch
@@ -449,3 +449,26 @@ fixed sinks 75.6/6 um, which centres the pair and raises the loop gain by
 half. The shorter devices keep the vcmfb pole above the common-mode
 crossover, so the margin is 68.8 deg at ff_hot and every sample lies within
 22 mV of vcm (``doc/sizing.rst`` section 5).
+
+10.5 Nulling resistor of a width the kit can't draw
+---------------------------------------------------
+The nulling resistors R3 and R4 were 2.4/3.6 um. The kit draws res_high_po
+only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and Magic extracted no device
+from a 2.4 um body, so the first layout of ``hued_ota1`` failed LVS. They are
+now 2.85/4.5 um, which the kit's model gives the same 643 ohm at 27 C and
+672 ohm at 105 C. The schematic's note and this record had given about
+850 ohm for 2.4/3.6 um. An operating point of the kit's model gives 644 ohm,
+and the notes now say so.
+
+10.6 Margins lost to the drawn first integrator
+-----------------------------------------------
+The first extraction of ``hued_ota1`` and its network gave 55.4 deg of
+phase-1 margin and 50.8 deg of common-mode margin at ff_hot, against 62.3
+and 60.5 deg on the schematic. The wiring of both leaves adds load on the
+amplifier's output, folding and bias nodes, and the sense node's wiring
+divides down the bypass capacitors' lead in the common-mode loop. The
+nulling resistors are now 2.85/7.5 um (about 980 ohm) and the bypass
+capacitors 20.85/4.85 um (about 210 fF), which give 64.3 and 60.4 deg on
+the extracted leaves (``doc/layout.rst`` section 5.5). A square 10 um
+bypass capacitor was tried first and overlapped the Miller capacitor in the
+passive band, so the wider, low one is drawn.

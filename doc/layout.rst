@@ -10,18 +10,19 @@ Hued layout
 1. Design
 =========
 
-Three blocks are drawn in Magic: the quantizer (``hued_quantizer``), the
-clock generator (``hued_clockgen``) and the DAC decoder
-(``hued_dac_logic``). Each has a short Tcl script of its own
-(``layout/quantizer.tcl``, ``layout/clockgen.tcl``,
-``layout/dac_logic.tcl``), which places the kit's device generators
-(``magic::gencell``) and wires them from Tcl loops. The procedures that all
-three use, for devices, rows, channels and columns, are in
-``layout/common.tcl``. ``make layout`` runs the scripts and writes
-``build/gds/hued_quantizer.gds``, ``build/gds/hued_clockgen.gds`` and
-``build/gds/hued_dac_logic.gds``. The GDS files are built, never committed.
-The table lists the drawn blocks, from ``signoff run`` of each block's
-configuration (section 6).
+Six cells are drawn in Magic: the quantizer (``hued_quantizer``), the
+clock generator (``hued_clockgen``), the DAC decoder (``hued_dac_logic``),
+the first integrator's amplifier (``hued_ota1``) and capacitor and switch
+network (``hued_integrator1_network``), and the switch unit
+(``hued_tgate``). Each has a short Tcl script of its own in ``layout/``,
+which places the kit's device generators (``magic::gencell``) and wires them
+from Tcl loops. The procedures that all of them use, for devices, rows,
+channels and columns, are in ``layout/common.tcl``. ``make layout`` runs the
+scripts and writes ``build/gds/hued_<block>.gds``. The GDS files are built,
+never committed. The table lists the drawn cells, from ``signoff run`` of
+each block's configuration (section 7). The figures of the first integrator
+are from ``signoff run signoff/integrator1.toml`` on the tree of the commit
+that drew it.
 
 .. list-table::
    :header-rows: 1
@@ -47,6 +48,21 @@ configuration (section 6).
      - 88
      - 480
      - ``signoff/dac_logic.toml``
+   * - ``hued_ota1``
+     - 119.5 x 224.8
+     - 48
+     - 2501
+     - ``signoff/integrator1.toml``
+   * - ``hued_integrator1_network``
+     - 166.0 x 117.1
+     - 71
+     - 2076
+     - ``signoff/integrator1.toml``
+   * - ``hued_tgate``
+     - 4.4 x 11.5
+     - 2
+     - 9.6
+     - ``signoff/integrator1.toml``
 
 Every transistor carries the generator's guard ring as its tap, so every
 diffusion lies within a few micrometres of a contacted tap and each PMOS
@@ -442,7 +458,179 @@ transmission gate turn on that far apart at the start of phase 2. The layout
 keeps the wiring on each channel's inverter node short. The skew is a
 property of the schematic and was not measured by a bench of the project.
 
-5. Pictures
+5. First integrator
+===================
+
+The first integrator is drawn as two leaves, the amplifier ``hued_ota1``
+and its network ``hued_integrator1_network``, which
+``spice/hued_integrator1.spice`` joins. The joining level is not listed in
+any configuration, so that each leaf is judged on its own layout, and it
+states the estimated load of the wires that join them.
+
+5.1 Amplifier
+-------------
+
+``hued_ota1`` is 119.5 x 224.8 um. Every row is its own mirror image about
+one vertical axis, with the nets of the two halves (fold1 and fold2, x1 and
+x2, top1 and top2, outp and outn, inp and inn, zero1 and zero2) exchanged,
+and their metal4 columns mirrored. From the bottom up it holds:
+
+- a band of passives: the bypass capacitors C3 and C4 either side of the
+  axis, the sense resistors R1 and R2 over them (each drawn as two series
+  bars of 25 um), the Miller capacitors C1 and C2 and the nulling resistors
+  R3 and R4 outside;
+- the sink row: the fixed sinks M10 and M11 in two mirrored six-finger
+  devices whose drains alternate fold1 and fold2, with the sink-bias diode
+  M2 on the axis;
+- the cascode row: the controlled sinks M12 and M13 either side of their
+  diode M30 on the axis, the NMOS cascodes and the output drivers, the
+  common-mode pair (ABBA) and the start-up devices outside;
+- the input row: M8 and M9 in one diffusion of 46 fingers, in which the
+  finger pairs round each drain alternate between the two devices, so that
+  the pair is common-centroid; one dummy finger at each end has every
+  terminal on the tail; the PMOS cascodes and the common-mode loads beside
+  it;
+- four mirror rows on ibias, in which the units of the tail M7, the top
+  sources M18 and M19 and the output sources M22 and M23 are interleaved
+  unit by unit, with the reference diodes M0, M1 and M3 on the axis.
+
+Every size is read from one table at the top of ``layout/ota1.tcl``. The
+ports inp, inn, outp and outn are metal4 pads on the left edge, at 112.0,
+115.2, 38.8 and 42.0 um above the bottom edge, and vdd, vss, vcm and ibias
+end on their metal4 columns at the top. The internal nets that the benches
+probe (``sense``) and the other nodes of the signal and common-mode paths
+are labelled with their schematic names.
+
+5.2 Network
+-----------
+
+``hued_integrator1_network`` is 166.0 x 117.1 um. Its 72 MIM units of
+125 fF (7.76 um squares) form one array of 12 x 6 inside a ring of 40
+dummy units. The six groups (Cs1a and Cs1b of either side, 6 units each,
+and Ci1 of either side, 24 units each) each have their centroid at the
+array's centre, and a half-turn that exchanges the p and n sides maps the
+array onto itself. Bottom plates are 1.2 um apart along a row and 1.24 um
+between rows, the extra 0.04 um for the wide-metal4 spacing rule (met4.5b).
+Top-plate tracks in metal5 run in the gaps between rows where a row would
+otherwise carry both sides' nets over its units.
+
+The 32 switch units lie in one row above the array, the n half the mirror
+image of the p half, with the four phase-2 top-plate switches of each side
+meeting at the middle. The summing-node columns stand at the right edge, and
+the sumn track is drawn longer to match the length of sump. The ports
+sump, sumn, x1p and x1n are metal3 stubs on the right edge at 37.7, 36.3,
+39.1 and 34.9 um, and the other ports are labelled on metal3 at the left
+edge. The nets that the noise benches probe (top_p, top_n, bot_pa, bot_pb,
+bot_na, bot_nb) carry those labels.
+
+5.3 Switch unit
+---------------
+
+``hued_tgate`` (4.4 x 11.5 um) is the NMOS and PMOS pair of one switch
+unit, drawn as a leaf of its own so that the second integrator's network,
+still a schematic, holds extracted switches in every bench. The networks of
+the quantizer and the first integrator draw their own switch units in
+place.
+
+5.4 Joining wires
+-----------------
+
+The network abuts the amplifier's left edge with its bottom 76 um above the
+amplifier's, so its summing-node ports meet the amplifier's inputs within
+2 um. The outputs then run about 75 um in metal4 to the amplifier's output
+pads. ``hued_integrator1`` states these wires as 0.5 fF on each summing
+node and 8 fF on each output.
+
+5.5 Extracted figures
+---------------------
+
+The table gives the wiring capacitance of the main nodes, each net's
+capacitance to all others summed, from ``signoff run
+signoff/integrator1.toml``. The two sides agree within 3%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Node
+     - Positive side (fF)
+     - Negative side (fF)
+   * - summing node, network (sump, sumn)
+     - 320.7
+     - 321.7
+   * - output, network (x1p, x1n)
+     - 359.7
+     - 361.8
+   * - sampling top plate (top_p, top_n)
+     - 180.5
+     - 188.7
+   * - amplifier input (inp, inn)
+     - 68.7
+     - 66.3
+   * - amplifier output (outp, outn)
+     - 222.6
+     - 216.4
+   * - folding node (fold1, fold2)
+     - 90.1
+     - 87.2
+   * - driver gate (x1, x2)
+     - 51.2
+     - 49.9
+
+The coupling between sump and sumn is 76 fF. The first extraction cost the
+loop 7 to 10 deg of margin at ff_hot, where the phase-1 margin fell from
+62.3 to 55.4 deg and the common-mode margin from 60.5 to 50.8 deg, under its
+55 deg line. Runs of the loop deck with some wiring capacitors removed
+showed that the amplifier's wiring cost 3.4 deg and the network's 3.5 deg
+of the phase-1 margin, and that the amplifier's common-mode and bias nodes
+cost the common-mode margin. The nulling resistors were lengthened to
+2.85/7.5 um (about 980 ohm) and the bypass capacitors enlarged to
+20.85/4.85 um (about 210 fF), which restores both (``doc/failures.rst``
+section 10.6). The table gives the margins on the schematic before the
+layout and on the extracted leaves of the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (line)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - phase-1 margin, schematic (at least 55 deg)
+     - 73.6
+     - 87.8
+     - 62.3
+   * - phase-1 margin, extracted (at least 55 deg)
+     - 75.2
+     - 81.0
+     - 64.3
+   * - common-mode margin, schematic (at least 55 deg)
+     - 65.7
+     - 70.7
+     - 60.5
+   * - common-mode margin, extracted (at least 55 deg)
+     - 66.9
+     - 72.7
+     - 60.4
+
+5.6 Merged netlist
+------------------
+
+Magic writes every finger of a generator device as a transistor of its
+own, so the extracted amplifier holds 293 devices against the schematic's
+48. ``make layout`` therefore also writes ``build/merged/hued_ota1.spice``
+and ``build/merged/hued_integrator1_network.spice``: ``hued/parallel.py``
+merges the fingers of each device, those with the same model, size and
+nets, into one device with a multiplier, and keeps every wiring capacitor.
+The amplifier falls to 51 devices and the network to 55. ``signoff/hued.toml``
+simulates these netlists (its ``extracted`` keys), and signoff checks that
+each matches its schematic and holds at least half of Magic's capacitance.
+``signoff/integrator1.toml`` simulates Magic's own. The loop deck at ff_hot
+gives the same margins with both netlists, within 0.01 deg, in 4.9 s
+against 15.9 s.
+
+6. Pictures
 ===========
 
 .. figure:: quantizer_layout.png
@@ -467,7 +655,22 @@ property of the schematic and was not measured by a bench of the project.
    same way. Inverters, zero detector and flip-flop in the lower row, the
    four output channels in the upper row.
 
-6. Build and check
+.. figure:: ota1_layout.png
+   :width: 60%
+
+   ``hued_ota1`` from ``build/gds/hued_ota1.gds``, generated the same way.
+   Passives at the bottom, then the sink, cascode and input rows, and the
+   four mirror rows on ibias at the top.
+
+.. figure:: integrator1_network_layout.png
+   :width: 100%
+
+   ``hued_integrator1_network`` from
+   ``build/gds/hued_integrator1_network.gds``, generated the same way. The
+   capacitor array with its dummy ring at the bottom, the switch row above
+   it.
+
+7. Build and check
 ==================
 
 The commands below build and check the layouts.
@@ -479,9 +682,10 @@ The commands below build and check the layouts.
    * - Command
      - What it does
    * - ``make layout``
-     - runs the three scripts in Magic, writes the GDS files
+     - runs the scripts in Magic, writes the GDS files and the first
+       integrator's merged netlists
    * - ``make layout-png``
-     - writes the three pictures from the GDS files
+     - writes the pictures from the GDS files
    * - ``signoff extract signoff/BLOCK.toml hued_BLOCK``
      - extraction and LVS match in seconds
    * - ``signoff run signoff/quantizer.toml``
@@ -492,3 +696,6 @@ The commands below build and check the layouts.
      - DRC, LVS, extraction and ``clockgen_timing`` at three corners
    * - ``signoff run signoff/dac_logic.toml``
      - DRC, LVS, extraction and ``dac_logic_check`` at three corners
+   * - ``signoff run signoff/integrator1.toml``
+     - DRC, LVS, extraction, ``integrator1_loop`` at three corners on the
+       extracted amplifier and network, and the planted fault

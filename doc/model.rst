@@ -482,10 +482,16 @@ ideal-loop table (about 89 dB, 0.53 V and 0.58 V).
 9. Planted fault
 ================
 
-``tests/faults/ota1_cc_tenfold.patch`` draws both compensation capacitors of
-``hued_ota1`` 380 um wide instead of 38 um. The amplifier stays stable, but
-at tt the ``model`` bench then measures a slew rate of 19.7 V/us and a time
-constant of 22.7 ns, and the model gives 70.91 dB from 32 draws, lowest
-69.78 dB, sigma 0.51 dB (``signoff sim signoff/hued.toml model --corner tt``
-on a copy of the working tree of section 8 with the patch applied and
-``make netlist`` rerun), so the ``sndr`` row fails.
+``tests/faults/ota1_input_pair_minimum.patch`` specifies and draws the
+input pair of ``hued_ota1`` with 12 fingers of 0.42/0.35 um a side instead
+of 22 fingers of 10/1 um, so the schematic and the layout still match. The
+model bench still measures every parameter, its flicker estimate rises with
+the smaller gate area, and the model gives 77.11 / 57.29 /
+77.15 dB at tt / ss_cold / ff_hot (``signoff sim signoff/hued.toml model
+--corner tt,ss_cold,ff_hot`` on a copy of the tree of the commit that drew
+the first integrator, with the patch applied and ``make netlist layout``
+rerun), so the ``sndr`` row fails at every corner. The earlier fault of
+this section drew both compensation capacitors ten times too large in the
+schematic alone. Once the amplifier was drawn, such a change only breaks
+LVS, and the kit's MIM generator takes sides of at most 30 um.
+

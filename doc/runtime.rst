@@ -293,3 +293,39 @@ more than e0ca95d. The -0.25 FS run again started last, 24.5 minutes in, and
 took 808 s of ngspice time against 693 s, so it set the end of the spec
 phase at 38 minutes. Why that run took longer than at e0ca95d was not
 studied. The run time stays over the 30 minutes aimed at.
+
+7. With the first integrator drawn
+==================================
+
+Magic extracts every finger of a generator device as a transistor of its
+own, so the drawn ``hued_ota1`` holds 293 transistors where the schematic
+holds 40 instances with fingers, and every whole-modulator run carries them.
+The table gives the ngspice time of ``modulator_dc`` at tt, as printed in
+its ``run.log``, from ``signoff sim signoff/hued.toml modulator_dc --corner
+tt -j 1`` with three netlists of the first integrator. Each run shared the
+machine with other simulations, whose load was not logged, so the times
+compare to some 20%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - First integrator
+     - Run
+     - ngspice time (s)
+   * - schematic (2a2f8bd)
+     - ``build/work/a6_power``
+     - 749
+   * - Magic's extraction
+     - ``build/work/y_power``
+     - 1318
+   * - extraction with merged fingers
+     - ``build/work/m_power``
+     - 638
+
+Magic's own extraction nearly doubled the run. ``make layout`` therefore
+writes the first integrator's leaves with each device's fingers merged into
+one device with a multiplier (``hued/parallel.py``, ``doc/layout.rst``
+section 5.6), and ``signoff/hued.toml`` simulates these netlists. They give
+the same loop margins as Magic's, within 0.01 deg, and the whole-modulator
+run is back to the time of the schematic. ``signoff/integrator1.toml``
+simulates Magic's own extraction, whose AC runs take seconds.

@@ -12,8 +12,9 @@ Amplifier sizing for power
 
 The first amplifier, ``hued_ota1``, drew 1.644 mA of the modulator's 2.6 mA
 at tt, so the modulator used 4.68 mW of its 5 mW. Its currents were cut to
-0.958 mA, which brings the modulator to 3.40 mW, and the model's SNDR stays
-above the 84 dB stretch goal at every corner.
+0.946 mA, which brings the modulator to 3.38 mW, and the model's SNDR stays
+above the 84 dB stretch goal at every corner (84.24 dB at ff_hot, the
+lowest).
 
 The slew current of the folded cascode is a top source, which is half the
 tail, and it charges Cc. The slew rate is therefore set by the ratio of the
@@ -25,13 +26,15 @@ over beta Cc, so the smaller Cc raises it. The input pair was halved to
 with it the top of the input range, and halves the gate load on the summing
 nodes, which raises the feedback factor beta in phase 2 and recovers part of
 the noise. The sinks, cascodes and controlled sinks were scaled with the
-current at their old densities, so the folding nodes stay near 0.41 V.
+current at their old densities, so the folding nodes stay near 0.41 V. The
+common-mode loop was re-sized twice more, for the offset bench under
+mismatch and then for the flicker noise of its controlled sinks (section 5).
 
 The output sources of both amplifiers were drawn at L = 1 um and mirrored
 M0 at L = 2 um, so their current ratio moved with the corner. They are now
 at L = 2 um, like M0 and the other mirrors. The output source of
 ``hued_ota1`` carries 160 uA and that of ``hued_ota`` 140 uA, against 265
-and 155 uA before. A nulling resistor of about 850 ohm, against 380 ohm,
+and 155 uA before. A nulling resistor of about 640 ohm, against 380 ohm,
 puts the zero near the output pole and holds the phase-1 margin at ff_hot
 with the smaller Cc.
 
@@ -51,7 +54,7 @@ total width, currents at tt).
 
    * - Device
      - Before (1e981a8)
-     - After (ab0b435, a6312c0)
+     - After (2a2f8bd)
      - Reason
    * - tail M7
      - 960/2, 1 finger, 480 uA
@@ -63,16 +66,16 @@ total width, currents at tt).
      - same Vsg, half the summing-node load
    * - fixed sinks M10, M11
      - 157/6, 1 finger
-     - 75.6/6, 6 fingers
+     - 76.6/6, 6 fingers
      - centres the common-mode pair at tt
    * - controlled sinks M12, M13
      - 10.7/2, about 40 uA
-     - 4/1, about 30 uA
-     - 3/4 of M30, see section 5
+     - 8/2, about 30 uA
+     - 3/4 of M30, L = 2 for flicker, see section 5
    * - sink diode M30
      - 10.7/2
-     - 5.35/1
-     - vcmfb pole above the common-mode crossover
+     - 10.7/2
+     - unchanged
    * - cascodes M14/M15, M16/M17
      - 48/0.5, 96/0.5
      - 24/0.5 (2 fingers), 48/0.5 (4 fingers)
@@ -91,7 +94,7 @@ total width, currents at tt).
      - L of M0, output slew
    * - nulling resistors R3, R4
      - 2.4/1.6, 380 ohm
-     - 2.4/3.6, about 850 ohm
+     - 2.85/4.5, about 640 ohm
      - phase-1 margin at ff_hot
    * - Cc, C1 and C2
      - 38 x 38, 2.9 pF
@@ -142,12 +145,12 @@ The second table lists the devices of ``hued_ota`` that changed.
 The table gives the power and the model's SNDR and first-amplifier noise
 terms before and after. The power is from ``signoff sim signoff/hued.toml
 modulator_dc --corner tt -j 1``, at 1e981a8 from the datasheet's run and at
-ab0b435 in ``build/work/power_after``. The model figures are from
+2a2f8bd in ``build/work/a6_power``. The model figures are from
 ``signoff sim signoff/hued.toml model --corner tt,ss_cold,ff_hot``, with
 ``--out build/work/model_before`` at 1e981a8 and ``--out
-build/work/model_after`` at ab0b435. The noise terms are the model bench's
+build/work/a6_model`` at 2a2f8bd. The noise terms are the model bench's
 in-band estimates of the first amplifier at the first integrator's input
-(differential, V^2).
+(differential, V^2). Both columns are of schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -157,44 +160,41 @@ in-band estimates of the first amplifier at the first integrator's input
      - After tt / ss_cold / ff_hot
    * - power (mW), at most 5, goal 3.5
      - 4.68 / - / -
-     - 3.398 / - / -
+     - 3.376 / - / -
    * - sndr (dB), at least 78, goal 84
      - 85.98 / 86.76 / 85.38
-     - 85.13 / 85.86 / 84.31
+     - 85.00 / 85.80 / 84.24
    * - amplifier thermal in band (1e-11 V^2)
      - 4.15 / 2.68 / 6.51
-     - 7.73 / 4.95 / 12.15
+     - 7.95 / 5.07 / 12.47
    * - amplifier flicker in band (1e-11 V^2)
      - 3.12 / 2.65 / 3.37
-     - 6.43 / 5.54 / 6.79
+     - 6.77 / 5.84 / 7.17
    * - kT/C of Cs1 in band (1e-11 V^2)
      - 8.62 / 5.87 / 12.51
      - 8.62 / 5.87 / 12.51
    * - noise and distortion in band (1e-10 V^2)
      - 3.17 / 2.65 / 3.64
-     - 3.86 / 3.26 / 4.65
+     - 3.97 / 3.31 / 4.73
    * - integrator1 time constant (ns)
      - 1.60 / 1.75 / 1.38
-     - 1.58 / 1.72 / 1.39
+     - 1.58 / 1.71 / 1.39
    * - integrator1 slew rate (V/us)
      - 125 / 113 / 137
-     - 118 / 106 / 132
+     - 105 / 95 / 122
 
 The thermal term rose by 1.9 times, which is the ratio of the Cc values
 less the gain in beta, and the flicker term doubled with the input pair's
 area. The time constant is unchanged because the loop's crossover stays
-near 90 MHz. The SNDR at ff_hot is 0.31 dB above the goal.
+near 90 MHz. The SNDR at ff_hot is 0.24 dB above the goal.
 
 3.2 Amplifier and loop figures
 ------------------------------
 
 The next table gives the loop and amplifier figures. Those after are from
-``signoff sim signoff/hued.toml integrator1_loop ota_characterize --corner
-tt,ss_cold,ff_hot -j 2 --out build/work/a1c_quick``, ``... ota1_input_range
-... --out build/work/a1b_quick`` and ``... integrator2_loop ... --out
-build/work/ota_quick``, run on the netlists that ab0b435 holds before the
-commit was made. The input-range run had the 550 ohm nulling resistor of the
-second attempt, which does not act at DC. The phase margins before are those
+``signoff sim signoff/hued.toml integrator1_loop integrator2_loop
+ota_characterize ota1_input_range --corner tt,ss_cold,ff_hot -j 2 --out
+build/work/a6_loops`` at 2a2f8bd, on schematic netlists. The phase margins before are those
 of the datasheet at 1e981a8, and the amplifier figures before are those of
 ``doc/noise.rst`` section 4 and ``doc/startup.rst`` section 6 for the same
 netlist of ``hued_ota1``.
@@ -209,11 +209,11 @@ netlist of ``hued_ota1``.
    * - integrator1 phase margin (deg)
      - at least 55
      - 73.5 / 88.1 / 62.1
-     - 73.6 / 88.1 / 62.3
+     - 73.6 / 87.8 / 62.3
    * - integrator1 common-mode phase margin (deg)
      - at least 55
      - see ``doc/stability.rst``
-     - 73.0 / 75.0 / 70.2
+     - 65.7 / 70.7 / 60.5
    * - integrator2 phase margin (deg)
      - at least 55
      - see ``doc/stability.rst``
@@ -225,15 +225,15 @@ netlist of ``hued_ota1``.
    * - DC gain (dB)
      - at least 60
      - 91.2 / 93.0 / 80.4
-     - 91.6 / 94.7 / 76.1
+     - 91.7 / 94.8 / 76.2
    * - unity-gain frequency (MHz)
      - at least 80
      - 152.0 / 181.5 / 140.6
-     - 137.8 / 159.6 / 126.0
+     - 137.7 / 159.5 / 126.0
    * - slew rate, slower side (V/us)
      - at least 60
      - 88.3 / 76.1 / 90.0
-     - 82.2 / 71.4 / 81.6
+     - 77.6 / 71.9 / 78.5
    * - open-loop phase margin, 1.5 pF (deg)
      -
      - 63.2 / 76.2 / 47.9
@@ -241,7 +241,7 @@ netlist of ``hued_ota1``.
    * - input range margin, high (V)
      - at least 0
      - 0.064 at ss_cold, the lowest
-     - 0.422 / 0.094 / 0.675
+     - 0.377 / 0.079 / 0.635
    * - input range margin, low (V)
      - at least 0
      - 0.095 at ff_hot, the lowest
@@ -249,45 +249,50 @@ netlist of ``hued_ota1``.
    * - supply current, integrator1 (mA)
      -
      - 1.644 / - / -
-     - 0.958 / 0.927 / 0.987
+     - 0.946 / 0.917 / 0.973
    * - supply current, integrator2 (mA)
      -
      - 0.727 / 0.708 / 0.738
      - 0.707 / 0.679 / 0.731
 
-The low input-range margin at ff_hot fell from 95 to 65 mV and is now the
-smaller of the two.
+The low input-range margin at ff_hot fell from 95 to 65 mV, and the high
+one at ss_cold is 79 mV.
 
 3.3 Offset and start-up
 -----------------------
 
-The offset of ``hued_ota1`` was run with ``signoff sim signoff/hued.toml
-ota1_offset --corner tt -j 1 --out build/work/offset_after`` at ab0b435.
-Sample 7 of 30 gave no operating point, with the output common mode at
-0.849 V, 51 mV below vcm, so the sigma is not measured for this commit
-(``doc/failures.rst`` section 10.3). The other 29 samples lay from -2.84 to
-2.09 mV. The common-mode loop was re-sized at a6312c0 (section 5), where
-every sample has its operating point. The sigma before was 0.936 mV at 3e31694 (``doc/offset.rst``).
+The table gives the offset and start-up figures of 2a2f8bd on schematic
+netlists, from ``signoff sim signoff/hued.toml ota1_offset --corner tt -j 1
+--out build/work/a6_offset`` and ``signoff sim signoff/hued.toml startup
+--corner tt,ss_cold,ff_hot -j 3 --out build/work/a6_startup``. The figures
+before are those of ``doc/offset.rst`` and of the datasheet at 3e31694.
 
-A fourth sizing, not committed, put the controlled sinks back at 10.7/2 um
-(about 40 uA) and the fixed sinks at 71/6 um. It gave a sigma of 1.32 mV
-and a mean of -0.24 mV over all 30 samples (``--out
-build/work/offset_a4``), but a common-mode phase margin of 52.6 deg at
-ff_hot (``signoff sim signoff/hued.toml integrator1_loop ota_characterize
---corner tt,ss_cold,ff_hot -j 1 --out build/work/a4_quick``), under the
-55 deg line. ab0b435 therefore stands, and the controlled sinks' range and
-the common-mode margin remain to be traded.
+.. list-table::
+   :header-rows: 1
 
-The ``startup``, ``startup_late_bias`` and ``input_common_mode`` rows were
-not run to completion on ab0b435. Only the tt runs were started (``signoff
-sim signoff/hued.toml startup --corner tt -j 1 --out
-build/work/startup_tt``), and they were stopped after two of the five
-finished. ``startup`` settled in 9 cycles for t_ramp = 50 ns and in 0 cycles
-for t_ramp = 2 us at tt. The ``startup_late_bias`` and
-``input_common_mode`` runs and every ss_cold and ff_hot run were not made.
-The counts before are those of ``doc/startup.rst`` section 6 and the
-datasheet at 3e31694: 15 / 16 / 14 cycles for ``startup``, 14 / 18 / 11 for
-``startup_late_bias`` and 0 / 8 / 3 for ``input_common_mode``.
+   * - Figure (line)
+     - Before
+     - After
+   * - offset sigma, 30 samples at tt (goal at most 1.67 mV)
+     - 0.936
+     - 1.324
+   * - offset mean, 30 samples at tt (mV)
+     - -0.169
+     - -0.240
+   * - ``startup``, worst of both ramps (at most 20)
+     - 15 / 16 / 14
+     - 8 / 10 / 6
+   * - ``startup_late_bias`` (at most 20)
+     - 14 / 18 / 11
+     - 7 / 4 / 9
+   * - ``input_common_mode``, worst of both levels (at most 20)
+     - 0 / 8 / 3
+     - 0 / 1 / 0
+
+The sigma rose with the smaller input pair and stays under its goal. At
+ab0b435, with 20 uA controlled sinks, one offset sample found no operating
+point (``doc/failures.rst`` section 10.3), and section 5 gives the
+common-mode loop that mends it.
 
 4. Attempts
 ===========
@@ -310,15 +315,23 @@ share their currents and differ in Cc and the nulling resistor.
    * - 2: as 1 with both Cc at 1.6 pF (``build/work/a1b_quick``)
      - slew 81.1 / 71.0 / 82.9 V/us, phase margin 64.0 / 76.2 / 54.9 deg
      - missed the phase-1 margin at ff_hot (section 10.2)
-   * - 3: as 2 with about 850 ohm nulling resistors, and ``hued_ota`` with
+   * - 3: as 2 with 2.4/3.6 um (about 640 ohm) nulling resistors, and ``hued_ota`` with
        140 uA output sources at L = 2 (ab0b435)
-     - the figures of section 3
-     - the design; its offset run misses one sample of 30
+     - phase margin 73.6 / 88.1 / 62.3 deg
+     - its offset run misses one sample of 30
    * - 4: as 3 with 40 uA controlled sinks and 71/6 um fixed sinks (not
        committed, ``build/work/a4_quick``)
      - offset sigma 1.32 mV, common-mode phase margin 60.0 / 67.6 / 52.6
        deg
      - missed the common-mode margin at ff_hot
+   * - 5 to 7: the common-mode loop re-sized (section 5.1), attempt 7
+       committed as a6312c0
+     - sndr 84.32 / 85.18 / 83.41 dB at a6312c0
+     - missed the 84 dB goal at ff_hot (``doc/failures.rst`` section 10.4)
+   * - 8: attempt 6 of section 5.1 in full, controlled sinks 8/2 um, their
+       diode 10.7/2 um, fixed sinks 76.6/6 um (2a2f8bd)
+     - the figures of section 3
+     - the design, every goal met
 
 5. Common-mode loop under mismatch
 ==================================
@@ -448,8 +461,57 @@ a6312c0.
      - 3.385 mW
 
 The SNDR goal is missed at ff_hot by 0.6 dB, and the locked stretch row
-``sndr_stretch`` with it. The likely cause is the flicker noise of the
-controlled sinks at L = 1 um, which feed the folding nodes, but the noise
-terms of this run have not been read yet. Attempt 6 of section 5.1 keeps
-them at L = 2 um and is the next candidate. This sizing is not the design
-of record until the goal is met.
+``sndr_stretch`` with it. The model's log of the same run gives the cause.
+The first amplifier's flicker term is 14.9 / 12.1 / 16.8 (1e-11 V^2 in
+band), against 6.4 / 5.5 / 6.8 at ab0b435, while its thermal term is
+unchanged, so the flicker of the 4/1 um controlled sinks, which feed the
+folding nodes, took the 0.6 dB.
+
+5.4 Design at 2a2f8bd
+---------------------
+
+Attempt 6 of section 5.1, with the controlled sinks at 8/2 um, 3/4 of a
+10.7/2 um diode, and the fixed sinks at 76.6/6 um, is the design. Its
+figures are those of section 3. The flicker term fell to 6.8 / 5.8 / 7.2
+(1e-11 V^2 in band), and the SNDR is 85.00 / 85.80 / 84.24 dB. The
+common-mode margin is 60.5 deg at ff_hot, and every offset sample keeps its
+operating point, with the output common mode from 0.879 to 0.941 V.
+
+6. After layout
+===============
+
+Drawing the first integrator changed the nulling resistors to 2.85/7.5 um
+and the bypass capacitors to 20.85/4.85 um (``doc/layout.rst`` section
+5.5). The table gives the figures of the drawn design, with the amplifier
+and network extracted, against those of 2a2f8bd on the schematic. The
+extracted figures are from ``signoff sim signoff/hued.toml model
+--corner tt,ss_cold,ff_hot -j 3 --out build/work/z_model``, ``...
+modulator_dc --corner tt -j 1 --out build/work/m_power`` (merged netlists, section 5.6 of ``doc/layout.rst``), ``...
+ota1_offset --corner tt -j 1 --out build/work/y_offset`` and ``...
+integrator1_loop ... --out build/work/z_loops``, on the tree of the commit
+that drew the first integrator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (line)
+     - Schematic, 2a2f8bd
+     - Extracted
+   * - power at tt (at most 5 mW, goal 3.5 mW)
+     - 3.376
+     - 3.397
+   * - sndr (at least 78 dB, goal 84 dB)
+     - 85.00 / 85.80 / 84.24
+     - 85.08 / 85.88 / 84.36
+   * - integrator1 phase margin (at least 55 deg)
+     - 73.6 / 87.8 / 62.3
+     - 75.2 / 81.0 / 64.3
+   * - integrator1 common-mode margin (at least 55 deg)
+     - 65.7 / 70.7 / 60.5
+     - 66.9 / 72.7 / 60.4
+   * - offset sigma, 30 samples at tt (goal at most 1.67 mV)
+     - 1.324
+     - 1.184
+
+The power goal and the SNDR goal are met at every corner on the extracted
+first integrator.

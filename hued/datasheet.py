@@ -31,14 +31,15 @@ OFFSET_STATISTICS = ("sigma", "mean")
 # Source of each bench's figures. The netlist column of values.csv can't tell
 # them apart, because signoff calls a run schematic while any cell that its
 # bench drives is undrawn, even where the bench holds extracted blocks.
-MODULATOR = "extracted quantizer, clock generator and DAC decoder, other blocks schematic"
+MODULATOR = ("extracted quantizer, clock generator, DAC decoder and first integrator, "
+             "other blocks schematic")
 SOURCES = {
     "quantizer_decision":    "extracted",
     "quantizer_offset":      "extracted",
     "clockgen_timing":       "extracted",
     "dac_logic_check":       "extracted",
-    "integrator1_loop":      "schematic",
-    "ota1_offset":           "schematic",
+    "integrator1_loop":      "extracted",
+    "ota1_offset":           "extracted",
     "integrator2_loop":      "schematic",
     "switch_ron":            "schematic",
     "modulator_dc":          MODULATOR,
@@ -492,7 +493,7 @@ def offset_table(runs, commit):
 
     taken = f" with {' and '.join(sorted(samples))}" if samples else ""
     intro = (f"The table below gives the offset from ``signoff run {run.config}`` (run {run.name}) at commit "
-             f"{commit}{taken}, on the {SOURCES[OFFSET_FIGURE.split('.')[0]]}.")
+             f"{commit}{taken}, on the {SOURCES[OFFSET_FIGURE.split('.')[0]]} netlist.")
     return [intro, ""] + rst_list_table(header, lines, [28, 18, 26, 28])
 
 

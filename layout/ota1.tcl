@@ -57,12 +57,12 @@ set sizes {
     M39  nfet_01v8      0.5    0.5   1   1
     R1   res_high_po    0.35   50    1   1
     R2   res_high_po    0.35   50    1   1
-    R3   res_high_po    2.85   4.5   1   1
-    R4   res_high_po    2.85   4.5   1   1
+    R3   res_high_po    2.85   7.5   1   1
+    R4   res_high_po    2.85   7.5   1   1
     C1   cap_mim_m3_1   28     28    1   1
     C2   cap_mim_m3_1   28     28    1   1
-    C3   cap_mim_m3_1   4.85   4.85  1   1
-    C4   cap_mim_m3_1   4.85   4.85  1   1
+    C3   cap_mim_m3_1   20.85  4.85  1   1
+    C4   cap_mim_m3_1   20.85  4.85  1   1
 }
 foreach {name model w l nf mult} $sizes {
     set size($name) [list $model $w $l $nf $mult]
@@ -205,12 +205,16 @@ set cascode_bias [list [unit M3 vcn vdd ibias both]]
 # the mirror image of the left. Coordinates are device centres on the left.
 # The sense resistor is two series segments of half its length, which keeps
 # it no taller than the Miller capacitor; LVS merges them back into one.
-set bypass_x    -5.3
+# The bypass capacitor's inner edge stays put as it grows, and the Miller
+# capacitor and the nulling resistor move out by its growth.
+set bypass_half [expr {[finger_width C3] / 2.0}]
+set growth      [expr {2 * $bypass_half - 4.85}]
+set bypass_x    [expr {-2.875 - $bypass_half}]
 set sense_x     {-2.6 -5.1}
 set sense_y     6.5
-set miller_x    -22.03
+set miller_x    [expr {-22.03 - $growth}]
 set miller_y    21.2
-set nulling_x   -40.2
+set nulling_x   [expr {-40.2 - $growth}]
 set nulling_y   10.0
 
 proc place {cell name x y flip args} {
@@ -238,8 +242,8 @@ foreach side {-1 1} suffix {p n} {
     # bypass capacitor, bottom plate on the axis side
     set cx [expr {$side * -$bypass_x}]
     set c [lindex {C3 C4} $flip]
-    place cap_mim_m3_1 $c [expr {$cx - 3.355}] 0 $flip w [finger_width $c] l [length_of $c]
-    lappend band_pins [list [expr {$cx - $side * 3.095}] 2.6 metal4 sense]
+    place cap_mim_m3_1 $c [expr {$cx - $bypass_half - 0.93}] 0 $flip w [finger_width $c] l [length_of $c]
+    lappend band_pins [list [expr {$cx - $side * ($bypass_half + 0.67)}] 2.6 metal4 sense]
 
     # sense resistor: inner segment from the bypass bottom plate, outer
     # segment down onto the bypass top plate, joined at the top
@@ -252,7 +256,7 @@ foreach side {-1 1} suffix {p n} {
     set high [expr {$sense_y + $segment + 3.645}]
     rect metal1 [expr {min($inner, $outer) - 0.125}] [expr {$high - 0.15}] [expr {max($inner, $outer) + 0.125}] [expr {$high + 0.15}]
 
-    set plate_x [expr {$cx - $side * 2.3}]
+    set plate_x [expr {$cx - $side * ($bypass_half - 0.125)}]
     landing $inner $low
     rect metal2 [expr {$inner - 0.14}] 2.35 [expr {$inner + 0.14}] $low
     rect metal2 [expr {min($inner, $plate_x) - 0.25}] 2.35 [expr {max($inner, $plate_x) + 0.25}] 2.85
@@ -269,7 +273,7 @@ foreach side {-1 1} suffix {p n} {
     set m [lindex {C1 C2} $flip]
     place cap_mim_m3_1 $m [expr {$mx - 14.93}] [expr {$miller_y - 14.2}] [expr {!$flip}] \
         w [finger_width $m] l [length_of $m]
-    set strap [expr {$cx + $side * 2.6}]
+    set strap [expr {$cx + $side * ($bypass_half + 0.175)}]
     rect metal4 [expr {$strap - 0.25}] 2.0 [expr {$strap + 0.25}] [expr {$miller_y - 12.0}]
     lappend band_pins [list [expr {$mx - $side * 12.0}] $miller_y metal4 $out]
 

@@ -18,6 +18,15 @@ xnet vdd vss inp inn sump sumn x1p x1n vrefp vrefn vcmi
 + p1 p1_b p1d p1d_b p2 p2_b
 + dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b hued_integrator1_network
 
+* Joining wires, estimated. The network abuts the amplifier's left edge with
+* its bottom 76 um above the amplifier's, so its summing-node ports meet the
+* amplifier's inputs within 2 um. The outputs then run about 75 um in metal4
+* down to the amplifier's output pins, near 0.1 fF/um with fringe.
+cw_sump sump vss 0.5f
+cw_sumn sumn vss 0.5f
+cw_x1p  x1p  vss 8f
+cw_x1n  x1n  vss 8f
+
 .ends hued_integrator1
 
 * =============================================================================

@@ -46,12 +46,13 @@ def test_table_lines(root):
     assert INTRO in lines
     assert "| row | limit | from | tt | ss_cold | ff_hot | status |" in lines
     assert "| delay (ns) | at most 4 | extracted | 2.03 | 4.50 | 1.82 | not met |" in lines
-    assert "| margin (deg) | at least 55 | schematic | 73.8 | 87.8 | 62.3 | met |" in lines
+    assert "| margin (deg) | at least 55 | extracted | 73.8 | 87.8 | 62.3 | met |" in lines
     assert "| offset (mV) | at most 8 | extracted | 6.01 (sigma of 30 samples) |  |  | met |" in lines
-    assert "| power (mW) | at most 5 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 4.49 |  |  | met |" in lines
+    assert ("| power (mW) | at most 5 | extracted quantizer, clock generator, DAC decoder and first integrator, "
+            "other blocks schematic | 4.49 |  |  | met |") in lines
     assert "- offset is the sigma of 30 mismatch samples at tt." in lines
     assert "- power is judged at tt alone (stated at 1.8 V and 27 C)." in lines
-    assert ("| amp_offset_sigma (mV) | none (stretch) | schematic | 1.04 (sigma of 30 samples) |  |  "
+    assert ("| amp_offset_sigma (mV) | none (stretch) | extracted | 1.04 (sigma of 30 samples) |  |  "
             "| stretch, measured |") in lines
 
 
@@ -108,7 +109,7 @@ def offset_section(root):
 def test_offset_table(root):
     text = offset_section(root)
     assert ("The table below gives the offset from ``signoff run signoff/demo.toml`` (run demo) at commit "
-            "abc1234 with 30 mismatch samples at tt, on the schematic.") in text
+            "abc1234 with 30 mismatch samples at tt, on the extracted netlist.") in text
     assert "   * - offset, sigma\n     - 1.04\n     - 1041\n     - at most 1.67\n" in text
     assert "   * - offset, mean\n     - -0.287\n     - -287\n     -\n" in text
     assert text.index("offset, sigma") < text.index("offset, mean")

@@ -209,13 +209,13 @@ C {sky130_fd_pr/res_high_po.sym} 800 1100 0 0 {name=R2 W=0.35 L=50 model=res_hig
 C {devices/lab_pin.sym} 800 1070 0 0 {name=l128 lab=outn}
 C {devices/lab_pin.sym} 800 1130 0 0 {name=l129 lab=sense}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l130 lab=vss}
-T {nulling resistor near 850 ohm, zero near the output pole for the phase-1 margin at ff_hot; 2.85 um is a width the kit can draw, 4.5 um gives the resistance of the former 2.4 x 3.6 um} 1240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1100 0 0 {name=R3 W=2.85 L=4.5 model=res_high_po spiceprefix=X mult=1}
+T {nulling resistor near 980 ohm, zero past the output pole with the drawn output wiring, for both margins at ff_hot; 2.85 um is a width the kit draws} 1240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1100 0 0 {name=R3 W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1070 0 0 {name=l131 lab=zero1}
 C {devices/lab_pin.sym} 1200 1130 0 0 {name=l132 lab=x1}
 C {devices/lab_pin.sym} 1180 1100 0 0 {name=l133 lab=vss}
 T {nulling resistor} 1640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1100 0 0 {name=R4 W=2.85 L=4.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1100 0 0 {name=R4 W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 1070 0 0 {name=l134 lab=zero2}
 C {devices/lab_pin.sym} 1600 1130 0 0 {name=l135 lab=x2}
 C {devices/lab_pin.sym} 1580 1100 0 0 {name=l136 lab=vss}
@@ -227,12 +227,12 @@ T {Cc} 40 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=C2 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1290 0 0 {name=l139 lab=outn}
 C {devices/lab_pin.sym} 0 1350 0 0 {name=l140 lab=zero2}
-T {50 fF bypass of the sense resistor} 440 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1320 0 0 {name=C3 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+T {210 fF bypass of the sense resistor, so the drawn sense node costs no common-mode margin} 440 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1320 0 0 {name=C3 model=cap_mim_m3_1 W=20.85 L=4.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1290 0 0 {name=l141 lab=outp}
 C {devices/lab_pin.sym} 400 1350 0 0 {name=l142 lab=sense}
 T {bypass} 840 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1320 0 0 {name=C4 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1320 0 0 {name=C4 model=cap_mim_m3_1 W=20.85 L=4.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1290 0 0 {name=l143 lab=outn}
 C {devices/lab_pin.sym} 800 1350 0 0 {name=l144 lab=sense}
 T {start-up detector load, near 1 uA} 40 1480 0 0 0.2 0.2 {}

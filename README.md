@@ -25,9 +25,11 @@ so the first integrator carries almost no signal.
  clk ──> [clockgen] ──> p1 p1d p2 p2d latch           ibias ──> [bias] ──> ibias1 ibias2 vcmi
 ```
 
-The quantizer, the clock generator (clockgen) and the DAC decoder
-(dac_logic) are drawn in Magic, and every bench that holds them simulates
-their extracted netlists. The two integrators and the bias are schematics.
+The quantizer, the clock generator (clockgen), the DAC decoder (dac_logic)
+and the first integrator (its amplifier and its capacitor and switch network)
+are drawn in Magic, and every bench that holds them simulates their extracted
+netlists. The second integrator's switch unit is drawn too. The second
+integrator's amplifier and capacitors and the bias are schematics.
 
 The loop equations, with v = up - dn and all four coefficients 1/2, are
 
@@ -41,12 +43,13 @@ The tables give each row with its figure at the corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C).
 The column "from" says whether a figure is from the behavioural model, the
 extracted layout, the schematic, RTL simulation or the routed flow. The
-quantizer, the clock generator and the DAC decoder are drawn, so every bench
-that holds them simulates their extracted netlists, and the other blocks are
-schematics. The tables are written by `make datasheet` (`hued/datasheet.py`)
-from the values that `signoff run` leaves for `signoff/hued.toml` (run hued)
-and for the drawn blocks' `signoff/quantizer.toml`, `signoff/clockgen.toml`
-and `signoff/dac_logic.toml`, and each names its run.
+quantizer, the clock generator, the DAC decoder and the first integrator are
+drawn, so every bench that holds them simulates their extracted netlists, and
+the other blocks are schematics. The tables are written by `make datasheet`
+(`hued/datasheet.py`) from the values that `signoff run` leaves for
+`signoff/hued.toml` (run hued) and for the drawn blocks'
+`signoff/quantizer.toml`, `signoff/clockgen.toml`, `signoff/dac_logic.toml`
+and `signoff/integrator1.toml`, and each names its run.
 
 <!-- results: written by hued/datasheet.py -->
 <!-- from build/signoff/hued/spec/values.csv and build/signoff/quantizer/spec/values.csv and build/signoff/clockgen/spec/values.csv and build/signoff/dac_logic/spec/values.csv; do not edit by hand -->
