@@ -76,7 +76,7 @@ plots:
 
 # benches with printed figures and no row, which signoff run leaves out
 RECORDS := ota_characterize ota1_input_range ota_noise clockgen_timing bias_check dac_logic_check
-records: netlist
+records: netlist layout
 	signoff sim signoff/hued.toml $(RECORDS) --corner tt,ss_cold,ff_hot
 
 # -----------------------------------------------------------------------------
@@ -95,7 +95,7 @@ CROSSING_SIM     := signoff sim signoff/crossings/crossings.toml $(CROSSING_BENC
 
 # One corner a process, one ngspice thread each. signoff sim exits non-zero on
 # a missed row, so its status is left to the record, which fails on any fault.
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p $(CROSSINGS)
 	@{ echo "date $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; echo "commit $$(git rev-parse HEAD)"; \
 	   git status --porcelain -- xschem spice benches signoff hued layout | sed 's/^/changed /'; } \

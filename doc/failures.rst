@@ -472,3 +472,16 @@ capacitors 20.85/4.85 um (about 210 fF), which give 64.3 and 60.4 deg on
 the extracted leaves (``doc/layout.rst`` section 5.5). A square 10 um
 bypass capacitor was tried first and overlapped the Miller capacitor in the
 passive band, so the wider, low one is drawn.
+
+10.7 Mismatch of merged fingers
+-------------------------------
+The first clean-clone run with the first integrator drawn (d2cd6e3) failed
+its goals check, because sample 16 of the 30 ``ota1_offset`` samples found
+no operating point. ``hued/parallel.py`` had merged each device's fingers
+with m alone. The kit's models scale a device's mismatch sample by
+1/sqrt(w l mult), so each merged device drew the mismatch of one finger,
+some 4.7 times too large for the 22-finger halves of the input pair. The
+merged devices now carry mult with m, and so do the MIM groups of the
+network's schematic. All 30 samples then hold their operating point, with
+a sigma of 0.939 mV (``signoff sim signoff/hued.toml ota1_offset --corner
+tt -j 3 --out build/work/m_offset``).

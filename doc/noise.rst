@@ -266,3 +266,54 @@ V^2) is 3.95e-10 V^2, or about 85.0 dB SNDR at -6 dBFS, against the 78 dB
 limit and the 84 dB stretch goal. The sum is a hand estimate, not a model
 run, and the ``sndr`` row stands in ``signoff/pending`` until the model is
 built. No chopping is needed for these lines.
+
+6. After sizing for power and layout
+====================================
+
+``hued_ota1`` was later cut to 0.95 mA, with a smaller input pair and
+Cc of 1.6 pF (``doc/sizing.rst``), and drawn (``doc/layout.rst`` section
+5). The table gives its figures on the extracted amplifier and network,
+from ``signoff sim signoff/hued.toml ota_noise --corner tt,ss_cold,ff_hot
+-j 1 --out build/work/noise_drawn`` on the tree of the commit that drew the
+first integrator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Line
+     - tt
+     - ss_cold
+     - ff_hot
+   * - white density (V^2/Hz)
+     -
+     - 7.22e-17
+     - 4.84e-17
+     - 10.54e-17
+   * - density at 1 Hz (V^2/Hz)
+     -
+     - 2.20e-12
+     - 1.90e-12
+     - 2.40e-12
+   * - flicker, 1 Hz to 78 kHz (V^2)
+     - 0.7e-10
+     - 0.68e-10
+     - 0.59e-10
+     - 0.72e-10
+   * - closed-loop noise bandwidth, phase 2 (MHz)
+     -
+     - 166.9
+     - 247.8
+     - 128.1
+   * - folded thermal in band (V^2)
+     - 0.7e-10
+     - 0.94e-10
+     - 0.94e-10
+     - 1.05e-10
+
+The folded thermal term is over its budget line at every corner and the
+flicker term at ff_hot by 3%. The lines are the plan's split of the noise,
+not limits of the specification. The power was traded against them with
+the model, which carries both terms into the SNDR, and the ``sndr`` figure
+on the drawn first integrator is 85.08 / 85.88 / 84.36 dB, above the 84 dB
+goal at every corner (``doc/sizing.rst`` section 6).

@@ -487,7 +487,7 @@ and network extracted, against those of 2a2f8bd on the schematic. The
 extracted figures are from ``signoff sim signoff/hued.toml model
 --corner tt,ss_cold,ff_hot -j 3 --out build/work/z_model``, ``...
 modulator_dc --corner tt -j 1 --out build/work/m_power`` (merged netlists, section 5.6 of ``doc/layout.rst``), ``...
-ota1_offset --corner tt -j 1 --out build/work/y_offset`` and ``...
+ota1_offset --corner tt -j 3 --out build/work/m_offset`` and ``...
 integrator1_loop ... --out build/work/z_loops``, on the tree of the commit
 that drew the first integrator.
 
@@ -511,7 +511,7 @@ that drew the first integrator.
      - 66.9 / 72.7 / 60.4
    * - offset sigma, 30 samples at tt (goal at most 1.67 mV)
      - 1.324
-     - 1.184
+     - 0.939
 
 The power goal and the SNDR goal are met at every corner on the extracted
 first integrator.

@@ -7,10 +7,12 @@ Magic writes every finger of a generator device as a transistor of its own,
 which multiplies the transistors of a drawn amplifier by six and slows every
 whole-modulator transient with it. Fingers with the same model, the same
 size and the same nets (drain and source either way round) are exactly one
-device with m copies. The merged device carries the mean of the fingers'
-junction areas and perimeters, each taken on the merged device's drain and
-source side, so that m times each equals their sum. Every wiring capacitor
-and resistor is kept as extracted.
+device with m copies. The kit's models draw one mismatch sample for a
+device and scale it by 1/sqrt(mult), so mult is set with m, and the merged
+device keeps the mismatch of its independent fingers. The merged device
+carries the mean of the fingers' junction areas and perimeters, each taken
+on the merged device's drain and source side, so that m times each equals
+their sum. Every wiring capacitor and resistor is kept as extracted.
 """
 
 import argparse
@@ -109,10 +111,10 @@ def merge(lines, source="netlist"):
             ad, area_s, pd, ps = (value / count for value in group["junction"])
             merged.append(f"{group['name']} {drain} {gate} {source_net} {body} {model} "
                           f"ad={ad:.6g} pd={pd:.6g} as={area_s:.6g} ps={ps:.6g} "
-                          f"w={w:g} l={l:g} m={count}")
+                          f"w={w:g} l={l:g} mult={count} m={count}")
         else:
             model, nets, (w, l) = key
-            merged.append(f"{group['name']} {' '.join(nets)} {model} w={w:g} l={l:g} m={count}")
+            merged.append(f"{group['name']} {' '.join(nets)} {model} w={w:g} l={l:g} mult={count} m={count}")
 
     # devices in place of the first one of each group, other lines in order
     out = []

@@ -45,9 +45,9 @@ cw_x1n  x1n  vss 8f
 * Positive side
 * -----------------------------------------------------------------------------
 * sampling caps and integrating cap
-xcs_pa top_p bot_pa sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=6
-xcs_pb top_p bot_pb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=6
-xci_p  sump  x1p    sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=24
+xcs_pa top_p bot_pa sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 mult=6 m=6
+xcs_pb top_p bot_pb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 mult=6 m=6
+xci_p  sump  x1p    sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 mult=24 m=24
 
 * input switches, two units a half
 xin_pa1 vdd vss inp bot_pa p1d p1d_b hued_tgate
@@ -75,9 +75,9 @@ xtop_p4 vdd vss top_p sump p2 p2_b hued_tgate
 * Negative side
 * -----------------------------------------------------------------------------
 * sampling caps and integrating cap
-xcs_na top_n bot_na sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=6
-xcs_nb top_n bot_nb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=6
-xci_n  sumn  x1n    sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=24
+xcs_na top_n bot_na sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 mult=6 m=6
+xcs_nb top_n bot_nb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 mult=6 m=6
+xci_n  sumn  x1n    sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 mult=24 m=24
 
 * input switches, two units a half
 xin_na1 vdd vss inn bot_na p1d p1d_b hued_tgate
@@ -105,6 +105,6 @@ xtop_n4 vdd vss top_n sumn p2 p2_b hued_tgate
 * Dummy ring
 * -----------------------------------------------------------------------------
 * The 40 units around the array have both plates on vss.
-xcdummy vss vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 m=40
+xcdummy vss vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 mult=40 m=40
 
 .ends hued_integrator1_network

@@ -27,7 +27,7 @@ def test_fingers_merge_either_way_round():
     lines = merge(NETLIST.splitlines())
     first = devices(lines)[0].split()
     assert first[:6] == ["X0", "a", "g", "vdd", "vdd", "sky130_fd_pr__pfet_01v8_lvt"]
-    assert "m=2" in first
+    assert "mult=2" in first and "m=2" in first
     # drain side of X1 is its source: (1 + 1) / 2 and (2 + 3) / 2
     assert "ad=1" in first and "as=2.5" in first and "pd=4" in first and "ps=7" in first
 
@@ -35,12 +35,12 @@ def test_fingers_merge_either_way_round():
 def test_other_length_stays_apart():
     lines = devices(merge(NETLIST.splitlines()))
     assert len(lines) == 4
-    assert any(line.startswith("X2 ") and "as=1500" in line and "m=1" in line for line in lines)
+    assert any(line.startswith("X2 ") and "as=1500" in line and "mult=1 m=1" in line for line in lines)
 
 
 def test_capacitors_merge_and_resistors_stay():
     lines = merge(NETLIST.splitlines())
-    assert "X3 a b sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 m=2" in lines
+    assert "X3 a b sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 mult=2 m=2" in lines
     assert "X4 a vss vss sky130_fd_pr__res_high_po_2p85 l=7.5" in lines
     assert "Cw0 a b 2.1e-15" in lines
     assert lines.index("Cw0 a b 2.1e-15") > lines.index("X4 a vss vss sky130_fd_pr__res_high_po_2p85 l=7.5")
