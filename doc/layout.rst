@@ -623,6 +623,9 @@ own, so the extracted amplifier holds 293 devices against the schematic's
 and ``build/merged/hued_integrator1_network.spice``: ``hued/parallel.py``
 merges the fingers of each device, those with the same model, size and
 nets, into one device with a multiplier, and keeps every wiring capacitor.
+The multiplier is written as both m and mult, because the kit's models
+scale a device's mismatch by 1/sqrt(mult) (``doc/failures.rst`` section
+10.7).
 The amplifier falls to 51 devices and the network to 55. ``signoff/hued.toml``
 simulates these netlists (its ``extracted`` keys), and signoff checks that
 each matches its schematic and holds at least half of Magic's capacitance.

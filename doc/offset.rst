@@ -213,6 +213,15 @@ top-plate switches at about 500 ppm of gain at tt, and the reference's
 signal-dependent charge through the bench's 20 ohm sources would act the
 same way. A two-point calibration (section 4) removes it at the temperature where it is made.
 
+With the first integrator drawn and extracted (the clean-clone run of
+7ac3dc4), ``dc_error_fs`` at +0.25 FS is +358e-6, +121e-6 and +165e-6 at
+tt, ss_cold and ff_hot, and at -0.25 FS at tt -458e-6. At tt that is a gain
+error of about 1630 ppm with an offset of -50 ppm of full scale, four times
+the schematic's gain error. The -0.25 FS run was not made at ss_cold and
+ff_hot, and the cause of the larger error, which the drawn summing nodes'
+320 fF of wiring and the smaller first amplifier both touch, was not
+isolated. The bitstream means are still exactly +/-0.25 FS.
+
 6. Chopping the first amplifier
 ===============================
 

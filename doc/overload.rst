@@ -20,7 +20,8 @@ then come back to normal operation within a bounded number of cycles.
 =======
 
 ``make overload`` runs three decks on the transistor modulator at tt, with
-the extracted quantizer, clock generator and DAC decoder, through ``signoff
+the extracted quantizer, clock generator, DAC decoder and first integrator,
+through ``signoff
 sim signoff/overload/overload.toml
 overload_dc overload_pulse overload_rails --corner tt -j 3 --out
 build/overload``. All three share the ``modulator_dc`` stimulus
@@ -51,7 +52,8 @@ number of cycles until every 64-cycle running mean of the codes stays within
 ==========
 
 The loop recovered in every run. The table gives what the run of section 2
-printed on the tree of commit 146bbcb.
+printed on the tree of commit d2cd6e3, the first with the first integrator
+drawn.
 
 .. list-table::
    :header-rows: 1
@@ -61,28 +63,31 @@ printed on the tree of commit 146bbcb.
      - overload_pulse
      - overload_rails
    * - peak abs(x1) (FS)
-     - 0.36 (last 256 cycles)
+     - 0.30 (last 256 cycles)
      - 1.78
      - 1.78
    * - peak abs(x2) (FS)
-     - 1.71 (last 256 cycles)
+     - 1.25 (last 256 cycles)
      - 1.77
      - 1.77
    * - state recovery (cycles)
      -
      - 10
-     - 14
+     - 13
    * - mean recovery (cycles)
      -
-     - 74
-     - 81
+     - 75
+     - 77
    * - mean of the last 256 codes (FS)
      - 0.94922
      - (holds the overload)
-     - 0.25000
+     - 0.25391
 
-At 0.95 FS x2 comes within 0.06 FS of its swing of 1.77 FS, yet the bitstream mean of the
-last 256 cycles is 0.94922, within 0.001 FS of the input. The waveforms of
+At 0.95 FS x2 peaks at 1.25 FS, inside its swing of 1.77 FS, and the
+bitstream mean of the last 256 cycles is 0.94922, within 0.001 FS of the
+input. The run of 146bbcb, with the schematic first integrator, gave peaks
+of 0.36 and 1.71 FS, recoveries of 10 and 74 cycles (pulse) and 14 and 81
+(rails), and the same mean at 0.95 FS. The waveforms of
 the earlier run, with the quantizer alone drawn, show the recovery in
 detail (they were not read again for this run). During the pulse x1 and x2
 both clip. Once the input returns to 0.25 FS, x1 falls by about

@@ -329,3 +329,39 @@ section 5.6), and ``signoff/hued.toml`` simulates these netlists. They give
 the same loop margins as Magic's, within 0.01 deg, and the whole-modulator
 run is back to the time of the schematic. ``signoff/integrator1.toml``
 simulates Magic's own extraction, whose AC runs take seconds.
+
+Each ``.ci/run`` below ran on a clean clone with an empty HOME, with the
+load read every 5 s. ``make signoff`` now runs five configurations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - CPU (min)
+     - hued spec / faults (s)
+     - Load average
+     - ngspice processes
+   * - d2cd6e3
+     - 54 min 38 s
+     - 272
+     - 2678 / 538
+     - 6.3 (0.4 to 14.1)
+     - 6.0 (up to 20)
+   * - 7ac3dc4
+     - 49 min 34 s
+     - 256
+     - 2431 / 472
+     - 6.3 (0.5 to 14.8)
+     - 5.9 (up to 20)
+
+The run of d2cd6e3 exited 2 on its goals check (``doc/failures.rst``
+section 10.7), and ``make overload`` shared the machine for its last 17
+minutes, so its load figures include those runs. The run of 7ac3dc4 had the
+machine to itself and exited 0 with every configuration at SIGNOFF PASS.
+Its three ``modulator_dc`` runs took 1092 to 1122 s of ngspice time and the
+-0.25 FS run 801 s, which again started last and set the end of the spec
+phase. The spec check took 2431 s against 2232 s at 3e31694 and the fault
+check 472 s against 328 s. Why the fault check grew was not studied. CI
+stays over the 30 minutes aimed at, and a run-time mend that reaches them
+is not built.

@@ -41,7 +41,7 @@ SOURCES = {
     "integrator1_loop":      "extracted",
     "ota1_offset":           "extracted",
     "integrator2_loop":      "schematic",
-    "switch_ron":            "schematic",
+    "switch_ron":            "extracted",
     "modulator_dc":          MODULATOR,
     "modulator_dc_negative": MODULATOR,
     "startup":               MODULATOR,

@@ -59,7 +59,7 @@ def test_table_lines(root):
 def test_project_rows_follow(root):
     lines = results(root)
     own = lines.index(INTRO.replace("specification's", "project's own"))
-    assert lines.index(INTRO) < own < lines.index("| ron (ohm) | at most 2000 | schematic | 469 | 1661 | 315 | met |")
+    assert lines.index(INTRO) < own < lines.index("| ron (ohm) | at most 2000 | extracted | 469 | 1661 | 315 | met |")
 
 
 def test_open_row(root):

@@ -52,21 +52,21 @@ the other blocks are schematics. The tables are written by `make datasheet`
 and `signoff/integrator1.toml`, and each names its run.
 
 <!-- results: written by hued/datasheet.py -->
-<!-- from build/signoff/hued/spec/values.csv and build/signoff/quantizer/spec/values.csv and build/signoff/clockgen/spec/values.csv and build/signoff/dac_logic/spec/values.csv; do not edit by hand -->
+<!-- from build/signoff/hued/spec/values.csv and build/signoff/quantizer/spec/values.csv and build/signoff/clockgen/spec/values.csv and build/signoff/dac_logic/spec/values.csv and build/signoff/integrator1/spec/values.csv; do not edit by hand -->
 
-The table below holds the specification's rows of `signoff run signoff/hued.toml` (run hued) at commit 3e31694, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/hued.toml` (run hued) at commit 7ac3dc4, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | model_agreement (FS) | at most 0.01 | model against modulator_dc | 0 | 0 | 0 | met |
-| dc_mean_typical (FS) | at most 0.02 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 0 |  |  | met |
-| dc_mean (FS) | at most 0.02 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 0 | 0 | 0 | met |
-| power (mW) | at most 5 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 4.68 |  |  | met |
-| startup | at most 20 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 15 (worst of 2) | 16 (worst of 2) | 14 (worst of 2) | met |
-| startup_late_bias | at most 20 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 14 | 18 | 11 | met |
-| input_common_mode | at most 20 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 0 (worst of 2) | 8 (worst of 2) | 3 (worst of 2) | met |
-| sndr (dB) | at least 78 | model | 86.0 | 86.8 | 85.4 | met |
-| sndr_stretch (dB) | at least 84 (stretch) | model | 86.0 | 86.8 | 85.4 | stretch, met |
+| dc_mean_typical (FS) | at most 0.02 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 |  |  | met |
+| dc_mean (FS) | at most 0.02 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 | 0 | 0 | met |
+| power (mW) | at most 5 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 3.40 |  |  | met |
+| startup | at most 20 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 9 (worst of 2) | 10 (worst of 2) | 8 (worst of 2) | met |
+| startup_late_bias | at most 20 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 8 | 4 | 9 | met |
+| input_common_mode | at most 20 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | met |
+| sndr (dB) | at least 78 | model | 85.1 | 85.9 | 84.4 | met |
+| sndr_stretch (dB) | at least 84 (stretch) | model | 85.1 | 85.9 | 84.4 | stretch, met |
 | decimator_bench | at most 0 | RTL simulation | 0 |  |  | met |
 | decimator_reset | at most 0 | RTL simulation | 0 |  |  | met |
 | decimator_setup_slack (ns) | at least 0 | routed flow | 13.4 |  |  | met |
@@ -75,10 +75,10 @@ The table below holds the specification's rows of `signoff run signoff/hued.toml
 | decision_time (ns) | at most 4 | extracted | 2.08 | 2.95 | 1.86 | met |
 | offset_sigma_upper (mV) | at most 8 | extracted | 6.01 (sigma of 30 samples) |  |  | met |
 | offset_sigma_lower (mV) | at most 8 | extracted | 4.04 (sigma of 30 samples) |  |  | met |
-| integrator1_phase_margin (deg) | at least 55 | schematic | 73.5 | 88.1 | 62.1 | met |
-| integrator1_cm_phase_margin (deg) | at least 55 | schematic | 69.1 | 73.1 | 65.0 | met |
-| integrator2_phase_margin (deg) | at least 55 | schematic | 82.2 | 88.3 | 78.7 | met |
-| integrator2_cm_phase_margin (deg) | at least 55 | schematic | 65.9 | 67.9 | 64.0 | met |
+| integrator1_phase_margin (deg) | at least 55 | extracted | 75.2 | 81.0 | 64.3 | met |
+| integrator1_cm_phase_margin (deg) | at least 55 | extracted | 66.9 | 72.8 | 60.4 | met |
+| integrator2_phase_margin (deg) | at least 55 | schematic | 81.5 | 87.3 | 78.4 | met |
+| integrator2_cm_phase_margin (deg) | at least 55 | schematic | 65.6 | 67.5 | 63.7 | met |
 
 - dc_mean_typical is judged at tt alone (the main function on transistors at the typical corner alone).
 - power is judged at tt alone (the specification states power at 1.8 V and 27 C).
@@ -87,46 +87,60 @@ The table below holds the specification's rows of `signoff run signoff/hued.toml
 - decimator_route is judged at tt alone (the flow's routing checks are corner independent).
 - offset_sigma_upper and offset_sigma_lower are the sigma of 30 mismatch samples at tt.
 
-The table below holds the project's own rows of `signoff run signoff/hued.toml` (run hued) at commit 3e31694, whose last line was SIGNOFF PASS.
+The table below holds the project's own rows of `signoff run signoff/hued.toml` (run hued) at commit 7ac3dc4, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| ota1_offset_sigma (mV) | none (stretch) | schematic | 0.936 (sigma of 30 samples) |  |  | stretch, measured |
-| ota1_offset_mean (mV) | none (stretch) | schematic | -0.169 (mean of 30 samples) |  |  | stretch, measured |
-| switch_input_ron (ohm) | at most 2000 | schematic | 469 | 1661 | 315 | met |
-| switch_x1_ron (ohm) | at most 10000 | schematic | 1877 | 6646 | 1260 | met |
-| switch_x2_ron (ohm) | at most 10000 | schematic | 1877 | 6646 | 1260 | met |
-| loop_decisions | at most 0 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 0 | 0 | 0 | met |
-| dc_mean_negative (FS) | at most 0.02 | extracted quantizer, clock generator and DAC decoder, other blocks schematic | 0 |  |  | met |
+| ota1_offset_sigma (mV) | none (stretch) | extracted | 0.939 (sigma of 30 samples) |  |  | stretch, measured |
+| ota1_offset_mean (mV) | none (stretch) | extracted | 0.458 (mean of 30 samples) |  |  | stretch, measured |
+| switch_input_ron (ohm) | at most 2000 | extracted | 492 | 1679 | 339 | met |
+| switch_x1_ron (ohm) | at most 10000 | extracted | 1970 | 6715 | 1356 | met |
+| switch_x2_ron (ohm) | at most 10000 | extracted | 1970 | 6715 | 1356 | met |
+| loop_decisions | at most 0 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 | 0 | 0 | met |
+| dc_mean_negative (FS) | at most 0.02 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 |  |  | met |
 
 - ota1_offset_sigma is the sigma of 30 mismatch samples at tt.
 - ota1_offset_mean is the mean of 30 mismatch samples at tt.
 - dc_mean_negative is judged at tt alone (mirror of dc_mean_typical through the -1 code).
 
-The table below holds the specification's rows of `signoff run signoff/quantizer.toml` (run quantizer) at commit 3e31694, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/quantizer.toml` (run quantizer) at commit 7ac3dc4, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | decision_time (ns) | at most 4 | extracted | 2.08 | 2.95 | 1.86 | met |
 
-The table below holds the specification's rows of `signoff run signoff/clockgen.toml` (run clockgen) at commit 3e31694, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/clockgen.toml` (run clockgen) at commit 7ac3dc4, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | clock_gap (ns) | at least 0.3 | extracted | 0.752 | 1.10 | 0.585 | met |
 
-The table below holds the specification's rows of `signoff run signoff/dac_logic.toml` (run dac_logic) at commit 3e31694, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/dac_logic.toml` (run dac_logic) at commit 7ac3dc4, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | dac_decode_errors | at most 0 | extracted | 0 | 0 | 0 | met |
 
+The table below holds the specification's rows of `signoff run signoff/integrator1.toml` (run integrator1) at commit 7ac3dc4, whose last line was SIGNOFF PASS.
+
+| row | limit | from | tt | ss_cold | ff_hot | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| integrator1_phase_margin (deg) | at least 55 | extracted | 75.2 | 81.0 | 64.3 | met |
+
 <!-- end of results -->
 
-The quantizer, the clock generator and the DAC decoder have zero DRC errors
-in the kit's KLayout deck and in Magic's full rules, and their LVS matches
-(`signoff run` of `signoff/quantizer.toml`, `signoff/clockgen.toml` and
-`signoff/dac_logic.toml`, [doc/layout.rst](doc/layout.rst)). The quantizer's
+The quantizer, the clock generator, the DAC decoder and the first
+integrator's amplifier, network and switch unit have zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, and their LVS matches
+(`signoff run` of `signoff/quantizer.toml`, `signoff/clockgen.toml`,
+`signoff/dac_logic.toml` and `signoff/integrator1.toml`,
+[doc/layout.rst](doc/layout.rst)). The first integrator's phase margins are
+judged on its extracted amplifier and network. Its drawn wiring first cost
+up to 10 degrees of margin at ff_hot, which longer nulling resistors and
+larger sense bypass capacitors restored (doc/layout.rst, section 5.5). The
+whole-modulator benches simulate its extraction with each device's fingers
+merged, which runs twice as fast as Magic's finger-by-finger netlist and
+gives the same margins. The quantizer's
 decision time is measured with all three blocks extracted, so signoff judges
 it on extracted netlists alone. On the schematic, before the layout, the
 decision took 1.09, 1.29 and 1.06 ns. The clock generator's delay chains are
@@ -143,16 +157,19 @@ The common-mode phase margins are confirmed by a second method in
 [doc/stability.rst](doc/stability.rst).
 
 The modulator's noise is not simulated in transient. The first amplifier's
-noise is an estimate from `.noise` in [doc/noise.rst](doc/noise.rst). With
-its own amplifier cell, `hued_ota1`, it is under both budget lines at the
-three corners, at worst 0.35e-10 V^2 of flicker and 0.60e-10 V^2 of folded
-thermal noise at ff_hot against 0.7e-10 V^2 each. Its offset reaches the
-converter's input one for one. Over 30 mismatch samples at tt it is 0.936 mV
-sigma, or 936 ppm of full scale, against the project's goal of 1.67 mV
-(the clean-clone run of 3e31694, on the schematic). `hued.bitstream` also
-gives the DC input to well below one code from the bitstream mean and the
-first integrator's change over the window (`input_estimate_fs`), which shows
-a gain error of 250 to 420 ppm at +/-0.25 FS without mismatch. What a system
+noise is an estimate from `.noise` in [doc/noise.rst](doc/noise.rst). Its
+own amplifier cell, `hued_ota1`, was cut to 0.95 mA for power
+([doc/sizing.rst](doc/sizing.rst)), which brings the modulator from 4.68 to
+3.40 mW. Its folded thermal noise is now over the plan's budget line of
+0.7e-10 V^2, at worst 1.05e-10 V^2 at ff_hot, and its flicker at the line,
+but the model carries both into the SNDR, which stays above the 84 dB goal
+at every corner. Its offset reaches the converter's input one for one. Over
+30 mismatch samples at tt it is 0.939 mV sigma, or 939 ppm of full scale,
+against the project's goal of 1.67 mV (the clean-clone run of 7ac3dc4, on
+the extracted amplifier). `hued.bitstream` also gives the DC input to well
+below one code from the bitstream mean and the first integrator's change
+over the window (`input_estimate_fs`), which shows a gain error of 480 to
+1830 ppm at +/-0.25 FS without mismatch in the same run. What a system
 must calibrate, and what chopping would bring, are in
 [doc/offset.rst](doc/offset.rst).
 
@@ -178,12 +195,12 @@ the kit's maximum RC and at both fast views with its minimum RC.
 After a supply ramp of 50 ns or 2 us the `startup` bench counts the cycles
 until both integrators' output common modes stay within 0.1 V of vcm. vcmi
 comes from a follower in `hued_bias`, and each amplifier has a start-up kick
-on its bias, so the count is at most 16 against 20 (ss_cold, 50 ns, the
-clean-clone run of 3e31694). With the bench current arriving 2 us after a
-50 ns ramp it is at most 18 (ss_cold). vcmi sits at 0.29 V, so the first
+on its bias, so the count is at most 10 against 20 (ss_cold, 50 ns, the
+clean-clone run of 7ac3dc4). With the bench current arriving 2 us after a
+50 ns ramp it is at most 9 (ff_hot). vcmi sits at 0.29 V, so the first
 integrator's summing nodes stay inside its amplifier's input range for an
 input common mode of vcm +/- 0.25 V, and with the inputs' common mode at
-0.65 or 1.15 V the count is at most 8 (ss_cold, 0.65 V). The causes, the
+0.65 or 1.15 V the count is 0 at every corner. The causes, the
 attempts, the crossings and a 20 us ramp are in
 [doc/startup.rst](doc/startup.rst).
 
@@ -263,13 +280,14 @@ prints that list. Every row of the modulator is met. The locked limits of
 the first and second integrators and of the bias stand there as not built,
 because those blocks are not drawn yet. Five planted faults stand in
 `tests/faults/` and are run by `signoff run`: the first amplifier's
-compensation on the drivers' gates (phase margin), the same capacitors drawn
-ten times too wide (model SNDR), a swapped finger in the quantizer layout
+nulling resistors shorted in its schematic and layout (phase margin, also in
+`signoff/integrator1.toml`), its input pair specified and drawn at minimum
+fingers (model SNDR), a swapped finger in the quantizer layout
 (LVS), and in the decimator code 11 read as +1 and a data word that changes
 between words (decimator bench).
 
-`.ci/run` takes about 43 minutes on 8 cores (43 min 27 s on the clean clone of
-3e31694), over the 30 minutes aimed at. Its 224 minutes of CPU are mostly the
+`.ci/run` takes about 50 minutes on 8 cores (49 min 34 s on the clean clone of
+7ac3dc4), over the 30 minutes aimed at. Its 256 minutes of CPU are mostly the
 locked rows' whole-modulator runs, and the project's -0.25 FS run starts
 only after them; what was tried is in [doc/runtime.rst](doc/runtime.rst),
-section 6.
+sections 6 and 7.
