@@ -453,11 +453,15 @@ rewritten from that run.
      - 0
      - 0
 
-``doc/model_spectrum.png`` and ``doc/model_sndr_level.png`` were written by
-``make sndr-sweep MODEL_PARAMS=build/model/params_tt.json`` from the tt
-parameter file of that run. SNDR peaks at 89.5 dB from -1.5 to -1 dBFS and
-collapses at 0 dBFS, where x2 clips. At -6 dBFS the sweep gives 85.90 dB, as
-the bench does.
+``doc/model_spectrum.png`` and ``doc/model_sndr_level.png`` are written by
+``make sndr-sweep MODEL_PARAMS=build/model/params_tt.json``. They were last
+written from the tt parameter file of ``signoff sim signoff/hued.toml model
+--corner tt,ss_cold,ff_hot -j 3 --out build/work/z_model``, run on the
+circuit of commit 7ac3dc4 with the first integrator drawn and extracted.
+SNDR peaks at 88.85 dB at -1.5 dBFS and collapses at 0 dBFS, where x2
+clips. At -6 dBFS the sweep gives 85.08 dB, as the bench and the clean-clone
+run of 7ac3dc4 do. The earlier sweep, with the schematic first
+amplifier at its former currents, peaked at 89.5 dB.
 
 The ideal loop, run by ``python3 -m hued.model --params
 tests/cases/model_params_example.json --ideal`` (clock and full scale from
