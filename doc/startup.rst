@@ -184,9 +184,8 @@ clock generator and the DAC decoder extracted.
      - 2
 
 The margin is smallest at ss_cold with the fast ramp. At the five crossing
-corners of ``make crossings`` (commit 146bbcb, with the clock generator and
-DAC decoder drawn, ``doc/crossings.rst``) the row gives 13 to 16 cycles for
-the 50 ns ramp and 0 to 4 for the 2 us ramp.
+corners of ``make crossings`` (commit 3e31694, ``doc/crossings.rst``) the
+row gives 12 to 15 cycles for the 50 ns ramp and 0 to 6 for the 2 us ramp.
 
 5. Slow ramp
 ============
@@ -319,4 +318,13 @@ ss_cold (``signoff run`` on a clean clone of e0ca95d). The lower vcmi met it
 without a change aimed at it, and the attempts gave 20 cycles at 0.35 V
 and 19 at 0.32 V. Why the lower vcmi shortens the recovery was not read
 from the waveforms, and the late-current case was not studied further, so
-its margin of 2 cycles at ss_cold is the only figure for it.
+its margin of 2 cycles at ss_cold is the only figure beside the crossings.
+
+At the five crossing corners of ``make crossings`` (commit 3e31694,
+``doc/crossings.rst``) both rows are met: ``startup_late_bias`` gives 5 to
+18 cycles, at worst at ff_hot with high R and C at 1.62 V, and
+``input_common_mode`` gives at most 5 cycles at 0.65 V (ss_cold with low R
+and C at 1.62 V) and 8 at 1.15 V (ff_hot with high R and C at 1.62 V). Over
+all eight corners of that record the input-range margins of
+``ota1_input_range`` are at least 54 mV at the bottom of the range
+(ff_hot_low) and 64 mV at the top (ss_cold).
