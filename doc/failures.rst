@@ -485,3 +485,19 @@ merged devices now carry mult with m, and so do the MIM groups of the
 network's schematic. All 30 samples then hold their operating point, with
 a sigma of 0.939 mV (``signoff sim signoff/hued.toml ota1_offset --corner
 tt -j 3 --out build/work/m_offset``).
+
+10.8 Slew at the hot crossing corners
+-------------------------------------
+``make crossings`` on 7ac3dc4 gave a slower-side slew rate of 59.36 V/us
+for the drawn ``hued_ota1`` at ff_hot_low (1.62 V, 105 C, low R and C),
+50.66 V/us at ff_hot_highrc_low (1.62 V, high R and C) and 52.63 V/us at
+ff_hot_highrc_high (1.98 V, high R and C), under the 60 V/us line of
+``signoff/crossings/crossings.toml``.
+The slew current is a top source, half of the tail that was halved to
+240 uA for power, into Cc of 1.6 pF. The three corners of the sign-off give
+more than 70 V/us, and the high-C corners add to Cc. The model's SNDR at
+those corners carries the measured slew rate and meets its goal, but no
+model run was made at the crossing corners. It
+is not mended yet: a larger top source or a smaller Cc must be traded
+against power, noise and the phase margins with the model and rerun in
+CI. The row stands in ``signoff/pending``.

@@ -328,3 +328,10 @@ and C at 1.62 V) and 8 at 1.15 V (ff_hot with high R and C at 1.62 V). Over
 all eight corners of that record the input-range margins of
 ``ota1_input_range`` are at least 54 mV at the bottom of the range
 (ff_hot_low) and 64 mV at the top (ss_cold).
+
+With the first integrator drawn and its amplifier cut for power, ``make
+crossings`` on 7ac3dc4 gives 8 to 10 cycles for ``startup`` with the 50 ns
+ramp, 4 to 11 for ``startup_late_bias`` and at most 4 for
+``input_common_mode`` at the five crossing corners. The input-range margins
+are at least 24 mV at the bottom (ff_hot_low) and 84 mV at the top
+(ss_cold) over all eight corners.

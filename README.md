@@ -277,8 +277,11 @@ The design documents are [doc/datasheet.rst](doc/datasheet.rst),
 
 Every row that is not met stands in `signoff/pending` with its reason, and CI
 prints that list. Every row of the modulator is met. The locked limits of
-the first and second integrators and of the bias stand there as not built,
-because those blocks are not drawn yet. Five planted faults stand in
+the second integrator and of the bias stand there as not built, because
+those blocks are not drawn yet. The first amplifier's slew rate misses the
+project's 60 V/us line at three hot crossing corners outside CI, at worst
+50.7 V/us at ff_hot with high R and C at 1.62 V (`make crossings` on
+7ac3dc4, doc/failures.rst section 10.8), and stands there too. Five planted faults stand in
 `tests/faults/` and are run by `signoff run`: the first amplifier's
 nulling resistors shorted in its schematic and layout (phase margin, also in
 `signoff/integrator1.toml`), its input pair specified and drawn at minimum
