@@ -48,7 +48,7 @@ DRAWN   := quantizer clockgen dac_logic ota1 integrator1_network tgate
 GDS     := $(DRAWN:%=$(BUILD)/gds/hued_%.gds)
 
 # Leaves that every whole-modulator bench holds, extracted with their parallel
-# fingers merged into one device each, which simulates three times faster
+# fingers merged into one device each, which halves a whole-modulator run
 MERGED  := $(BUILD)/merged/hued_ota1.spice $(BUILD)/merged/hued_integrator1_network.spice
 
 layout: $(GDS) $(MERGED)
