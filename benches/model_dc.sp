@@ -1,9 +1,9 @@
-* model_dc : modulator_dc at +0.25 FS with the states that the model starts from
+* model_dc : modulator_dc at a DC level with the states that the model starts from
 
 * =============================================================================
 * Parameters
 * =============================================================================
-* hued.model_dc is told the same level (--input) and checks it in the waveform.
+* hued.model_dc sets dc_fs from signoff's level and checks it in the waveform.
 .param dc_fs = 0.25
 
 * =============================================================================

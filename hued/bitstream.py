@@ -23,7 +23,14 @@ input to well below one code:
 On the ideal loop the estimate equals the input exactly. dc_error_fs is the
 estimate minus the stated input, signed as the reading error of a DC meter,
 so an offset or a gain error keeps its direction. The signoff rows stay on
-the mean (mean_error_fs)."""
+the mean (mean_error_fs).
+
+The input pins carry the sampling capacitors' charge through the source
+resistance early in phase 1, and the reference moves with each DAC step, so
+their time average against the reference (input_fs) is not the level that
+the modulator samples. That level is read at the falling clock edges, where
+the input switches still hold their capacitors on the settled pins
+(sampled_input_fs)."""
 
 import argparse
 import os
@@ -52,6 +59,7 @@ class Result:
     mean_error_fs: float
     power_mw: float
     input_fs: float
+    sampled_input_fs: float
     input_estimate_fs: float
     dc_error_fs: float
     plus_codes: int
@@ -165,6 +173,7 @@ def measure(wave, vdd, expected_fs, settle=64, cycles=256):
     scale = wave["v(vrefp)"] - wave["v(vrefn)"]
     x2_fs = np.interp(falls, time, (wave["v(xdut.x2p)"] - wave["v(xdut.x2n)"]) / scale)
     input_fs = average(time, (wave["v(inp)"] - wave["v(inn)"]) / scale, start, stop)
+    sampled = np.mean(np.interp(falls, time, (wave["v(inp)"] - wave["v(inn)"]) / scale))
     if abs(input_fs - expected_fs) > INPUT_TOLERANCE_FS:
         raise WaveformError(f"input is {input_fs:.4f} FS in the waveform, {expected_fs} FS stated")
 
@@ -181,6 +190,7 @@ def measure(wave, vdd, expected_fs, settle=64, cycles=256):
                   mean_error_fs=abs(mean - expected_fs),
                   power_mw=power_mw,
                   input_fs=input_fs,
+                  sampled_input_fs=float(sampled),
                   input_estimate_fs=estimate,
                   dc_error_fs=estimate - expected_fs,
                   plus_codes=int(np.sum(codes == 1)),
@@ -216,6 +226,7 @@ def main(argv=None):
     print(f"mean_fs = {result.mean_fs:.5f}")
     print(f"mean_error_fs = {result.mean_error_fs:.5f}")
     print(f"input_fs = {result.input_fs:.5f}")
+    print(f"sampled_input_fs = {result.sampled_input_fs:.6f}")
     print(f"input_estimate_fs = {result.input_estimate_fs:.6f}")
     print(f"dc_error_fs = {result.dc_error_fs:.6f}")
     print(f"power_mw = {result.power_mw:.4f}")

@@ -28,7 +28,8 @@ REASON_WORDS = 8
 OFFSET_FIGURE = "ota1_offset.offset_mv"
 OFFSET_STATISTICS = ("sigma", "mean")
 
-# Source of each bench's figures. The netlist column of values.csv can't tell
+# Source of each bench's figures, or of one figure where a bench prints both
+# transistor and model figures. The netlist column of values.csv can't tell
 # them apart, because signoff calls a run schematic while any cell that its
 # bench drives is undrawn, even where the bench holds extracted blocks.
 MODULATOR = ("extracted quantizer, clock generator, DAC decoder and first integrator, "
@@ -43,10 +44,11 @@ SOURCES = {
     "integrator2_loop":      "schematic",
     "switch_ron":            "extracted",
     "modulator_dc":          MODULATOR,
-    "modulator_dc_negative": MODULATOR,
     "startup":               MODULATOR,
     "model":                 "model",
-    "model_dc":              "model against modulator_dc",
+    "model_dc":              MODULATOR,
+    "model_dc.delta_fs":     "model against the transistor modulator",
+    "model_dc.reading_delta_ppm": "model against the transistor modulator",
     "decimator":             "RTL simulation",
     "decimator_flow":        "routed flow",
 }
@@ -73,6 +75,10 @@ class Row:
     @property
     def bench(self):
         return self.figure.split(".")[0]
+
+    @property
+    def source(self):
+        return SOURCES.get(self.figure, SOURCES.get(self.bench))
 
     @property
     def label(self):
@@ -152,7 +158,7 @@ def read_config(path, root):
 
     rows.sort(key=lambda row: row.own)
     for row in rows:
-        if row.bench not in SOURCES:
+        if row.source is None:
             raise DatasheetError(f"row {row.name}: bench {row.bench} has no source in hued/datasheet.py")
     return corners, rows
 
@@ -376,7 +382,7 @@ def table(run, own):
         figures = [cell(row, [reading for reading in readings if reading.corner == name]) for name in names]
         if not readings:
             figures = ["not measured" if name in judged_at(row, readings, run.corners) else "" for name in names]
-        lines.append([row.label, row.limit, SOURCES[row.bench], *figures, status(row, readings, run.pending.get(row.name))])
+        lines.append([row.label, row.limit, row.source, *figures, status(row, readings, run.pending.get(row.name))])
         if found := note(row, readings, run.corners):
             notes.setdefault(found[0], []).append(found[1])
     sentences = [f"{' and '.join(rows)} {'are' if len(rows) > 1 else 'is'} {what}." for what, rows in notes.items()]

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+PARAM = re.compile(r"^\s*\.param\s+([A-Za-z_]\w*)\s*=", re.IGNORECASE)
 
 
 class SpiceError(Exception):
@@ -49,10 +50,13 @@ def subcircuits(path):
     return names
 
 
-def prepare_deck(deck, header, netlist, folder):
+def prepare_deck(deck, header, netlist, folder, parameters=None):
     """Writes deck into folder behind the header and netlist includes. An
     include of a file that defines a cell of the netlist is dropped, because
-    the netlist holds that cell as signoff built it (the drawn quantizer)."""
+    the netlist holds that cell as signoff built it (the drawn quantizer).
+    Each entry of parameters replaces the value of the deck's own .param line
+    of that name, which must be there."""
+    parameters = dict(parameters or {})
     deck = Path(deck)
     if not deck.is_absolute():
         deck = ROOT / deck
@@ -63,7 +67,13 @@ def prepare_deck(deck, header, netlist, folder):
     lines = deck.read_text().splitlines()
 
     out = [lines[0], f".include {header}", f".include {netlist}"]
+    unset = set(parameters)
     for line in lines[1:]:
+        match = PARAM.match(line)
+        if match and match.group(1) in parameters:
+            name = match.group(1)
+            line = f".param {name} = {parameters[name]}"
+            unset.discard(name)
         match = INCLUDE.match(line)
         if match:
             target = Path(match.group(1))
@@ -76,6 +86,9 @@ def prepare_deck(deck, header, netlist, folder):
                 continue
             line = f".include {target}"
         out.append(line)
+
+    if unset:
+        raise SpiceError(f"{deck.name} has no .param line for " + ", ".join(sorted(unset)))
 
     path = Path(folder) / deck.name
     path.write_text("\n".join(out) + "\n")

@@ -202,6 +202,27 @@ def test_swapped_x1_moves_the_estimate():
     assert result.input_estimate_fs == pytest.approx(2 * result.mean_fs - 0.253, abs=1e-6)
 
 
+def test_sampled_input_is_read_at_the_falling_edges():
+    # a kick in phase 1 that has died by the falling edge moves the time
+    # average of the input pins, not the sampled level
+    wave = make_wave(quarter_codes(), input_fs=0.25)
+    phase = np.mod(wave["time"], PERIOD)
+    kick = np.where(phase < 5e-9, 0.02, 0.0)
+    wave["v(inp)"] = wave["v(inp)"] + kick
+    result = bitstream.measure(wave, VDD, 0.25)
+    assert result.sampled_input_fs == pytest.approx(0.25, abs=1e-9)
+    assert result.input_fs == pytest.approx(0.25 + 0.02 * 0.1, abs=1e-4)
+
+
+def test_sampled_input_follows_the_pins_and_their_sign():
+    result = bitstream.measure(ideal_wave(-0.253), VDD, -0.253)
+    assert result.sampled_input_fs == pytest.approx(-0.253, abs=1e-9)
+    swapped = make_wave(quarter_codes(), input_fs=0.25)
+    swapped["v(inp)"], swapped["v(inn)"] = swapped["v(inn)"], swapped["v(inp)"]
+    result = bitstream.measure(swapped, VDD, -0.25)
+    assert result.sampled_input_fs == pytest.approx(-0.25, abs=1e-9)
+
+
 # -----------------------------------------------------------------------------
 # Bad input
 # -----------------------------------------------------------------------------

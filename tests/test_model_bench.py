@@ -9,7 +9,7 @@ import pytest
 
 from hued import model
 from hued.model_bench import amplifier_noise, build_parameters
-from hued.model_dc import window_start
+from hued.model_dc import Start, model_reading, stated_level, window_start
 from hued.spice import SpiceError, parse_figures, prepare_deck
 
 ENVIRONMENT = {"SIGNOFF_CORNER": "ss_cold", "SIGNOFF_TEMP": "-40",
@@ -69,6 +69,29 @@ def test_prepare_deck_drops_a_cell_that_the_netlist_holds(tmp_path):
     assert lines[2] == f".include {netlist.resolve()}"
     assert lines[3].startswith("* .include spice/hued_quantizer.spice")
     assert lines[4].startswith(".include /") and lines[4].endswith("spice/hued_mim_units.spice")
+
+
+def test_prepare_deck_sets_a_parameter_of_the_deck(tmp_path):
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "header.spice").write_text("")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param dc_fs = 0.25\n.param other = 1\n.end\n")
+    path = prepare_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / ".",
+                        {"dc_fs": "-0.85"})
+    lines = path.read_text().splitlines()
+    assert ".param dc_fs = -0.85" in lines
+    assert ".param dc_fs = 0.25" not in lines
+    assert ".param other = 1" in lines
+
+
+def test_prepare_deck_without_the_parameter_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "header.spice").write_text("")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param other = 1\n.end\n")
+    with pytest.raises(SpiceError, match="dc_fs"):
+        prepare_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
+                     {"dc_fs": "0.25"})
 
 
 def test_prepare_deck_missing_include_fails(tmp_path):
@@ -174,3 +197,27 @@ def test_window_start_reads_the_first_decision_of_the_window():
     assert start.x2_fs == pytest.approx(-0.10)
     assert (start.up, start.dn) == (1, 0)
     assert start.toggle == 1
+
+
+# -----------------------------------------------------------------------------
+# Level and reading of model_dc
+# -----------------------------------------------------------------------------
+def test_stated_level_comes_from_signoff_unless_given(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DC_FS", "-0.25")
+    assert stated_level(None) == -0.25
+    assert stated_level(0.85) == 0.85
+    monkeypatch.delenv("SIGNOFF_DC_FS")
+    with pytest.raises(ValueError):
+        stated_level(None)
+    monkeypatch.setenv("SIGNOFF_DC_FS", "a quarter")
+    with pytest.raises(ValueError):
+        stated_level(None)
+
+
+@pytest.mark.parametrize("level", [0.253, -0.61])
+def test_model_reading_of_the_ideal_loop_is_its_input(monkeypatch, level):
+    from hued import model
+    monkeypatch.setattr(model, "load_parameters", lambda path: model.ideal_parameters())
+    reading = model_reading("unused.json", level, Start(0.1, -0.2, 0, 0, 0), 256, 1)
+    assert reading.estimate_fs == pytest.approx(level, abs=1e-6)
+    assert abs(reading.mean_fs - level) > 1e-6
