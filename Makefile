@@ -93,13 +93,15 @@ CROSSING_FLAGS   ?=
 CROSSINGS        := $(BUILD)/crossings
 CROSSING_SIM     := signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) $(CROSSING_FLAGS) -j 1
 
+# Date, commit and uncommitted changes of the tree, noted before a record's runs
+SOURCE_NOTE = { echo "date $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; echo "commit $$(git rev-parse HEAD)"; \
+                git status --porcelain -- xschem spice benches signoff hued layout | sed 's/^/changed /'; }
+
 # One corner a process, one ngspice thread each. signoff sim exits non-zero on
 # a missed row, so its status is left to the record, which fails on any fault.
 crossings: netlist layout
 	@mkdir -p $(CROSSINGS)
-	@{ echo "date $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; echo "commit $$(git rev-parse HEAD)"; \
-	   git status --porcelain -- xschem spice benches signoff hued layout | sed 's/^/changed /'; } \
-	    > $(CROSSINGS)/source.txt
+	@$(SOURCE_NOTE) > $(CROSSINGS)/source.txt
 	printf '%s\n' $(CROSSING_CORNERS) | xargs -P $(CROSSING_CORES) -I@ sh -c \
 	    '$(CROSSING_SIM) --corner @ --out $(CROSSINGS)/@ > $(CROSSINGS)/@.log 2>&1 || true'
 	$(PYTHON) -m hued.crossings --config signoff/crossings/crossings.toml --runs $(CROSSINGS) \
@@ -134,6 +136,27 @@ OVERLOAD_BENCHES := overload_dc overload_pulse overload_rails
 overload: netlist layout
 	signoff sim signoff/overload/overload.toml $(OVERLOAD_BENCHES) --corner tt -j 3 \
 	    --out $(BUILD)/overload
+
+# -----------------------------------------------------------------------------
+# -6 dBFS sine through the whole modulator, outside CI
+# -----------------------------------------------------------------------------
+.PHONY: sine
+
+SINE_CORNERS := tt ss_cold ff_hot
+SINE         := $(BUILD)/sine
+SINE_SIM     := signoff sim signoff/sine/sine.toml modulator_sine -j 1
+
+# The three corners run at once, one ngspice thread each. A run of 1146 cycles
+# takes about 35 minutes of ngspice time at tt alone, and the bench allows it
+# 240. signoff sim exits non-zero on a failed run, so its status is left to
+# the record, which fails on any failed run.
+sine: netlist layout
+	@mkdir -p $(SINE)
+	@$(SOURCE_NOTE) > $(SINE)/source.txt
+	printf '%s\n' $(SINE_CORNERS) | xargs -P 3 -I@ sh -c \
+	    '$(SINE_SIM) --corner @ --out $(SINE)/@ > $(SINE)/@.log 2>&1 || true'
+	$(PYTHON) -m hued.sine_record $(SINE) $(SINE_CORNERS) --output doc/sine.rst \
+	    --command "$(SINE_SIM) --corner CORNER --out $(SINE)/CORNER"
 
 # -----------------------------------------------------------------------------
 # Sinc3 decimator: Icarus benches and the stock OpenROAD flow

@@ -238,6 +238,7 @@ listed in `signoff/pending`.
 | `make check` | installs the Python packages, runs the pytest tests and `signoff run` on every configuration in `signoff/` |
 | `make sndr-sweep` | runs the model from -80 dBFS to 0 dBFS on the tt parameters (running the `model` bench first if they are missing) and writes `doc/model_spectrum.png` and `doc/model_sndr_level.png` |
 | `make overload` | runs the transistor modulator through three overloads at tt, outside CI (`signoff/overload/overload.toml`, recorded in `doc/overload.rst`) |
+| `make sine` | runs the transistor modulator on a -6 dBFS sine over one coherent period at tt, ss_cold and ff_hot, outside CI (`signoff/sine/sine.toml`), and writes its harmonics and integrator states to `doc/sine.rst` |
 | `make decimator`, `make flow` | run the decimator's Icarus testbenches, and its stock OpenROAD flow with timing at the slow and fast corners |
 | `make datasheet` | writes `doc/datasheet.rst` and the results tables of this file from the last `signoff run` of every configuration |
 | `make layout` | draws the quantizer, the clock generator and the DAC decoder in Magic (`layout/quantizer.tcl`, `layout/clockgen.tcl`, `layout/dac_logic.tcl`, sharing `layout/common.tcl`) and writes their GDS files to `build/gds/` |
