@@ -147,9 +147,9 @@ SINE         := $(BUILD)/sine
 SINE_SIM     := signoff sim signoff/sine/sine.toml modulator_sine -j 1
 
 # The three corners run at once, one ngspice thread each. A run of 1146 cycles
-# takes about 35 minutes of ngspice time at tt alone, and the bench allows it
-# 240. signoff sim exits non-zero on a failed run, so its status is left to
-# the record, which fails on any failed run.
+# took 41 to 48 minutes of CPU time, and the bench allows it 240. signoff sim
+# exits non-zero on a failed run, so its status is left to the record, which
+# fails on any failed run.
 sine: netlist layout
 	@mkdir -p $(SINE)
 	@$(SOURCE_NOTE) > $(SINE)/source.txt

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hued.bitstream import WaveformError, codes_at, crossings, decision_errors, read_waveform
+from hued.bitstream import THRESHOLD_FS, WaveformError, codes_at, crossings, decision_errors, read_waveform
 
 COLUMNS = ("time", "v(clk)", "v(up)", "v(dn)", "v(inp)", "v(inn)", "v(vrefp)", "v(vrefn)",
            "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)")
@@ -53,6 +53,7 @@ class Result:
     hd_dbc: dict
     sndr_hd_db: float
     decision_errors: int
+    decision_band_fs: float
     x1: States
     x2: States
 
@@ -122,6 +123,14 @@ def bounds(rises, first_fall, last_fall):
 # -----------------------------------------------------------------------------
 # Measurement
 # -----------------------------------------------------------------------------
+def decision_band(codes, x2_fs, threshold=THRESHOLD_FS):
+    """Largest distance from the nearer threshold of an x2 whose code
+    disagrees with it, 0 where every code agrees."""
+    wanted = np.where(x2_fs > threshold, 1, np.where(x2_fs < -threshold, -1, 0))
+    distance = np.abs(np.abs(x2_fs) - threshold)[codes != wanted]
+    return float(distance.max()) if len(distance) else 0.0
+
+
 def integrator_states(wave, name, start, stop, vcm):
     """Swing of one integrator over the window: the peak of |x| and the time
     average of x in FS, and its output common mode in V at its largest
@@ -177,6 +186,7 @@ def measure(wave, vdd, vcm, amplitude_fs=AMPLITUDE_FS, settle=SETTLE, cycles=CYC
                     hd_dbc=hd_dbc,
                     sndr_hd_db=float(sndr),
                     decision_errors=decision_errors(codes[lead:], x2_fs),
+                    decision_band_fs=decision_band(codes[lead:], x2_fs),
                     x1=integrator_states(wave, "x1", start, stop, vcm),
                     x2=integrator_states(wave, "x2", start, stop, vcm))
     if not all(np.isfinite(value) for value in figures(result).values()):
@@ -191,6 +201,7 @@ def figures(result):
     found |= {f"hd{k}_dbc": value for k, value in result.hd_dbc.items()}
     found["sndr_hd_db"] = result.sndr_hd_db
     found["decision_errors"] = result.decision_errors
+    found["decision_band_fs"] = result.decision_band_fs
     for name in ("x1", "x2"):
         states = getattr(result, name)
         found |= {f"{name}_peak_fs": states.peak_fs, f"{name}_mean_fs": states.mean_fs,
