@@ -203,7 +203,8 @@ proc place_row {row y segments} {
 set track_pitch 0.7
 
 # Nets in first (first_flipped in a gate channel) take the tracks nearest the
-# row, in that order, an empty name leaving a track free. Nets in quiet go
+# row, in that order, an empty name leaving a track free. A list that starts
+# with an empty name keeps the track next to the row free. Nets in quiet go
 # farthest out, each behind an empty track. A script that shares tracks
 # between alike halves redefines role.
 set quiet {}
@@ -216,6 +217,7 @@ proc nets_of {pins {flip 0}} {
     set roles [lsort -unique [lmap pin $pins {role [lindex $pin 2]}]]
     set first [expr {$flip ? $::first_flipped : $::first}]
     set order {}
+    if {[lindex $first 0] eq "" && [llength $first]} { lappend order "" }
     foreach name $first {
         if {$name in $roles || ($name eq "" && [llength $order] && [lindex $order end] ne "")} {
             lappend order $name

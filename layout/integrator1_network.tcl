@@ -17,8 +17,14 @@ set ports {vdd vss inp inn sump sumn x1p x1n vrefp vrefn vcmi
 # Track order
 # -----------------------------------------------------------------------------
 # Top plates and summing nodes take the tracks nearest the array and the row,
-# one track apart and away from the clock tracks of the gate channel.
+# one track apart and away from the clock tracks of the gate channel. Every
+# gate track runs under the positive half of the row to its port on the left
+# edge, and the track next to the row couples near 1 fF into the diffusions
+# above it. That track is left free, and the clocks, which move alike every
+# cycle, come next, so that the DAC controls, which move with the code, lie
+# farthest from the top-plate switches.
 set first {top_p "" top_n "" sump "" sumn ""}
+set first_flipped {"" p2 p2_b p1 p1_b p1d p1d_b}
 
 # -----------------------------------------------------------------------------
 # Capacitor array
@@ -195,9 +201,17 @@ proc cap_channel {name nets base} {
 # -----------------------------------------------------------------------------
 # Switches
 # -----------------------------------------------------------------------------
-# a b en en_b of each transmission gate on the positive side, from the outer
-# end inward; the negative side is its mirror image about the axis, so the
-# summing-node switches of both sides meet at the axis.
+# a b en en_b and units of each transmission gate on the positive side, from
+# the outer end inward; the negative side is its mirror image about the axis,
+# so the summing-node switches of both sides meet at the axis. A switch of
+# several units is one device of as many fingers each for its NMOS and PMOS,
+# and a vrefp switch has three PMOS fingers a unit.
+proc fingers {a b nf} {
+    set strips {}
+    for {set j 0} {$j <= $nf} {incr j} { lappend strips [expr {$j % 2 ? $b : $a}] }
+    return $strips
+}
+
 proc switch_half {side} {
     if {$side eq "p"} {
         set in inp; set high vrefp; set low vrefn
@@ -207,18 +221,18 @@ proc switch_half {side} {
     set a bot_${side}a
     set b bot_${side}b
     set gates [list \
-        $a $high dac_p  dac_p_b    $a $high dac_za dac_za_b \
-        $a $low  dac_n  dac_n_b    $a $low  dac_zb dac_zb_b \
-        $a $in   p1d    p1d_b      $a $in   p1d    p1d_b \
-        $b $in   p1d    p1d_b      $b $in   p1d    p1d_b \
-        $b $high dac_p  dac_p_b    $b $high dac_zb dac_zb_b \
-        $b $low  dac_n  dac_n_b    $b $low  dac_za dac_za_b \
-        top_$side vcmi p1 p1_b     top_$side vcmi p1 p1_b \
-        top_$side sum$side p2 p2_b top_$side sum$side p2 p2_b]
+        $a $high dac_p  dac_p_b  1    $a $high dac_za dac_za_b 1 \
+        $a $low  dac_n  dac_n_b  1    $a $low  dac_zb dac_zb_b 1 \
+        $a $in   p1d    p1d_b    4    $b $in   p1d    p1d_b    4 \
+        $b $high dac_p  dac_p_b  1    $b $high dac_zb dac_zb_b 1 \
+        $b $low  dac_n  dac_n_b  1    $b $low  dac_za dac_za_b 1 \
+        top_$side vcmi p1 p1_b     1  top_$side vcmi p1 p1_b     1 \
+        top_$side sum$side p2 p2_b 1  top_$side sum$side p2 p2_b 1]
     set block {}
-    foreach {a b en en_b} $gates {
-        lappend block [list nfet_01v8_lvt 3 0.15 1 [list $a $b] [list $en]]
-        lappend block [list pfet_01v8_lvt 4 0.35 1 [list $b $a] [list $en_b]]
+    foreach {a b en en_b units} $gates {
+        set pf [expr {$b eq "vrefp" ? 3 * $units : $units}]
+        lappend block [list nfet_01v8_lvt 3 0.15 $units [fingers $a $b $units] [lrepeat $units $en]]
+        lappend block [list pfet_01v8_lvt 4 0.35 $pf [fingers $b $a $pf] [lrepeat $pf $en_b]]
     }
     if {$side eq "n"} {
         set block [lmap entry [lreverse $block] {mirror $entry}]

@@ -37,8 +37,8 @@ set sizes {
     M19  pfet_01v8_lvt  50     2     5   5
     M20  nfet_01v8      80     0.5   8   1
     M21  nfet_01v8      80     0.5   8   1
-    M22  pfet_01v8_lvt  80     2     8   4
-    M23  pfet_01v8_lvt  80     2     8   4
+    M22  pfet_01v8_lvt  80     2     8   8
+    M23  pfet_01v8_lvt  80     2     8   8
     M24  nfet_01v8      14.3   6     1   1
     M25  nfet_01v8_lvt  20     0.5   2   1
     M26  nfet_01v8_lvt  20     0.5   2   1
@@ -328,8 +328,8 @@ set y [stack_row cascodes [about_axis $cascodes_left $controlled $cascodes_right
 set y [stack_row input [about_axis $input_left [list [input_pair]] $input_right] [expr {$y + 1.0}]]
 
 set mirror_rows [list \
-    [list {M22 M18 M7} $reference] [list {M23 M19 M7} $sink_bias] \
-    [list {M22 M18 M7} $cascode_bias] [list {M23 M19 M18} {}]]
+    [list {M22 M23 M18 M7} $reference] [list {M23 M22 M19 M7} $sink_bias] \
+    [list {M22 M23 M18 M7} $cascode_bias] [list {M23 M22 M19 M18} {}]]
 
 # every copy of the schematic's multipliers drawn once
 foreach group {{M7} {M18 M19} {M22 M23}} {

@@ -49,11 +49,18 @@ xcs_pa top_p bot_pa sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 mult=6 m=6
 xcs_pb top_p bot_pb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 mult=6 m=6
 xci_p  sump  x1p    sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 mult=24 m=24
 
-* input switches, two units a half
+* Input switches, four units a half. At ss_cold a unit passes mid-rail with
+* about 6.7 kohm, and with two units a half the sampled input kept about
+* 1e-3 of the previous DAC level, through a time constant that moves with
+* the level.
 xin_pa1 vdd vss inp bot_pa p1d p1d_b hued_tgate
 xin_pa2 vdd vss inp bot_pa p1d p1d_b hued_tgate
+xin_pa3 vdd vss inp bot_pa p1d p1d_b hued_tgate
+xin_pa4 vdd vss inp bot_pa p1d p1d_b hued_tgate
 xin_pb1 vdd vss inp bot_pb p1d p1d_b hued_tgate
 xin_pb2 vdd vss inp bot_pb p1d p1d_b hued_tgate
+xin_pb3 vdd vss inp bot_pb p1d p1d_b hued_tgate
+xin_pb4 vdd vss inp bot_pb p1d p1d_b hued_tgate
 
 * DAC switches
 xdac_pa1 vdd vss vrefp bot_pa dac_p  dac_p_b  hued_tgate
@@ -64,6 +71,15 @@ xdac_pb1 vdd vss vrefp bot_pb dac_p  dac_p_b  hued_tgate
 xdac_pb2 vdd vss vrefp bot_pb dac_zb dac_zb_b hued_tgate
 xdac_pb3 vdd vss vrefn bot_pb dac_n  dac_n_b  hued_tgate
 xdac_pb4 vdd vss vrefn bot_pb dac_za dac_za_b hued_tgate
+
+* The NMOS of a vrefp switch has only 0.4 V of gate drive, so each vrefp
+* switch gets 8 um more PMOS (12 um in all). Both reference paths then settle
+* alike, and a code step moves the summing nodes differentially, without the
+* common-mode dip that made the amplifier's settling depend on the code.
+xdac_pa1w vrefp dac_p_b  bot_pa vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdac_pa2w vrefp dac_za_b bot_pa vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdac_pb1w vrefp dac_p_b  bot_pb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdac_pb2w vrefp dac_zb_b bot_pb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * top plate switches, two units each
 xtop_p1 vdd vss top_p vcmi p1 p1_b hued_tgate
@@ -79,11 +95,15 @@ xcs_na top_n bot_na sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 mult=6 m=6
 xcs_nb top_n bot_nb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 mult=6 m=6
 xci_n  sumn  x1n    sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 mult=24 m=24
 
-* input switches, two units a half
+* input switches, four units a half
 xin_na1 vdd vss inn bot_na p1d p1d_b hued_tgate
 xin_na2 vdd vss inn bot_na p1d p1d_b hued_tgate
+xin_na3 vdd vss inn bot_na p1d p1d_b hued_tgate
+xin_na4 vdd vss inn bot_na p1d p1d_b hued_tgate
 xin_nb1 vdd vss inn bot_nb p1d p1d_b hued_tgate
 xin_nb2 vdd vss inn bot_nb p1d p1d_b hued_tgate
+xin_nb3 vdd vss inn bot_nb p1d p1d_b hued_tgate
+xin_nb4 vdd vss inn bot_nb p1d p1d_b hued_tgate
 
 * DAC switches, mirror of the positive side
 xdac_na1 vdd vss vrefn bot_na dac_p  dac_p_b  hued_tgate
@@ -94,6 +114,12 @@ xdac_nb1 vdd vss vrefn bot_nb dac_p  dac_p_b  hued_tgate
 xdac_nb2 vdd vss vrefn bot_nb dac_zb dac_zb_b hued_tgate
 xdac_nb3 vdd vss vrefp bot_nb dac_n  dac_n_b  hued_tgate
 xdac_nb4 vdd vss vrefp bot_nb dac_za dac_za_b hued_tgate
+
+* vrefp switches widened as on the positive side
+xdac_na3w vrefp dac_n_b  bot_na vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdac_na4w vrefp dac_zb_b bot_na vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdac_nb3w vrefp dac_n_b  bot_nb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdac_nb4w vrefp dac_za_b bot_nb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * top plate switches, two units each
 xtop_n1 vdd vss top_n vcmi p1 p1_b hued_tgate

@@ -145,14 +145,14 @@ C {devices/lab_pin.sym} 1220 630 0 0 {name=l85 lab=outn}
 C {devices/lab_pin.sym} 1180 660 0 0 {name=l86 lab=x2}
 C {devices/lab_pin.sym} 1220 690 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1220 660 0 0 {name=l88 lab=vss}
-T {output source 160 uA, 4 x 8 fingers, L = 2 as M0 so the ratio holds at every corner} 1640 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 660 0 0 {name=M22 L=2 W=80 nf=8 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {output source 320 uA, 8 x 8 fingers, L = 2 as M0 so the ratio holds at every corner; the rising output slews on it, which set the phase-2 settling at ss_cold} 1640 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 660 0 0 {name=M22 L=2 W=80 nf=8 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1580 660 0 0 {name=l90 lab=ibias}
 C {devices/lab_pin.sym} 1620 690 0 0 {name=l91 lab=outp}
 C {devices/lab_pin.sym} 1620 660 0 0 {name=l92 lab=vdd}
 T {output source} 2040 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 660 0 0 {name=M23 L=2 W=80 nf=8 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 660 0 0 {name=M23 L=2 W=80 nf=8 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 630 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1980 660 0 0 {name=l94 lab=ibias}
 C {devices/lab_pin.sym} 2020 690 0 0 {name=l95 lab=outn}
