@@ -15,7 +15,14 @@ same number. The loop, as README section 1 states it, is
 In phase 1 of cycle n integrator1 samples u[n], integrator2 samples x1[n] on
 Cs2a and u[n] on Cs2b, and the comparators decide v[n] on x2[n], held from
 the end of the previous phase 2. Both integrators transfer their charge in
-phase 2 with the DAC at v[n]."""
+phase 2 with the DAC at v[n].
+
+On transistors integrator1's charge per cycle depends on the code and the
+input level, so a parameter file carries integrator1's measured transfer
+(hued.transfer): the error of each step beyond a1 (u - v) by level and code,
+and the split DAC's toggle term, from a step bench on the extracted
+integrator at the same corner. It takes the place of integrator1's finite
+gain, settling and slew, which the measured steps hold."""
 
 import argparse
 import json
@@ -25,6 +32,9 @@ from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
+
+from hued.transfer import TransferError
+from hued.transfer import from_dict as transfer_from_dict
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
@@ -119,6 +129,7 @@ class Parameters:
     integrator1: Integrator1
     integrator2: Integrator2
     comparators: Comparators
+    integrator1_transfer_extracted: object = None
 
     @property
     def band_hz(self):
@@ -248,10 +259,17 @@ def parse_parameters(data):
     if min(vars(upper).values()) <= max(vars(lower).values()):
         raise ParameterError("every upper trip level must lie above every lower one")
 
+    try:
+        transfer = transfer_from_dict(data["integrator1_transfer_extracted"],
+                                      "integrator1_transfer_extracted.")
+    except TransferError as error:
+        raise ParameterError(str(error)) from None
+
     return Parameters(corner=corner.strip(), temperature_c=temperature, clock_hz=clock,
                       full_scale_v=full_scale, integration_time_s=integration,
                       integrator1=integrator1, integrator2=integrator2,
-                      comparators=Comparators(upper=upper, lower=lower))
+                      comparators=Comparators(upper=upper, lower=lower),
+                      integrator1_transfer_extracted=transfer)
 
 
 def load_parameters(path):
@@ -417,6 +435,7 @@ def simulate(params, u, x1=0.0, x2=0.0, up=0, dn=0, toggle=0, seed=1, toggle_fli
     tau2, slew2, swing2 = second.time_constant_s, second.slew_rate_v_per_s, second.swing_v
 
     noise1, noise2 = input_noise(params, count, seed)
+    transfer = params.integrator1_transfer_extracted
 
     x1, x2 = float(x1), float(x2)
     up, dn, state = int(up), int(dn), int(toggle)
@@ -437,18 +456,24 @@ def simulate(params, u, x1=0.0, x2=0.0, up=0, dn=0, toggle=0, seed=1, toggle_fli
         # split DAC level, with the toggle error on a zero code
         level = v * full_scale
         error1 = error2 = 0.0
+        toggle_high = v == 0 and state == 1
         if v == 0:
             sign = 1.0 if state == 0 else -1.0
             error1, error2 = sign * half1, sign * half2
             if toggle_flips:
                 state ^= 1
 
-        # phase 2 charge transfer
-        branch1 = a1 * (sample - level - error1) + n1
+        # phase 2 charge transfer, integrator1 by its measured steps where
+        # the file has them; both read x1 before it moves
         branch2 = a2 * x1 + b2 * sample + n2 - c2 * (level + error2)
-        target1 = pole1 * x1 + gain1 * branch1
+        if transfer is None:
+            branch1 = a1 * (sample - level - error1) + n1
+            target1 = pole1 * x1 + gain1 * branch1
+            x1 = x1 + settle(target1 - x1, period, tau1, slew1)
+        else:
+            measured = transfer.error(sample / full_scale, v, toggle_high) * full_scale
+            x1 = x1 + transfer.a1 * (sample - level) - a1 * error1 + n1 + measured
         target2 = pole2 * x2 + gain2 * branch2
-        x1 = x1 + settle(target1 - x1, period, tau1, slew1)
         x2 = x2 + settle(target2 - x2, period, tau2, slew2)
 
         # output swing
@@ -583,6 +608,18 @@ def run_seeds(params, level_dbfs=-6.0, seeds=SEEDS, toggle_flips=True):
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
+def transfer_lines(transfer):
+    if transfer is None:
+        return ["integrator1  steps by the gain, settling and slew above"]
+    lines = [f"integrator1  steps measured on {transfer.measured_on}, which replace the gain, settling "
+             f"and slew above; error beyond {transfer.a1:g} (u - v) in uV of full scale, toggle "
+             f"{transfer.toggle_fs * 1e6:+.0f}"]
+    for index, level in enumerate(transfer.levels_fs):
+        lines.append(f"  u {level:+.2f} FS  v -1 {transfer.minus_fs[index] * 1e6:+7.0f}  "
+                     f"v 0 {transfer.zero_fs[index] * 1e6:+7.0f}  v +1 {transfer.plus_fs[index] * 1e6:+7.0f}")
+    return lines
+
+
 def report(path, params, level_dbfs, spread, ideal):
     """Lines for the log. None holds '=' or ':', because only the figure
     lines may read as figures."""
@@ -599,6 +636,7 @@ def report(path, params, level_dbfs, spread, ideal):
         f"integrator1  a1 {first.a1:.4g}, dc gain {first.dc_gain:.4g} (leak pole {pole1:.7f}), "
         f"tau {first.time_constant_s:.3g} s, slew {first.slew_rate_v_per_s:.3g} V/s, "
         f"swing {first.swing_v:.3g} V, DAC half mismatch {first.dac_half_mismatch:.3g}",
+        *transfer_lines(params.integrator1_transfer_extracted),
         f"integrator2  a2 {second.a2:.4g}, b2 c2 {second.b2:.4g}, dc gain {second.dc_gain:.4g} "
         f"(leak pole {pole2:.7f}), tau {second.time_constant_s:.3g} s, "
         f"slew {second.slew_rate_v_per_s:.3g} V/s, swing {second.swing_v:.3g} V, "

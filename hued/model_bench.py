@@ -13,6 +13,7 @@ import shutil
 import sys
 from pathlib import Path
 
+from hued import transfer
 from hued.spice import ROOT, SpiceError, corner_environment, prepare_deck, run_deck
 
 CLOCK_HZ = 20e6
@@ -46,6 +47,9 @@ DECKS = {
     "clock":       ("benches/clockgen_timing.sp", ("p2_width_ns",)),
 }
 
+TRANSFER_DECK = "benches/model_transfer1.sp"
+TRANSFER_CELLS = ("hued_ota1", "hued_integrator1_network")
+
 
 # -----------------------------------------------------------------------------
 # Block simulations
@@ -76,6 +80,33 @@ def amplifier_noise(path, instance):
     return power
 
 
+def netlist_kinds(netlist, cells):
+    """'extracted' or 'schematic' for each cell, from the comment line that
+    signoff writes above each cell of the netlist it builds."""
+    text = Path(netlist).read_text()
+    kinds = []
+    for cell in cells:
+        if f"\n* {cell}, extracted" in text:
+            kinds.append(f"extracted {cell}")
+        elif f"\n.subckt {cell} " in text:
+            kinds.append(f"schematic {cell}")
+        else:
+            raise SpiceError(f"the netlist holds no {cell}")
+    return " and ".join(kinds)
+
+
+def measure_transfer(environment, folder):
+    """integrator1's steps over level and code, from forced codes."""
+    path = prepare_deck(TRANSFER_DECK, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], folder)
+    run_deck(path, ())
+    measured_on = netlist_kinds(environment["SIGNOFF_NETLIST"], TRANSFER_CELLS) + " (model_transfer1)"
+    try:
+        return transfer.measure(Path(folder) / "transfer.txt", float(environment["SIGNOFF_VDD"]),
+                                measured_on)
+    except transfer.TransferError as error:
+        raise SpiceError(f"model_transfer1: {error}") from None
+
+
 def simulate_blocks(environment, folder):
     figures = {}
     for block, (deck, wanted) in DECKS.items():
@@ -90,6 +121,7 @@ def simulate_blocks(environment, folder):
             amplifier = int(block[-1])
             figures[block]["thermal_sampled_v2"] = amplifier_noise(
                 Path(folder) / f"phase2_noise_{amplifier}.txt", AMPLIFIERS[amplifier])
+    figures["transfer1"] = measure_transfer(environment, folder)
     return figures
 
 
@@ -146,6 +178,7 @@ def build_parameters(environment, figures):
             "lower": {"trip_after_asserted_v": comparators["lower_after_asserted_v"],
                       "trip_after_released_v": comparators["lower_after_released_v"]},
         },
+        "integrator1_transfer_extracted": figures["transfer1"].as_dict(),
     }
 
 

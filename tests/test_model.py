@@ -100,7 +100,7 @@ def test_lower_gain_lowers_sndr():
 
 
 def test_lower_slew_rate_lowers_sndr():
-    params = model.noiseless(example())
+    params = replace(model.noiseless(example()), integrator1_transfer_extracted=None)
     fast = model.run_tone(params)[1].sndr_db
     slow = model.run_tone(with_integrators(params, slew_rate_v_per_s=2e7))[1].sndr_db
     assert slow < fast - 10.0

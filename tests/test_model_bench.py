@@ -9,6 +9,7 @@ import pytest
 
 from hued import model
 from hued.model_bench import amplifier_noise, build_parameters
+from hued.transfer import Transfer
 from hued.model_dc import Start, model_reading, stated_level, window_start
 from hued.spice import SpiceError, parse_figures, prepare_deck
 
@@ -32,6 +33,8 @@ def block_figures():
         "phase2_noise2": {"noise_low_hz": 78125.0, "noise_top_hz": 9.8e9, "thermal_sampled_v2": 1.4e-8},
         "mismatch":    {"integrator1_half_sigma": 2e-4, "integrator2_half_sigma": 5e-4},
         "clock":       {"p2_width_ns": 23.0},
+        "transfer1":   Transfer(a1=0.5, levels_fs=(-0.5, 0.5), minus_fs=(1e-4, 2e-4), zero_fs=(3e-4, 4e-4),
+                                plus_fs=(-1e-4, -2e-4), toggle_fs=5e-4, measured_on="extracted cells"),
     }
 
 
