@@ -93,8 +93,7 @@ def spectrum(codes, cycles, taps=None):
 # Edges
 # -----------------------------------------------------------------------------
 def cycle_edges(wave, vdd, first, count):
-    """The falling edge of each of count cycles from first on, and every
-    rising edge."""
+    """The falling edge of each of count cycles from first on."""
     time, clk = wave["time"], wave["v(clk)"]
     falls = crossings(time, clk, vdd / 2, rising=False)
     rises = crossings(time, clk, vdd / 2, rising=True)
@@ -108,16 +107,7 @@ def cycle_edges(wave, vdd, first, count):
     if missing := [int(cycle) for cycle, edges in zip(wanted, found) if len(edges) != 1]:
         raise WaveformError(f"{len(missing)} cycles from {missing[0]} on have no single falling clock edge "
                             f"({count} cycles from {first} needed)")
-    return np.array([edges[0] for edges in found]), rises
-
-
-def bounds(rises, first_fall, last_fall):
-    """The rising edges that start the first cycle and end the last one."""
-    before = rises[rises < first_fall]
-    after = rises[rises > last_fall]
-    if not len(before) or not len(after):
-        raise WaveformError("the record is not bounded by rising clock edges")
-    return before[-1], after[0]
+    return np.array([edges[0] for edges in found])
 
 
 # -----------------------------------------------------------------------------
@@ -131,23 +121,22 @@ def decision_band(codes, x2_fs, threshold=THRESHOLD_FS):
     return float(distance.max()) if len(distance) else 0.0
 
 
-def integrator_states(wave, name, start, stop, vcm):
-    """Swing of one integrator over the window: the peak of |x| and the time
-    average of x in FS, and its output common mode in V at its largest
-    distance from vcm and on average."""
+def integrator_states(wave, name, edges, vcm):
+    """Swing of one integrator over the record, read at the falling clock
+    edges, where each integrator holds the charge of the phase 2 before and
+    the switching transients have died: the peak of |x| and the mean of x in
+    FS, and its output common mode in V at its largest distance from vcm and
+    on average."""
     time = wave["time"]
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise WaveformError("the window holds fewer than two time points")
-    t = time[inside]
-    scale = (wave["v(vrefp)"] - wave["v(vrefn)"])[inside]
-    plus, minus = wave[f"v(xdut.{name}p)"][inside], wave[f"v(xdut.{name}n)"][inside]
+    scale = np.interp(edges, time, wave["v(vrefp)"] - wave["v(vrefn)"])
+    plus = np.interp(edges, time, wave[f"v(xdut.{name}p)"])
+    minus = np.interp(edges, time, wave[f"v(xdut.{name}n)"])
     state = (plus - minus) / scale
     common = (plus + minus) / 2
     return States(peak_fs=float(np.max(np.abs(state))),
-                  mean_fs=float(np.trapezoid(state, t) / (t[-1] - t[0])),
+                  mean_fs=float(np.mean(state)),
                   cm_peak_v=float(common[np.argmax(np.abs(common - vcm))]),
-                  cm_mean_v=float(np.trapezoid(common, t) / (t[-1] - t[0])))
+                  cm_mean_v=float(np.mean(common)))
 
 
 def measure(wave, vdd, vcm, amplitude_fs=AMPLITUDE_FS, settle=SETTLE, cycles=CYCLES):
@@ -160,8 +149,7 @@ def measure(wave, vdd, vcm, amplitude_fs=AMPLITUDE_FS, settle=SETTLE, cycles=CYC
         raise WaveformError(f"the record starts at cycle {settle}, before the {lead} codes that the prefilter needs")
 
     time = wave["time"]
-    falls, rises = cycle_edges(wave, vdd, settle - lead, cycles + lead)
-    start, stop = bounds(rises, falls[lead], falls[-1])
+    falls = cycle_edges(wave, vdd, settle - lead, cycles + lead)
     codes = codes_at(time, wave["v(up)"], wave["v(dn)"], vdd / 2, falls)
     bins = spectrum(codes, cycles, taps)
 
@@ -187,8 +175,8 @@ def measure(wave, vdd, vcm, amplitude_fs=AMPLITUDE_FS, settle=SETTLE, cycles=CYC
                     sndr_hd_db=float(sndr),
                     decision_errors=decision_errors(codes[lead:], x2_fs),
                     decision_band_fs=decision_band(codes[lead:], x2_fs),
-                    x1=integrator_states(wave, "x1", start, stop, vcm),
-                    x2=integrator_states(wave, "x2", start, stop, vcm))
+                    x1=integrator_states(wave, "x1", falls[lead:], vcm),
+                    x2=integrator_states(wave, "x2", falls[lead:], vcm))
     if not all(np.isfinite(value) for value in figures(result).values()):
         raise WaveformError("a figure is not finite")
     return result

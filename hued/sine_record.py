@@ -180,9 +180,10 @@ def render(corners, runs, folder, source, command):
         "",
         "The codes alone do not show how hard the integrators work, so their",
         "outputs are read over the same 1024 cycles. x1 and x2 are the",
-        "differential outputs in FS of vrefp - vrefn. Every time point counts,",
-        "so the switching transients are included. The peak is the largest",
-        "magnitude and the mean the time average. The common-mode peak is the",
+        "differential outputs in FS of vrefp - vrefn, read at the falling clock",
+        "edges, where each integrator holds the charge of the phase 2 before and",
+        "the switching transients have died. The peak is the largest magnitude",
+        "and the mean the average over the edges. The common-mode peak is the",
         "value furthest from vcm. The table gives each corner's states.",
         "",
     ]

@@ -163,7 +163,7 @@ def test_codes_against_x2_are_counted():
 def test_states_are_read_against_the_reference():
     u = inputs()
     run = model.simulate(model.ideal_parameters(), u)
-    record = slice(SETTLE, SETTLE + CYCLES + 1)
+    record = slice(SETTLE, SETTLE + CYCLES)
 
     def bump(time):
         return VCM + 0.02 * np.sin(2 * np.pi * time / (CYCLES * PERIOD))
@@ -172,7 +172,7 @@ def test_states_are_read_against_the_reference():
         result = sine.measure(make_wave(run.codes, u, run.x1, run.x2, bump, reference), VDD, VCM)
         assert result.x1.peak_fs == pytest.approx(np.max(np.abs(run.x1[record])), rel=1e-9)
         assert result.x2.peak_fs == pytest.approx(np.max(np.abs(run.x2[record])), rel=1e-9)
-        assert result.x1.mean_fs == pytest.approx(np.mean(run.x1[record]), abs=1e-3)
+        assert result.x1.mean_fs == pytest.approx(np.mean(run.x1[record]), abs=1e-9)
         assert abs(result.x1.cm_peak_v - VCM) == pytest.approx(0.02, abs=1e-4)
         assert result.x1.cm_mean_v == pytest.approx(VCM, abs=1e-4)
         assert result.x2.cm_peak_v == pytest.approx(VCM, abs=1e-12)
