@@ -4,7 +4,7 @@
 * Written by `python3 -m hued.transfer --write-stimulus benches/transfer_codes.inc`
 * from hued/transfer.py; do not edit by hand.
 * levels -0.85 -0.5 -0.25 0 0.25 0.5 0.85 FS, 16 cycles each, after 16 cycles of zero codes
-.param t_stop = 6401.0n
+.param t_stop = 6450.0n
 
 vup_src up_pin 0 pwl(
 + 0.000n {0 * vdd} 3410.000n {0 * vdd} 3410.200n {1 * vdd} 3460.000n {1 * vdd}

@@ -73,7 +73,8 @@ def model_reading(parameters_path, input_fs, start, cycles, seed):
     estimate formed as hued.bitstream forms the transistors'."""
     from hued import model
 
-    parameters = model.load_parameters(parameters_path)
+    # ngspice's devices are silent in transient, so the model runs without noise
+    parameters = model.noiseless(model.load_parameters(parameters_path))
     scale = parameters.full_scale_v
     u = np.full(cycles, input_fs * scale)
     run = model.simulate(parameters, u, x1=start.x1_fs * scale, x2=start.x2_fs * scale,

@@ -50,12 +50,28 @@ def subcircuits(path):
     return names
 
 
+def without_cells(path, cells):
+    """The lines of a SPICE file with the subcircuits named in cells left out."""
+    kept, skipping = [], False
+    for line in Path(path).read_text().splitlines():
+        match = SUBCKT.match(line)
+        if match and match.group(1).lower() in cells:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        elif re.match(r"^\s*\.ends\b", line, re.IGNORECASE):
+            skipping = False
+    return kept
+
+
 def prepare_deck(deck, header, netlist, folder, parameters=None):
-    """Writes deck into folder behind the header and netlist includes. An
-    include of a file that defines a cell of the netlist is dropped, because
-    the netlist holds that cell as signoff built it (the drawn quantizer).
-    Each entry of parameters replaces the value of the deck's own .param line
-    of that name, which must be there."""
+    """Writes deck into folder behind the header and netlist includes. A
+    subcircuit of an included file that the netlist also defines is left
+    out, because the netlist holds that cell as signoff built it (the drawn
+    leaves): a file of such cells alone is dropped, and a file with others
+    is copied into folder without them. Each entry of parameters replaces
+    the value of the deck's own .param line of that name, which must be
+    there."""
     parameters = dict(parameters or {})
     deck = Path(deck)
     if not deck.is_absolute():
@@ -81,9 +97,15 @@ def prepare_deck(deck, header, netlist, folder, parameters=None):
                 target = ROOT / target
             if not target.is_file():
                 raise SpiceError(f"{deck.name} includes {target}, which is missing")
-            if subcircuits(target) & cells:
+            held = subcircuits(target) & cells
+            if held and held == subcircuits(target):
                 out.append(f"* {line.strip()} : held by the netlist")
                 continue
+            if held:
+                copy = Path(folder) / f"{target.stem}.rest{target.suffix}"
+                copy.write_text("\n".join(without_cells(target, held)) + "\n")
+                out.append(f"* {line.strip()} : {', '.join(sorted(held))} held by the netlist")
+                target = copy.resolve()
             line = f".include {target}"
         out.append(line)
 

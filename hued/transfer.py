@@ -113,7 +113,7 @@ def stimulus(levels=LEVELS_FS, lead=LEAD, per_level=PER_LEVEL):
         "* from hued/transfer.py; do not edit by hand.",
         f"* levels {' '.join(f'{level:g}' for level in levels)} FS, {per_level} cycles each, "
         f"after {lead} cycles of zero codes",
-        f".param t_stop = {(len(codes) * PERIOD_S + 1e-9) * 1e9:.1f}n",
+        f".param t_stop = {((len(codes) + 1) * PERIOD_S) * 1e9:.1f}n",
         "",
     ]
     lines += wrap("vup_src", "up_pin 0", [(f"{t * 1e9:.3f}n", f"{{{b} * vdd}}") for t, b in code_points(up)])
@@ -239,10 +239,30 @@ def cycle_errors(wave, vdd, inputs, codes, lead=LEAD):
     return rows
 
 
+def extend(found, levels):
+    """Values at every level from those found: a level without its own is
+    extended along the line through the two nearest found levels, because
+    the error of a code moves smoothly with the size of its step, and a
+    code found at one level alone keeps that value."""
+    known = sorted(found)
+    values = []
+    for level in levels:
+        if level in found:
+            values.append(float(found[level]))
+            continue
+        if len(known) == 1:
+            values.append(float(found[known[0]]))
+            continue
+        near = sorted(known, key=lambda other: abs(other - level))[:2]
+        (l0, v0), (l1, v1) = sorted((other, found[other]) for other in near)
+        values.append(float(v0 + (v1 - v0) * (level - l0) / (l1 - l0)))
+    return tuple(values)
+
+
 def table(rows, levels=LEVELS_FS, measured_on=""):
-    """Mean error by level and code, a code absent at a level taking the
-    value of the nearest level where it occurs, and the toggle term from
-    the zero codes of every level where both states occur."""
+    """Mean error by level and code, extended to the levels where a code
+    does not occur, and the toggle term from the zero codes of every level
+    where both states occur."""
     columns, halves = {}, []
     for code in CODES:
         found = {}
@@ -259,8 +279,7 @@ def table(rows, levels=LEVELS_FS, measured_on=""):
                 found[level] = float(np.mean(errors))
         if not found:
             raise TransferError(f"code {code} occurs at no level")
-        columns[code] = tuple(float(found[min(found, key=lambda known: abs(known - level))])
-                              for level in levels)
+        columns[code] = extend(found, levels)
     if not halves:
         raise TransferError("no level has zero codes in both toggle states")
     return Transfer(a1=A1, levels_fs=tuple(float(level) for level in levels), minus_fs=columns[-1],

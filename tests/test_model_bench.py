@@ -74,6 +74,27 @@ def test_prepare_deck_drops_a_cell_that_the_netlist_holds(tmp_path):
     assert lines[4].startswith(".include /") and lines[4].endswith("spice/hued_mim_units.spice")
 
 
+def test_prepare_deck_keeps_the_other_cells_of_an_include(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt leaf a b\n.ends\n")
+    levels = tmp_path / "levels.spice"
+    levels.write_text("* levels\n.subckt joined a b\nx1 a b leaf\n.ends joined\n"
+                      ".subckt leaf a b\nr1 a b 1k\n.ends leaf\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"* title\n.include {levels}\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    lines = prepare_deck(deck, header, netlist, folder).read_text().splitlines()
+    copy = folder / "levels.rest.spice"
+    assert lines[3].startswith("* .include") and "leaf held by the netlist" in lines[3]
+    assert lines[4] == f".include {copy.resolve()}"
+    text = copy.read_text()
+    assert ".subckt joined a b" in text and "x1 a b leaf" in text
+    assert ".subckt leaf" not in text and "r1 a b 1k" not in text
+
+
 def test_prepare_deck_sets_a_parameter_of_the_deck(tmp_path):
     (tmp_path / "cells.spice").write_text("")
     (tmp_path / "header.spice").write_text("")

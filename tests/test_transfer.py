@@ -76,6 +76,13 @@ def test_committed_stimulus_is_the_generators():
     assert (ROOT / "benches" / "transfer_codes.inc").read_text() == transfer.stimulus()
 
 
+def test_run_reaches_the_falling_edge_after_the_last_forced_cycle():
+    inputs, codes = transfer.schedule()
+    line = next(line for line in transfer.stimulus().splitlines() if line.startswith(".param t_stop"))
+    t_stop = float(line.split("=")[1].strip().rstrip("n")) * 1e-9
+    assert t_stop > (len(codes) + 0.5) * PERIOD + 1e-9
+
+
 def test_code_lines_change_at_the_decision_time():
     points = transfer.code_points([0, 1, 1, 0])
     assert points == [(0.0, 0), (PERIOD + 10e-9, 0), (PERIOD + 10.2e-9, 1),
@@ -109,15 +116,21 @@ def test_toggle_sign_follows_the_state(tmp_path):
     assert found.toggle_fs == pytest.approx(-3e-4, abs=2e-7)
 
 
-def test_absent_code_takes_the_nearest_level(tmp_path):
+def test_absent_code_is_extended_along_its_line(tmp_path):
+    # the -1 code's known error is linear in the level, so the extension
+    # lands on it wherever the code does not occur
     found = transfer.measure(write(tmp_path / "run.txt", make_wave()), VDD, "cells")
-    levels = transfer.LEVELS_FS
-    for index, level in enumerate(levels):
-        if (level, -1) in measured_pairs():
-            continue
-        present = [other for other in levels if (other, -1) in measured_pairs()]
-        nearest = min(present, key=lambda other: abs(other - level))
-        assert found.minus_fs[index] == pytest.approx(known_error(nearest, -1), abs=2e-7)
+    absent = [index for index, level in enumerate(transfer.LEVELS_FS) if (level, -1) not in measured_pairs()]
+    assert absent
+    for index in absent:
+        assert found.minus_fs[index] == pytest.approx(known_error(transfer.LEVELS_FS[index], -1), abs=2e-7)
+
+
+def test_extension_in_both_orders_and_from_one_level():
+    levels = (-0.5, 0.0, 0.5, 0.85)
+    assert transfer.extend({0.0: 1.0, 0.5: 2.0}, levels) == pytest.approx((0.0, 1.0, 2.0, 2.7))
+    assert transfer.extend({0.5: 2.0, 0.0: 1.0}, levels) == pytest.approx((0.0, 1.0, 2.0, 2.7))
+    assert transfer.extend({0.85: -3.0}, levels) == (-3.0, -3.0, -3.0, -3.0)
 
 
 def test_error_is_linear_between_levels_and_held_beyond():
