@@ -28,6 +28,10 @@ xin1     vdd 0 level in_b en en_b hued_tgate
 xin2     vdd 0 level in_b en en_b hued_tgate
 xin3     vdd 0 level in_b en en_b hued_tgate
 xin4     vdd 0 level in_b en en_b hued_tgate
+xin5     vdd 0 level in_b en en_b hued_tgate
+xin6     vdd 0 level in_b en en_b hued_tgate
+xin7     vdd 0 level in_b en en_b hued_tgate
+xin8     vdd 0 level in_b en en_b hued_tgate
 
 * ------------------------------------------------------------------------------
 * x1 switch onto Cs2a
@@ -52,7 +56,7 @@ let x1_ron_ohm    = vecmax(5m / abs(i(vx1_b)))
 let x2_ron_ohm    = vecmax(5m / abs(i(vx2_b)))
 print input_ron_ohm x1_ron_ohm x2_ron_ohm
 
-echo "input_units = 4"
+echo "input_units = 8"
 echo "x1_units = 1"
 echo "x2_units = 1"
 .endc
