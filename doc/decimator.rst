@@ -243,7 +243,10 @@ table below.
      - 0.25 ns for setup, 0.05 ns for hold
    * - ``code``, ``rst_n``
      - input delay 10 ns (max) and 0.5 ns (min) after the rising edge,
-       driven by ``buf_2``, which leaves 15 ns to the falling edge
+       driven by ``buf_2``, which leaves 15 ns to the falling edge. At the
+       slow corner the codes change later than 10 ns after the rising edge,
+       so the setup slack reported for ``code`` is larger than the real one
+       there.
    * - ``data``, ``valid``
      - output delay 10 ns (max) and 0 ns (min) against the falling edge,
        0.02 pF load

@@ -11,9 +11,10 @@ set_clock_uncertainty -hold  0.05 [get_clocks clk]
 # Inputs
 # -----------------------------------------------------------------------------
 # up and dn change early in phase 1, after the rising edge, and are taken on
-# the falling edge. The budget of 10 ns after the rising edge covers the
-# comparators' decision and the wire to the decimator, and leaves 15 ns to
-# the falling edge. rst_n is released in the same way.
+# the falling edge. The input delay is 10 ns after the rising edge, which
+# leaves 15 ns to the falling edge. At the slow corner the codes change
+# later than 10 ns after the rising edge, so the setup slack reported for
+# code[*] is larger than the real one there. rst_n is released like a code.
 set_input_delay -max 10.0 -clock clk [get_ports {code[*] rst_n}]
 set_input_delay -min 0.5  -clock clk [get_ports {code[*] rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {code[*] rst_n}]
