@@ -15,10 +15,13 @@
 * =============================================================================
 * The first integrator with its own drive, the clock generator, the bias and
 * the DAC decoder, and its own load, the second integrator. The quantizer
-* only loads x2, so forced codes stand in for it at the decoder's inputs.
+* stays for its load on the clocks and the references, which moves the step
+* of a +1 or -1 code by about 160 uV of full scale, and forced codes stand in
+* for its outputs at the decoder's inputs.
 .include spice/hued_mim_units.spice
 .include spice/hued_integrator1.spice
 .include spice/hued_integrator2.spice
+.include spice/hued_quantizer.spice
 .include benches/transfer_codes.inc
 
 xclock vdd 0 clk p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b latch hued_clockgen
@@ -29,6 +32,7 @@ xint1  vdd 0 inp inn x1p x1n vrefp vrefn vcm vcmi ibias1
 xint2  vdd 0 inp inn x1p x1n x2p x2n vrefp vrefn vcm vcmi ibias2
 + p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
 + dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b hued_integrator2
+xquant vdd 0 x2p x2n vrefp vrefn p1d p1d_b p2 p2_b p2d p2d_b latch up_quant dn_quant hued_quantizer
 xdac   vdd 0 up dn p2d dac_p dac_p_b dac_n dac_n_b dac_za dac_za_b dac_zb dac_zb_b hued_dac_logic
 
 * -----------------------------------------------------------------------------
@@ -56,6 +60,8 @@ rup       up_pin up 100
 rdn       dn_pin dn 100
 cup       up 0 20f
 cdn       dn 0 20f
+cup_quant up_quant 0 20f
+cdn_quant dn_quant 0 20f
 
 * =============================================================================
 * Run

@@ -14,7 +14,21 @@ the low bins, so the codes pass through a sinc4 filter by 16 first. The
 filter is causal and draws on the 60 codes before the record. Each bin is
 divided by the filter's complex gain, which restores its amplitude and its
 phase. The fundamental's phase is given against the input's, because a code
-read a cycle late or with up and dn swapped changes no amplitude."""
+read a cycle late or with up and dn swapped changes no amplitude.
+
+One period of codes leaves the loop's shaped quantization noise in the
+harmonic bins, about -87 dBc at HD2 and -90 dBc at HD3 on the ideal loop,
+and more where the comparators' trip levels move it. The integrators'
+states give the harmonics without it. Each cycle's error of an integrator
+is its step beyond the loop equation with the codes it was given,
+
+    e1[n] = x1[n+1] - x1[n] - a1 (u[n] - v[n])
+    e2[n] = x2[n+1] - x2[n] - (a2 x1[n] + b2 u[n] - c2 v[n])
+
+all read at the falling edges. The codes follow u + e1 / a1 in band, so the
+first integrator's error reaches them whole, and the second's passes the
+first integrator's shaping, (1 - z^-1) / (a1 a2). Their harmonics, so
+referred to the codes, are printed apart from those of the codes."""
 
 import argparse
 import os
@@ -33,6 +47,9 @@ CYCLES             = 1024
 AMPLITUDE_FS       = 0.5
 INPUT_TOLERANCE_FS = 0.005
 DECIMATION         = 16
+A1                 = 0.5
+A2 = B2 = C2       = 0.5
+FLOOR_FS           = 1e-15
 ORDER              = 4
 HARMONICS          = 5
 
@@ -56,6 +73,9 @@ class Result:
     decision_band_fs: float
     x1: States
     x2: States
+    integrator1_hd_dbc: dict
+    integrator2_hd_dbc: dict
+    sndr_states_db: float
 
 
 # -----------------------------------------------------------------------------
@@ -139,6 +159,31 @@ def integrator_states(wave, name, edges, vcm):
                   cm_mean_v=float(np.mean(common)))
 
 
+def integrator_errors(wave, edges, codes, inputs):
+    """Each cycle's error of both integrators over the record, in FS, from
+    the states at edges, which hold one edge past the record."""
+    time = wave["time"]
+    scale = np.interp(edges, time, wave["v(vrefp)"] - wave["v(vrefn)"])
+    x1 = np.interp(edges, time, wave["v(xdut.x1p)"] - wave["v(xdut.x1n)"]) / scale
+    x2 = np.interp(edges, time, wave["v(xdut.x2p)"] - wave["v(xdut.x2n)"]) / scale
+    first = np.diff(x1) - A1 * (inputs - codes)
+    second = np.diff(x2) - (A2 * x1[:-1] + B2 * inputs - C2 * codes)
+    return first, second
+
+
+def referred_harmonics(first, second, fundamental):
+    """HD2 to HD5 of each integrator's error as the codes carry it, in dBc
+    of the codes' fundamental amplitude."""
+    count = len(first)
+    shaping = 2 * np.sin(np.pi * np.arange(HARMONICS + 1) / count) / (A1 * A2)
+    # an error of exactly zero, as on the ideal loop, reads as 1e-15 FS
+    one = np.maximum(2 * np.abs(np.fft.fft(first / A1)[:HARMONICS + 1]) / count, FLOOR_FS)
+    two = np.maximum(2 * np.abs(np.fft.fft(second)[:HARMONICS + 1]) / count * shaping, FLOOR_FS)
+    with np.errstate(divide="ignore"):
+        return ({k: float(20 * np.log10(one[k] / fundamental)) for k in range(2, HARMONICS + 1)},
+                {k: float(20 * np.log10(two[k] / fundamental)) for k in range(2, HARMONICS + 1)})
+
+
 def measure(wave, vdd, vcm, amplitude_fs=AMPLITUDE_FS, settle=SETTLE, cycles=CYCLES):
     missing = [name for name in COLUMNS if name not in wave]
     if missing:
@@ -149,7 +194,8 @@ def measure(wave, vdd, vcm, amplitude_fs=AMPLITUDE_FS, settle=SETTLE, cycles=CYC
         raise WaveformError(f"the record starts at cycle {settle}, before the {lead} codes that the prefilter needs")
 
     time = wave["time"]
-    falls = cycle_edges(wave, vdd, settle - lead, cycles + lead)
+    edges = cycle_edges(wave, vdd, settle - lead, cycles + lead + 1)
+    falls = edges[:-1]
     codes = codes_at(time, wave["v(up)"], wave["v(dn)"], vdd / 2, falls)
     bins = spectrum(codes, cycles, taps)
 
@@ -168,6 +214,11 @@ def measure(wave, vdd, vcm, amplitude_fs=AMPLITUDE_FS, settle=SETTLE, cycles=CYC
         sndr = 10 * np.log10(fundamental ** 2 / (abs(bins[2]) ** 2 + abs(bins[3]) ** 2))
     phase = np.degrees(np.angle(bins[1] / stimulus))
 
+    first, second = integrator_errors(wave, edges[lead:], codes[lead:], inputs)
+    hd1, hd2 = referred_harmonics(first, second, fundamental)
+    harmonic_power = sum(10 ** (hd[k] / 10) for hd in (hd1, hd2) for k in (2, 3))
+    sndr_states = -10 * np.log10(harmonic_power)
+
     result = Result(input_fs=float(abs(stimulus)),
                     fundamental_fs=float(fundamental),
                     fundamental_phase_deg=float(phase),
@@ -176,7 +227,10 @@ def measure(wave, vdd, vcm, amplitude_fs=AMPLITUDE_FS, settle=SETTLE, cycles=CYC
                     decision_errors=decision_errors(codes[lead:], x2_fs),
                     decision_band_fs=decision_band(codes[lead:], x2_fs),
                     x1=integrator_states(wave, "x1", falls[lead:], vcm),
-                    x2=integrator_states(wave, "x2", falls[lead:], vcm))
+                    x2=integrator_states(wave, "x2", falls[lead:], vcm),
+                    integrator1_hd_dbc=hd1,
+                    integrator2_hd_dbc=hd2,
+                    sndr_states_db=float(sndr_states))
     if not all(np.isfinite(value) for value in figures(result).values()):
         raise WaveformError("a figure is not finite")
     return result
@@ -194,6 +248,9 @@ def figures(result):
         states = getattr(result, name)
         found |= {f"{name}_peak_fs": states.peak_fs, f"{name}_mean_fs": states.mean_fs,
                   f"{name}_cm_peak_v": states.cm_peak_v, f"{name}_cm_mean_v": states.cm_mean_v}
+    for name in ("integrator1", "integrator2"):
+        found |= {f"{name}_hd{k}_dbc": value for k, value in getattr(result, f"{name}_hd_dbc").items()}
+    found["sndr_states_db"] = result.sndr_states_db
     return found
 
 

@@ -9,9 +9,13 @@ a run that failed."""
 import argparse
 import math
 import re
+import subprocess
 import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
+from hued import sine
+from hued.bitstream import WaveformError
 from hued.crossings import FIGURE, FINAL_LINE, SUMMARY, RecordError, read_config, read_source, table
 
 BENCH = "modulator_sine"
@@ -29,7 +33,9 @@ STATES = [(f"{name}_{part}", f"{name} {label}", form)
           for name in ("x1", "x2")
           for part, label, form in (("peak_fs", "peak (FS)", ".3f"), ("mean_fs", "mean (FS)", ".4f"),
                                     ("cm_peak_v", "CM peak (V)", ".3f"), ("cm_mean_v", "CM mean (V)", ".3f"))]
-EXPECTED = ["input_fs"] + [name for name, _, _ in HARMONICS + STATES]
+FROM_STATES = [(f"integrator{i}_hd{k}_dbc", f"integrator{i} HD{k} (dBc)", ".1f") for i in (1, 2) for k in (2, 3)] + \
+              [("sndr_states_db", "SNDR from the four (dB)", ".1f")]
+EXPECTED = ["input_fs"] + [name for name, _, _ in HARMONICS + STATES + FROM_STATES]
 
 
 # -----------------------------------------------------------------------------
@@ -77,6 +83,31 @@ def read_run(folder, corner):
         if not all(FIGURE.fullmatch(item) for item in text.split(", ")):
             return None, summary[3]
     return read_figures(folder / corner / "spec" / BENCH / corner / "post.log")
+
+
+def deck_parameter(deck, name):
+    match = re.search(rf"^\.param {name}=(\S+)$", Path(deck).read_text(), re.MULTILINE)
+    if not match:
+        raise RecordError(f"{deck} sets no {name}")
+    return float(match[1])
+
+
+def reread(folder, corner):
+    """Reads a run's saved waveform again with hued/sine.py as it is now and
+    writes its post.log, at the supply and vcm of the run's own deck."""
+    run = Path(folder) / corner / "spec" / BENCH / corner
+    vdd, vcm = (deck_parameter(run / "run.sp", name) for name in ("vdd", "vcm"))
+    try:
+        result = sine.measure(sine.read_waveform(run / "waveform.txt", sine.COLUMNS), vdd, vcm)
+    except WaveformError as error:
+        raise RecordError(f"{corner}: {error}") from None
+    (run / "post.log").write_text("".join(f"{name} = {value:.6g}\n" for name, value in sine.figures(result).items()))
+
+
+def reread_note(folder):
+    """The reread lines of source.txt, as (date, commit)."""
+    lines = (Path(folder) / "source.txt").read_text().splitlines()
+    return [tuple(line.split()[1:3]) for line in lines if line.startswith("reread ")]
 
 
 # -----------------------------------------------------------------------------
@@ -151,6 +182,10 @@ def render(corners, runs, folder, source, command):
         "   " + command,
         "",
     ]
+    for date, commit in source.get("reread", []):
+        lines += [f"On {date}, at commit {commit}, ``python3 -m hued.sine_record --reread``",
+                  "read each run's saved waveform again with ``hued/sine.py`` as it was",
+                  "then and rewrote the runs' post.log, from which this record is written.", ""]
     lines += ["The corners and their run folders are listed below.", ""]
     table(lines, ["Corner", "Process", "Supply (V)", "Temperature (C)", "Run folder"],
           [[corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}", f"``{folder}/{corner.name}``"]
@@ -169,7 +204,7 @@ def render(corners, runs, folder, source, command):
         "============",
         "",
         "The table gives the fundamental and the harmonics of each corner's run.",
-        "Failed means that the run or its reading stopped (section 5).",
+        "Failed means that the run or its reading stopped (section 6).",
         "",
     ]
     table(lines, ["Corner", *(label for _, label, _ in HARMONICS)], rows(HARMONICS))
@@ -189,9 +224,30 @@ def render(corners, runs, folder, source, command):
     ]
     table(lines, ["Corner", *(label for _, label, _ in STATES)], rows(STATES))
 
+    lines += [
+        "5. Harmonics from the states",
+        "============================",
+        "",
+        "Each integrator's error in each cycle is its step beyond the loop",
+        "equation with the codes that it was given, read at the falling edges:",
+        "",
+        "    e1[n] = x1[n+1] - x1[n] - a1 (u[n] - v[n])",
+        "    e2[n] = x2[n+1] - x2[n] - (a2 x1[n] + b2 u[n] - c2 v[n])",
+        "",
+        "with all four coefficients 1/2. In band the codes follow u + e1 / a1,",
+        "so the first integrator's error reaches them whole, while the second's",
+        "passes the first integrator's shaping, (1 - z^-1) / (a1 a2). The table",
+        "gives HD2 and HD3 of each error over the record, so referred to the",
+        "codes and against the codes' fundamental, and the SNDR that the four",
+        "leave together. These harmonics hold no quantization noise, which the",
+        "codes of section 3 do.",
+        "",
+    ]
+    table(lines, ["Corner", *(label for _, label, _ in FROM_STATES)], rows(FROM_STATES))
+
     failed = [[name, cause] for name, (figures, cause) in runs.items() if figures is None]
     if failed:
-        lines += ["5. Failed runs", "==============", "", "The runs below stopped, with the cause given.", ""]
+        lines += ["6. Failed runs", "==============", "", "The runs below stopped, with the cause given.", ""]
         table(lines, ["Corner", "Cause"], failed)
     return "\n".join(lines).rstrip() + "\n"
 
@@ -206,7 +262,9 @@ def record(config, folder, corner_names, command):
 
     runs = {corner.name: read_run(folder, corner.name) for corner in corners}
     failed = [f"{name}: {cause}" for name, (figures, cause) in runs.items() if figures is None]
-    return render(corners, runs, folder, read_source(folder / "source.txt"), command), failed
+    source = read_source(folder / "source.txt")
+    source["reread"] = reread_note(folder)
+    return render(corners, runs, folder, source, command), failed
 
 
 def main(argv=None):
@@ -216,7 +274,21 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/sine/sine.toml")
     parser.add_argument("--output", type=Path, default=Path("doc/sine.rst"))
     parser.add_argument("--command", required=True, help="the signoff sim command, with CORNER for the corner")
+    parser.add_argument("--reread", action="store_true",
+                        help="read the saved waveforms again with hued/sine.py before writing the record")
     args = parser.parse_args(argv)
+
+    if args.reread:
+        try:
+            for corner in args.corners:
+                reread(args.runs, corner)
+        except (RecordError, OSError) as error:
+            print(f"sine_record: no record written: {error}", file=sys.stderr)
+            return 2
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+        stamp = datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
+        with open(args.runs / "source.txt", "a") as note:
+            note.write(f"reread {stamp} {commit or 'unknown'}\n")
 
     # the record is written with its failed runs, then the status tells of them
     try:

@@ -206,7 +206,9 @@ def from_dict(table, where=""):
 def cycle_errors(wave, vdd, inputs, codes, lead=LEAD):
     """Level, code, toggle and x1 error of every cycle after the lead and
     the first SKIP cycles of its level, x1 in FS of the reference at the
-    falling edge."""
+    falling edge. The last cycle of a level is left out too, because the
+    input steps to the next level in its phase 2 and couples into the
+    summing nodes through the wiring."""
     missing = [name for name in COLUMNS if name not in wave]
     if missing:
         raise TransferError(f"the waveform has no column {missing[0]}")
@@ -232,7 +234,7 @@ def cycle_errors(wave, vdd, inputs, codes, lead=LEAD):
         x_now, up_now, dn_now, toggle_now = state[n]
         if int(up_now) - int(dn_now) != codes[n]:
             raise TransferError(f"cycle {n} holds code {int(up_now) - int(dn_now)}, {codes[n]} forced")
-        if inputs[n] != inputs[n - SKIP]:
+        if inputs[n] != inputs[n - SKIP] or n + 1 < len(codes) and inputs[n + 1] != inputs[n]:
             continue
         error = (state[n + 1][0] - x_now) - A1 * (inputs[n] - codes[n])
         rows.append((inputs[n], codes[n], bool(toggle_now), float(error)))
@@ -261,30 +263,32 @@ def extend(found, levels):
 
 def table(rows, levels=LEVELS_FS, measured_on=""):
     """Mean error by level and code, extended to the levels where a code
-    does not occur, and the toggle term from the zero codes of every level
-    where both states occur."""
-    columns, halves = {}, []
+    does not occur. The toggle term comes first, from the zero codes of
+    every level where both states occur, and each zero code's error is
+    taken without it."""
+    halves = []
+    for level in levels:
+        high = [e for u, c, t, e in rows if u == level and c == 0 and t]
+        low = [e for u, c, t, e in rows if u == level and c == 0 and not t]
+        if high and low:
+            halves.append((np.mean(high) - np.mean(low)) / 2)
+    if not halves:
+        raise TransferError("no level has zero codes in both toggle states")
+    toggle = float(np.mean(halves))
+
+    columns = {}
     for code in CODES:
         found = {}
         for level in levels:
-            errors = [e for u, c, t, e in rows if u == level and c == code]
-            if code == 0:
-                high = [e for u, c, t, e in rows if u == level and c == 0 and t]
-                low = [e for u, c, t, e in rows if u == level and c == 0 and not t]
-                if high and low:
-                    found[level] = (np.mean(high) + np.mean(low)) / 2
-                    halves.append((np.mean(high) - np.mean(low)) / 2)
-                continue
+            errors = [e - (toggle if t else -toggle) * (code == 0)
+                      for u, c, t, e in rows if u == level and c == code]
             if errors:
                 found[level] = float(np.mean(errors))
         if not found:
             raise TransferError(f"code {code} occurs at no level")
         columns[code] = extend(found, levels)
-    if not halves:
-        raise TransferError("no level has zero codes in both toggle states")
     return Transfer(a1=A1, levels_fs=tuple(float(level) for level in levels), minus_fs=columns[-1],
-                    zero_fs=columns[0], plus_fs=columns[1], toggle_fs=float(np.mean(halves)),
-                    measured_on=measured_on)
+                    zero_fs=columns[0], plus_fs=columns[1], toggle_fs=toggle, measured_on=measured_on)
 
 
 def measure(path, vdd, measured_on, levels=LEVELS_FS, lead=LEAD, per_level=PER_LEVEL):

@@ -178,6 +178,41 @@ def test_states_are_read_against_the_reference():
         assert result.x2.cm_peak_v == pytest.approx(VCM, abs=1e-12)
 
 
+def bent_states(first=None, second=None):
+    """The ideal loop's run with a known error added to each integrator's
+    steps over the record, the codes and input left as they were."""
+    u = inputs()
+    run = model.simulate(model.ideal_parameters(), u)
+    angle = 2 * np.pi * (np.arange(len(u)) - START + 0.5) / CYCLES
+    active = np.arange(len(u)) >= SETTLE - 1
+    e1 = np.where(active, first(angle), 0.0) if first else np.zeros(len(u))
+    e2 = np.where(active, second(angle), 0.0) if second else np.zeros(len(u))
+
+    # x2 integrates the added x1 as the loop equation has it
+    d1, d2 = np.zeros(len(u)), np.zeros(len(u))
+    for n in range(len(u) - 1):
+        d1[n + 1] = d1[n] + e1[n]
+        d2[n + 1] = d2[n] + 0.5 * d1[n] + e2[n]
+    return sine.measure(make_wave(run.codes, u, run.x1 + d1, run.x2 + d2), VDD, VCM)
+
+
+def test_first_integrator_error_reaches_the_codes_divided_by_a1():
+    result = bent_states(first=lambda angle: 1e-4 * np.sin(3 * angle) + 2e-5 * np.cos(2 * angle))
+    fundamental = result.fundamental_fs
+    assert result.integrator1_hd_dbc[3] == pytest.approx(20 * np.log10(2e-4 / fundamental), abs=0.05)
+    assert result.integrator1_hd_dbc[2] == pytest.approx(20 * np.log10(4e-5 / fundamental), abs=0.05)
+    assert result.integrator2_hd_dbc[3] < -250
+
+
+def test_second_integrator_error_passes_the_shaping():
+    result = bent_states(second=lambda angle: 1e-3 * np.sin(3 * angle))
+    shaped = 1e-3 * 2 * np.sin(3 * np.pi / CYCLES) / 0.25
+    assert result.integrator2_hd_dbc[3] == pytest.approx(20 * np.log10(shaped / result.fundamental_fs), abs=0.05)
+    assert result.integrator1_hd_dbc[3] < -250
+    combined = 10 ** (result.integrator2_hd_dbc[3] / 10)
+    assert result.sndr_states_db == pytest.approx(-10 * np.log10(combined), abs=0.05)
+
+
 # -----------------------------------------------------------------------------
 # Bad input
 # -----------------------------------------------------------------------------
@@ -223,7 +258,9 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert set(printed) == {"input_fs", "fundamental_fs", "fundamental_phase_deg", "hd2_dbc", "hd3_dbc",
                             "hd4_dbc", "hd5_dbc", "sndr_hd_db", "decision_errors", "decision_band_fs",
                             "x1_peak_fs", "x1_mean_fs", "x1_cm_peak_v", "x1_cm_mean_v",
-                            "x2_peak_fs", "x2_mean_fs", "x2_cm_peak_v", "x2_cm_mean_v"}
+                            "x2_peak_fs", "x2_mean_fs", "x2_cm_peak_v", "x2_cm_mean_v",
+                            *(f"integrator{i}_hd{k}_dbc" for i in (1, 2) for k in range(2, 6)),
+                            "sndr_states_db"}
     assert all(np.isfinite(float(value)) for value in printed.values())
     assert float(printed["fundamental_fs"]) == pytest.approx(0.5, abs=0.01)
 
@@ -289,7 +326,9 @@ temp    = -40
 PRINTED = {"input_fs": 0.5, "fundamental_fs": 0.50049, "fundamental_phase_deg": -0.012,
            "hd2_dbc": -76.04, "hd3_dbc": -68.21, "hd4_dbc": -83.5, "hd5_dbc": -79.9, "sndr_hd_db": 67.55, "decision_errors": 0, "decision_band_fs": 0.0083,
            "x1_peak_fs": 0.515, "x1_mean_fs": -0.0013, "x1_cm_peak_v": 0.755, "x1_cm_mean_v": 0.919,
-           "x2_peak_fs": 0.583, "x2_mean_fs": 0.0132, "x2_cm_peak_v": 0.763, "x2_cm_mean_v": 0.886}
+           "x2_peak_fs": 0.583, "x2_mean_fs": 0.0132, "x2_cm_peak_v": 0.763, "x2_cm_mean_v": 0.886,
+           "integrator1_hd2_dbc": -91.2, "integrator1_hd3_dbc": -84.6, "integrator2_hd2_dbc": -110.3,
+           "integrator2_hd3_dbc": -108.8, "sndr_states_db": 83.7}
 
 
 def write_runs(root, post=None, summary=None):
@@ -300,7 +339,7 @@ def write_runs(root, post=None, summary=None):
     runs.mkdir()
     (runs / "source.txt").write_text("date 2026-01-02T03:04:05Z\ncommit abc123\n")
     text = "\n".join(f"{name} = {value}" for name, value in PRINTED.items()) + "\n"
-    figures = "input_fs=0.5, fundamental_fs=0.50049, fundamental_phase_deg=-0.012 and 15 more"
+    figures = "input_fs=0.5, fundamental_fs=0.50049, fundamental_phase_deg=-0.012 and 20 more"
     failed = ("the post of bench modulator_sine exited with 1: sine: 3 cycles from 1100 on have no "
               "single falling clock edge; see runs/ss_cold/spec/modulator_sine/ss_cold/post.log")
     for corner, printed, line in (("tt", text, figures), ("ss_cold", post, summary or failed)):
@@ -319,7 +358,8 @@ def test_record_of_a_finished_and_a_failed_run(tmp_path, monkeypatch):
 
     assert "   * - tt\n     - 0.50049\n     - -0.012\n     - -76.0\n     - -68.2\n" in text
     assert "   * - ss_cold\n     - failed\n" in text
-    assert "no single falling clock edge" in text.split("5. Failed runs")[1]
+    assert "no single falling clock edge" in text.split("6. Failed runs")[1]
+    assert "   * - tt\n     - -91.2\n     - -84.6\n     - -110.3\n     - -108.8\n     - 83.7\n" in text
     assert "at commit\nabc123,\nfrom a tree with no uncommitted changes" in text
     assert "Generated by hued/sine_record.py" in text
     assert problems and problems[0].startswith("ss_cold:")
@@ -328,7 +368,7 @@ def test_record_of_a_finished_and_a_failed_run(tmp_path, monkeypatch):
 def test_record_refuses_an_incomplete_post_log(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     partial = "\n".join(f"{name} = {value}" for name, value in PRINTED.items() if name != "hd3_dbc") + "\n"
-    summary = "input_fs=0.5, fundamental_fs=0.50049, fundamental_phase_deg=-0.012 and 14 more"
+    summary = "input_fs=0.5, fundamental_fs=0.50049, fundamental_phase_deg=-0.012 and 19 more"
     runs = write_runs(tmp_path, partial, summary)
     text, problems = sine_record.record("sine.toml", runs, ["tt", "ss_cold"], "x")
 
@@ -344,3 +384,26 @@ def test_record_main_fails_on_a_failed_run(tmp_path, monkeypatch):
                                "--output", str(output), "--command", "signoff sim sine.toml"])
     assert status == 1
     assert output.read_text().startswith("..\n")
+
+
+def test_reread_rewrites_post_log_from_the_waveform(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    runs = write_runs(tmp_path)
+    folder = runs / "tt" / "spec" / "modulator_sine" / "tt"
+    write_wave(folder / "waveform.txt", ideal_wave())
+    (folder / "run.sp").write_text("* run at tt\n.param vdd=1.8\n.param vcm=0.9\n")
+    sine_record.reread(runs, "tt")
+    figures, cause = sine_record.read_figures(folder / "post.log")
+    assert cause == ""
+    assert figures["fundamental_fs"] == pytest.approx(0.5, abs=0.01)
+    assert figures["integrator1_hd3_dbc"] < -250
+
+
+def test_reread_without_the_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    runs = write_runs(tmp_path)
+    folder = runs / "tt" / "spec" / "modulator_sine" / "tt"
+    write_wave(folder / "waveform.txt", ideal_wave())
+    (folder / "run.sp").write_text("* run at tt\n.param vcm=0.9\n")
+    with pytest.raises(sine_record.RecordError):
+        sine_record.reread(runs, "tt")

@@ -95,7 +95,7 @@ def test_code_lines_change_at_the_decision_time():
 def measured_pairs():
     inputs, codes = transfer.schedule()
     return {(inputs[n], codes[n]) for n in range(transfer.LEAD + transfer.SKIP, len(codes))
-            if inputs[n] == inputs[n - transfer.SKIP]}
+            if inputs[n] == inputs[n - transfer.SKIP] and (n + 1 == len(codes) or inputs[n + 1] == inputs[n])}
 
 
 def test_table_recovers_the_errors_by_level_and_code(tmp_path):
