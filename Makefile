@@ -72,7 +72,7 @@ layout-png: layout
 plots:
 	$(PYTHON) -m hued.plot_states \
 	    $(BUILD)/signoff/hued.sim.modulator_dc/spec/modulator_dc/tt/waveform.txt \
-	    doc/modulator_dc_tt.png --title "modulator_dc, tt, +0.25 FS, schematic"
+	    doc/modulator_dc_tt.png --title "modulator_dc, tt, +0.25 FS"
 
 # benches with printed figures and no row, which signoff run leaves out
 RECORDS := ota_characterize ota1_input_range ota_noise clockgen_timing bias_check dac_logic_check

@@ -317,3 +317,10 @@ for none, and the test or run that covers it.
        and weighs chopping.
      - ``ota1_offset_sigma`` and ``ota1_offset_mean`` in
        ``signoff/hued.toml``.
+   * - 30
+     - A -6 dBFS sine gave HD3 -67.5 dBc at tt, from first-integrator
+       charge that depended on code and level.
+     - serious
+     - DAC track coupling, unequal reference paths, input switches and
+       output sources mended.
+     - ``make sine``, ``model_reading``.

@@ -501,3 +501,64 @@ model run was made at the crossing corners. It
 is not mended yet: a larger top source or a smaller Cc must be traded
 against power, noise and the phase margins with the model and rerun in
 CI. The row stands in ``signoff/pending``.
+
+11. First integrator's charge per cycle
+=======================================
+
+11.1 Harmonics of a -6 dBFS sine
+--------------------------------
+``make sine`` on the circuit of ff8cc39 gave in-band harmonics of HD2
+-73.7 and HD3 -67.5 dBc at tt (-80.2 and -71.0 at ss_cold, -75.7 and -77.5
+at ff_hot), so HD2 and HD3 alone left 66.6 dB against the 78 dB of the
+specification, while the model gave 84.4 to 85.9 dB. The DC transfer bent
+the same way: ``modulator_dc`` at tt read +358 ppm of full scale at
++0.25 FS.
+
+A step bench of the first integrator with its own clock generator, bias,
+DAC decoder and second integrator, forced codes at DC levels and x1 read at
+the falling clock edges reproduced the DC readings within 35 ppm. It was
+run outside the project's configurations, with each cause tried alone on
+the extracted netlists, and it became ``benches/model_transfer1.sp``. It
+showed three causes:
+
+- The ``dac_n`` gate track ran next to the switch row of
+  ``hued_integrator1_network`` and coupled 0.83 fF into ``top_p``, so each
+  -1 code put about 1.4 fC more on the positive summing node, 0.45 mV of x1.
+  It is an even-order error, and it set most of HD2.
+- The vrefp switches reached the bottom plates through a 4 um PMOS, whose
+  NMOS has 0.4 V of gate drive, while the vrefn switches had a strong NMOS.
+  A code step pulled the summing nodes' common mode down by up to 0.25 V
+  (one summing node went to 0.05 V), and the amplifier's settling error at
+  the end of phase 2, about 0.2% of the step, depended on the code and the
+  level. With an ideal amplifier the same network was nearly linear.
+- At ss_cold the sampled input kept about 1e-3 of the previous DAC level
+  through two input switch units a half, with a time constant that moves
+  with the level, and the class-A output stage slewed its rising output on
+  160 uA, so the step's error grew to 1% of the step.
+
+The gate channel now keeps the track next to the row free, with the clocks
+before the DAC controls, each vrefp switch has 12 um of PMOS, the input
+switches are four units a half, and the output sources carry 320 uA
+(cf171c8). The design review's row 30 records the case.
+
+``make sine`` on the mended circuit (b49c39b) gave HD2 and HD3 of -85.3
+and -92.5 dBc at tt, -87.4 and -86.6 at ss_cold and -80.8 and -80.0 at
+ff_hot from the codes, which leave 84.5, 84.0 and 77.4 dB. Read from the
+integrators' states, which hold no quantization noise, the first
+integrator's own HD3 is -92.8, -82.0 and -110.5 dBc, and both integrators
+leave 92.7, 81.5 and 107.6 dB (``doc/sine.rst``). The codes' harmonics at
+ff_hot therefore come from neither integrator. 60 codes of that record
+disagree with x2 by up to 0.034 FS from a threshold, against 5 at tt, and
+the model at ff_hot reads about -91 dBc in the same bins. The quantizer's
+part was not isolated, and the find stands in ``signoff/pending``. At
+ss_cold the first integrator's HD3 of -82.0 dBc is 8 dB above what the
+model's measured transfer gives, which stands there too.
+
+11.2 Model benches on the schematic network
+-------------------------------------------
+The ``model`` and ``model_dc`` command benches listed ``hued_ota1`` but not
+``hued_integrator1_network`` among their cells, so signoff gave them the
+network's schematic, and the model's first-integrator parameters and
+``model_dc``'s transistor run held no drawn network. Both lists now hold
+it, and ``hued.spice`` keeps the joining level ``hued_integrator1`` of an
+include whose network the netlist holds.

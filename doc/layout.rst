@@ -21,8 +21,8 @@ channels and columns, are in ``layout/common.tcl``. ``make layout`` runs the
 scripts and writes ``build/gds/hued_<block>.gds``. The GDS files are built,
 never committed. The table lists the drawn cells, from ``signoff run`` of
 each block's configuration (section 7). The figures of the first integrator
-are from ``signoff run signoff/integrator1.toml`` on the tree of the commit
-that drew it.
+are from ``signoff run signoff/integrator1.toml`` in the clean-clone
+``.ci/run`` of 520b246, after the mend of its charge per cycle.
 
 .. list-table::
    :header-rows: 1
@@ -49,14 +49,14 @@ that drew it.
      - 480
      - ``signoff/dac_logic.toml``
    * - ``hued_ota1``
-     - 119.5 x 224.8
+     - 159.6 x 224.8
      - 48
-     - 2501
+     - 3026
      - ``signoff/integrator1.toml``
    * - ``hued_integrator1_network``
      - 166.0 x 117.1
-     - 71
-     - 2076
+     - 95
+     - 2133
      - ``signoff/integrator1.toml``
    * - ``hued_tgate``
      - 4.4 x 11.5
@@ -470,7 +470,7 @@ states the estimated load of the wires that join them.
 5.1 Amplifier
 -------------
 
-``hued_ota1`` is 119.5 x 224.8 um. Every row is its own mirror image about
+``hued_ota1`` is 159.6 x 224.8 um. Every row is its own mirror image about
 one vertical axis, with the nets of the two halves (fold1 and fold2, x1 and
 x2, top1 and top2, outp and outn, inp and inn, zero1 and zero2) exchanged,
 and their metal4 columns mirrored. From the bottom up it holds:
@@ -491,8 +491,11 @@ and their metal4 columns mirrored. From the bottom up it holds:
   terminal on the tail; the PMOS cascodes and the common-mode loads beside
   it;
 - four mirror rows on ibias, in which the units of the tail M7, the top
-  sources M18 and M19 and the output sources M22 and M23 are interleaved
-  unit by unit, with the reference diodes M0, M1 and M3 on the axis.
+  sources M18 and M19 and the 16 units of the output sources M22 and M23
+  are interleaved unit by unit, with the reference diodes M0, M1 and M3 on
+  the axis. The output sources were doubled for the phase-2 settling at
+  ss_cold (``doc/sizing.rst`` section 7), which widened the cell from
+  119.5 um.
 
 Every size is read from one table at the top of ``layout/ota1.tcl``. The
 ports inp, inn, outp and outn are metal4 pads on the left edge, at 112.0,
@@ -514,9 +517,17 @@ between rows, the extra 0.04 um for the wide-metal4 spacing rule (met4.5b).
 Top-plate tracks in metal5 run in the gaps between rows where a row would
 otherwise carry both sides' nets over its units.
 
-The 32 switch units lie in one row above the array, the n half the mirror
-image of the p half, with the four phase-2 top-plate switches of each side
-meeting at the middle. The summing-node columns stand at the right edge, and
+The switches lie in one row above the array, the n half the mirror image
+of the p half, with the four phase-2 top-plate switches of each side
+meeting at the middle. The input switch of each half capacitor is four
+units drawn as one NMOS and one PMOS of four fingers each, and each vrefp
+DAC switch has three PMOS fingers, 12 um, so that its path settles like
+the strong NMOS path to vrefn. Every gate track runs under the p half of
+the row to its port at the left edge, and the track next to the row
+coupled 0.83 fF into the p top plate's diffusions when it carried dac_n.
+That track is now left free, the clocks take the next six, and the DAC
+controls lie farthest out, which leaves at most 0.13 fF from any DAC
+control to top_p (``doc/failures.rst`` section 11.1). The summing-node columns stand at the right edge, and
 the sumn track is drawn longer to match the length of sump. The ports
 sump, sumn, x1p and x1n are metal3 stubs on the right edge at 37.7, 36.3,
 39.1 and 34.9 um, and the other ports are labelled on metal3 at the left
@@ -556,26 +567,26 @@ signoff/integrator1.toml``. The two sides agree within 3%.
      - Positive side (fF)
      - Negative side (fF)
    * - summing node, network (sump, sumn)
-     - 320.7
-     - 321.7
+     - 321.0
+     - 322.0
    * - output, network (x1p, x1n)
      - 359.7
      - 361.8
    * - sampling top plate (top_p, top_n)
-     - 180.5
-     - 188.7
+     - 181.1
+     - 189.0
    * - amplifier input (inp, inn)
+     - 71.2
      - 68.7
-     - 66.3
    * - amplifier output (outp, outn)
-     - 222.6
-     - 216.4
+     - 337.5
+     - 332.3
    * - folding node (fold1, fold2)
-     - 90.1
-     - 87.2
+     - 88.9
+     - 87.5
    * - driver gate (x1, x2)
-     - 51.2
-     - 49.9
+     - 51.4
+     - 50.1
 
 The coupling between sump and sumn is 76 fF. The first extraction cost the
 loop 7 to 10 deg of margin at ff_hot, where the phase-1 margin fell from
@@ -587,7 +598,9 @@ cost the common-mode margin. The nulling resistors were lengthened to
 2.85/7.5 um (about 980 ohm) and the bypass capacitors enlarged to
 20.85/4.85 um (about 210 fF), which restores both (``doc/failures.rst``
 section 10.6). The table gives the margins on the schematic before the
-layout and on the extracted leaves of the design.
+layout (2a2f8bd) and on the extracted leaves of the design as it is now,
+with the output sources doubled (``doc/sizing.rst`` section 7), from the
+clean-clone ``.ci/run`` of 520b246.
 
 .. list-table::
    :header-rows: 1
@@ -602,17 +615,17 @@ layout and on the extracted leaves of the design.
      - 87.8
      - 62.3
    * - phase-1 margin, extracted (at least 55 deg)
-     - 75.2
-     - 81.0
-     - 64.3
+     - 86.1
+     - 65.0
+     - 79.4
    * - common-mode margin, schematic (at least 55 deg)
      - 65.7
      - 70.7
      - 60.5
    * - common-mode margin, extracted (at least 55 deg)
-     - 66.9
-     - 72.7
-     - 60.4
+     - 70.9
+     - 76.3
+     - 64.4
 
 5.6 Merged netlist
 ------------------

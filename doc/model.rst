@@ -38,6 +38,60 @@ infinite gain, full settling, unlimited swing, no noise, no mismatch and
 trip levels at +/-0.25 V, the code gives the plain difference equations
 exactly (``ideal_parameters()``).
 
+On transistors the first integrator's charge per cycle depends on the code
+and on the input level, beyond what a single pole and a slew limit give, so
+every parameter file also carries the first integrator's measured transfer
+(section 2.1). It takes the place of integrator1's leak, settling and slew,
+which the measured steps hold::
+
+    x1[n+1] = clip(x1[n] + a1 (u[n] - FS v[n]) - a1 d1[n] + n1[n] + FS E(u[n]/FS, v[n], s[n]), swing1)
+
+where E is the table's error and s[n] the toggle state of the split DAC.
+``ideal_parameters()`` has no table and keeps the single pole.
+
+2.1 Measured transfer of the first integrator
+---------------------------------------------
+
+``benches/model_transfer1.sp`` runs the first integrator as the modulator
+holds it: its extracted amplifier and network, its own clock generator,
+bias and DAC decoder, the second integrator as its load and the quantizer
+for its load on the clocks and references, with the supply, references
+and input behind the source impedances of ``modulator_dc``. The input is
+held at seven DC levels (-0.85, -0.5, -0.25, 0, 0.25, 0.5 and 0.85 FS), 16
+cycles each after 16 cycles of zero codes, and at each level the codes
+that the ideal loop makes there are forced through the DAC decoder's
+inputs, so every step is one that the loop makes near that input. The
+stimulus is ``benches/transfer_codes.inc``, which ``python3 -m
+hued.transfer --write-stimulus`` writes.
+
+``hued/transfer.py`` reads x1 at the falling clock edges, where the
+integrator holds the charge of the phase 2 before, and takes each cycle's
+error, its step beyond a1 (u - v) with a1 = 1/2. The first three cycles of
+a level and its last one are left out, the last because the next level's
+input step falls in its phase 2 and couples into the summing nodes through
+the wiring. The toggle term is half the difference of a zero code's error
+between the toggle's two states, averaged over the levels that hold both.
+The table is the mean error of each code at each level, the toggle taken
+out. A code that does not occur at a level (a -1 code at +0.5 FS) is
+extended along the line through its two nearest levels, because its error
+moves smoothly with the size of its step. Between levels the error is
+linear, and beyond the ends it is held.
+
+The parameter file holds the table as ``integrator1_transfer_extracted``,
+with ``measured_on``, which names the netlists that were simulated
+(``extracted hued_ota1 and extracted hued_integrator1_network`` when
+signoff gives the drawn leaves). The bench fails if either leaf is missing
+from the netlist, if a forced code is not the one that the decoder held, or
+if the run stops before the falling edge after its last cycle.
+
+The table is held to the transistors by the rows ``model_reading`` and
+``model_reading_negative`` of ``signoff/hued.toml``. ``model_dc`` runs the
+model without noise, since ngspice's transient is silent, from the states
+at the start of the transistor run's window and on the input that the
+transistors sampled, and the two estimates of the input, mean(v) +
+(x1[end] - x1[start]) / (a1 N), must agree within 50 ppm of full scale at
++0.25 and +0.85 FS at every corner and at -0.25 FS at tt.
+
 2. Terms
 ========
 
@@ -138,6 +192,10 @@ The slew rate and the swing are those of the differential output.
      - ``upper`` and ``lower``, each with ``trip_after_asserted_v`` and
        ``trip_after_released_v``
      - trip levels of the quantizer referred to x2
+   * - ``integrator1_transfer_extracted``
+     - ``a1``, ``levels_fs``, ``minus_fs``, ``zero_fs``, ``plus_fs`` (one
+       value a level each), ``toggle_fs``, ``measured_on``
+     - ``benches/model_transfer1.sp`` (section 2.1), errors in FS of x1
 
 Loading fails with ``ParameterError``, and the command line exits non-zero,
 on a missing file, a file that is not JSON, a missing or unknown key, a value
@@ -226,10 +284,15 @@ The model holds the terms above and no others. In particular:
 
 * the first amplifier is not chopped, and its flicker noise is one added
   in-band power, not a time sequence, so it cannot show in the spectrum
-* settling is single-pole with a slew limit, and the switches' on-resistance,
-  charge injection and clock feed-through are not modelled
-* gain, swing and slew are the same for both polarities, and the DC gain
-  does not fall as the output nears its swing
+* integrator1 steps by its measured transfer, by code and DC level alone,
+  so a step's dependence on the codes before it or on x1 is not modelled;
+  on the -6 dBFS sine at ss_cold it leaves about 20 uV of full scale
+  (section 8)
+* integrator2's settling is single-pole with a slew limit, and its
+  switches' on-resistance, charge injection and clock feed-through are not
+  modelled
+* integrator2's gain, swing and slew are the same for both polarities, and
+  its DC gain does not fall as the output nears its swing
 * the references and the input are ideal, and the comparators decide with
   no metastability or decision delay
 * Cs2a's halves return through both references, whose mismatch only adds a
@@ -308,14 +371,13 @@ the window, and the bench prints the difference of the two bitstream means.
 8. Results
 ==========
 
-The parameters and model figures below are those of ``signoff sim
-signoff/hued.toml model --corner CORNER --out build/work_model/CORNER``, run
-at tt, ss_cold and ff_hot on the working tree of commit ed64b1c with the
-seed-averaged figure, the filled band and the phase-2 noise decks in place
-(not yet committed), with the extracted quantizer. Every figure that these
-runs share with the clean-clone ``signoff run signoff/hued.toml`` of commit
-908915a came out the same. The ``model_dc`` figures are those of that
-earlier run and were not rerun. Noise terms are estimates from ``.noise``.
+The parameters and model figures below are those of ``signoff run
+signoff/hued.toml`` in the clean-clone ``.ci/run`` of 520b246, where the
+``model`` and ``model_dc`` benches simulate the extracted first integrator,
+quantizer, clock generator and DAC decoder at each corner. Noise terms are
+estimates from ``.noise``. ``tests/cases/model_params_tt.json`` is the tt
+file of the ``model`` bench on the same circuit, made before that run with
+the same code.
 
 .. list-table::
    :header-rows: 1
@@ -328,42 +390,46 @@ earlier run and were not rerun. Noise terms are estimates from ``.noise``.
      - 1.50
      - 1.71
      - 1.30
-   * - integrator1 DC gain (dB)
-     - 91.2
-     - 93.0
-     - 80.4
-   * - integrator1 tau (ns) / slew (V/us)
-     - 1.67 / 123
-     - 1.86 / 109
-     - 1.41 / 138
+   * - integrator1 DC gain (dB), not used beside the measured transfer
+     - 93.7
+     - 95.6
+     - 83.8
+   * - integrator1 tau (ns) / slew (V/us), not used beside the measured transfer
+     - 2.11 / 130
+     - 2.10 / 116
+     - 1.99 / 144
    * - integrator1 swing (V)
-     - 1.78
+     - 1.76
      - 1.40
-     - 1.80
+     - 1.86
    * - integrator1 amplifier noise across Cs1, phase 2 (V^2)
-     - 5.23e-9
-     - 3.25e-9
-     - 8.29e-9
+     - 1.03e-8
+     - 7.56e-9
+     - 1.40e-8
    * - integrator1 flicker, 1 Hz to 78 kHz (V^2)
-     - 3.21e-11
-     - 2.70e-11
-     - 3.45e-11
+     - 6.80e-11
+     - 5.87e-11
+     - 7.33e-11
+   * - integrator1 toggle term (uV of full scale)
+     - 633
+     - 557
+     - 726
    * - integrator2 DC gain (dB)
-     - 84.3
-     - 85.2
-     - 80.0
+     - 85.7
+     - 87.1
+     - 80.4
    * - integrator2 tau (ns) / slew (V/us)
-     - 3.60 / 69.9
-     - 3.90 / 61.4
-     - 3.44 / 77.2
+     - 3.44 / 72.8
+     - 3.72 / 63.9
+     - 3.37 / 78.8
    * - integrator2 swing (V)
      - 1.76
      - 1.40
      - 1.72
    * - integrator2 amplifier noise across Cs2a and Cs2b, phase 2 (V^2)
-     - 1.48e-8
+     - 1.45e-8
      - 1.03e-8
-     - 2.18e-8
+     - 2.13e-8
    * - DAC half mismatch, three sigma, integrator1 / integrator2
      - 0.107% / 0.254%
      - 0.106% / 0.251%
@@ -373,18 +439,58 @@ earlier run and were not rerun. Noise terms are estimates from ``.noise``.
      - 246.7 / -248.8
      - 243.7 / -246.6
    * - integration time (ns)
-     - 23.4
-     - 22.6
-     - 23.7
+     - 23.2
+     - 22.4
+     - 23.6
 
-The comparators show no hysteresis within the 94 uV step of the search, so
-the trip points after an asserted and after a released output are equal
-except for one step at ff_hot. The former thermal term, the input density at
-10 MHz times the loop's noise bandwidth, gave 5.84e-9, 5.60e-9 and
-7.63e-9 V^2 for integrator1, so it was 12% high at tt, 73% high at ss_cold
-and 8% low at ff_hot, because the density is not flat up to the noise
-bandwidth. The model's figures at -6 dBFS and the DC agreement are listed
-below.
+The first integrator's amplifier noise is about twice that of the earlier
+runs, which ran on the network's schematic (``doc/failures.rst`` section
+11.2) and before the output sources were doubled. Which of the two raised
+it was not isolated by a run. The measured transfer at tt is listed below, in uV of
+full scale of x1, beyond 0.5 (u - v), with the toggle term taken out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level (FS)
+     - -1 code
+     - zero code
+     - +1 code
+   * - -0.85
+     - +418
+     - -1549
+     - -3515
+   * - -0.50
+     - +1036
+     - -918
+     - -2862
+   * - -0.25
+     - +1492
+     - -459
+     - -2395
+   * - 0
+     - +1967
+     - +14
+     - -1929
+   * - +0.25
+     - +2441
+     - +488
+     - -1462
+   * - +0.50
+     - +2916
+     - +951
+     - -1007
+   * - +0.85
+     - +3580
+     - +1585
+     - -385
+
+Most of it is a gain of about 0.38% on u - v, which the loop reads as a
+gain of the converter. The drawn wiring adds about 82 fF to each side's
+Cs1 and 154 fF to each Ci1, 5.4% and 5.1%. A -1 code
+occurs only below about +0.15 FS and a +1 code above about -0.15 FS, so
+the columns beyond those levels are extended along their lines. The
+model's figures at -6 dBFS and the DC agreement are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -394,94 +500,48 @@ below.
      - ss_cold
      - ff_hot
    * - in-band noise and distortion, with integrator1 flicker, mean of 32 draws (V^2)
-     - 3.15e-10
-     - 2.70e-10
-     - 3.78e-10
+     - 4.32e-10
+     - 5.12e-10
+     - 4.52e-10
    * - SNDR at -6 dBFS, from the mean powers of 32 draws (dB)
-     - 86.00
-     - 86.67
-     - 85.21
+     - 84.63
+     - 83.90
+     - 84.44
    * - lowest draw (dB)
-     - 85.03
-     - 85.69
-     - 84.49
+     - 84.22
+     - 83.21
+     - 83.81
    * - sigma of the draws (dB)
-     - 0.44
-     - 0.47
-     - 0.34
-   * - model_dc transistor / model bitstream mean (FS)
-     - 0.24609 / 0.25000
-     - 0.24609 / 0.24609
-     - 0.25000 / 0.25000
-   * - model_dc delta_fs (FS)
+     - 0.25
+     - 0.31
+     - 0.36
+   * - model_dc reading agreement at +0.25 / +0.85 FS (ppm of full scale)
+     - 4.7 / 7.7
+     - 1.4 / 0.8
+     - 3.0 / 13.7
+   * - model_dc reading agreement at -0.25 FS (ppm of full scale)
+     - 22.5
+     - not run
+     - not run
+   * - model_dc delta_fs at +0.25 FS (FS)
      - 0.0039
      - 0
      - 0
 
-SNDR meets 78 dB and the 84 dB stretch at every corner, and so does the
-lowest draw. A difference of 0.0039 FS is one code in 256.
-``tests/cases/model_params_tt.json`` is the tt file of these runs
-(``build/work_model/tt``).
+SNDR meets 78 dB at every corner and the 84 dB stretch at tt and ff_hot.
+A difference of 0.0039 FS in delta_fs is one code in 256. With a zero
+table in place of the measured transfer, the same parameter files give
+85.17, 85.75 and 84.36 dB (``hued.model.run_seeds`` on the files of that
+run, outside CI), so the measured transfer costs the most at ss_cold, where
+the error's slope against the input differs most between the codes.
 
-The start-up circuit and the vcmi follower (``doc/startup.rst``) came after
-these runs. The clean-clone ``signoff run signoff/hued.toml`` of commit
-4420407, which holds them, gave the figures below, and its parameters differ
-from the table above in the fourth digit or beyond. The table was not
-rewritten from that run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - SNDR at -6 dBFS, from the mean powers of 32 draws (dB)
-     - 85.90
-     - 86.59
-     - 85.22
-   * - lowest draw (dB)
-     - 85.08
-     - 85.44
-     - 84.49
-   * - sigma of the draws (dB)
-     - 0.39
-     - 0.54
-     - 0.33
-   * - model_dc delta_fs (FS)
-     - 0
-     - 0
-     - 0
-
-``doc/model_spectrum.png`` and ``doc/model_sndr_level.png`` are written by
-``make sndr-sweep MODEL_PARAMS=build/model/params_tt.json``. They were last
-written from the tt parameter file of ``signoff sim signoff/hued.toml model
---corner tt,ss_cold,ff_hot -j 3 --out build/work/z_model``, run on the
-circuit of commit 7ac3dc4 with the first integrator drawn and extracted.
-SNDR peaks at 88.85 dB at -1.5 dBFS and collapses at 0 dBFS, where x2
-clips. At -6 dBFS the sweep gives 85.08 dB, as the bench and the clean-clone
-run of 7ac3dc4 do. The earlier sweep, with the schematic first
-amplifier at its former currents, peaked at 89.5 dB.
-
-The ideal loop, run by ``python3 -m hued.model --params
-tests/cases/model_params_example.json --ideal`` (clock and full scale from
-the file, every other term ideal), gives the figures below at -6 dBFS.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Quantity
-     - Ideal loop
-   * - SQNR in 78 kHz (dB)
-     - 89.26
-   * - peak abs(x1) in the record (V)
-     - 0.539
-   * - peak abs(x2) in the record (V)
-     - 0.580
-
-``tests/test_model.py`` checks that the ideal loop gives exactly the codes
-of the plain difference equations and these figures against the plan's
-ideal-loop table (about 89 dB, 0.53 V and 0.58 V).
+The transistor modulator's -6 dBFS sine (``doc/sine.rst``) reads the first
+integrator's own HD3 from its states at -92.8, -82.0 and -110.5 dBc. The
+model without noise, on the same input and read the same way over three
+starting phases, gives -94 to -96, -90 and -91 to -112 dBc. At ss_cold the measured steps and the sine's agree within about
+20 uV of full scale at each code, which is not fine enough at that level,
+so the model's SNDR at ss_cold may be up to 4 dB high. This stands in
+``signoff/pending``.
 
 9. Planted fault
 ================

@@ -317,3 +317,18 @@ not limits of the specification. The power was traded against them with
 the model, which carries both terms into the SNDR, and the ``sndr`` figure
 on the drawn first integrator is 85.08 / 85.88 / 84.36 dB, above the 84 dB
 goal at every corner (``doc/sizing.rst`` section 6).
+
+7. On the drawn network
+=======================
+
+The figures of section 6 came from model benches that simulated the first
+integrator's network from its schematic (``doc/failures.rst`` section
+11.2). On the drawn network, with the output sources doubled for the
+phase-2 settling (``doc/sizing.rst`` section 7), the amplifier's noise
+across Cs1 at the end of phase 2 is 1.03e-8, 7.56e-9 and 1.40e-8 V^2 at
+tt, ss_cold and ff_hot, about twice the earlier figures. Whether the drawn
+network or the doubled output sources raised it was not isolated by a run.
+Its in-band share
+is 8.1e-11, 5.9e-11 and 1.1e-10 V^2, and the ``sndr`` figure is 84.63,
+83.90 and 84.44 dB (``doc/model.rst`` section 8, the clean-clone run of
+520b246). The ``ota_noise`` bench of section 3 was not run again.

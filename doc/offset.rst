@@ -104,6 +104,12 @@ sum in ``doc/noise.rst``, section 5. The nominal run at commit 5c3da0a
 (``signoff sim signoff/hued.toml ota1_offset --corner tt --samples 0 -j 2
 --out build/signoff/ota1_offset_nominal``) gives -1.7e-12 mV.
 
+On the drawn amplifier with its output sources doubled to 320 uA
+(``doc/sizing.rst`` section 7), the same 30 samples give 1.14 mV sigma and
+0.346 mV mean (``signoff run signoff/hued.toml`` in the clean-clone
+``.ci/run`` of 520b246), within the goal. Why the sigma rose from 0.94 mV
+was not studied.
+
 The second table gives the same samples at three temperatures from
 ``signoff sim signoff/hued.toml ota1_offset --corner tt --at
 temp=-40,27,105 -j 2 --out build/signoff/ota1_offset_temp`` at commit
@@ -172,12 +178,12 @@ that bound the window and a1 = 0.5. ``hued.bitstream`` prints this as
 (``tests/test_bitstream.py``). The rows stay on the mean, as the
 specification defines them.
 
-The table below gives ``dc_error_fs`` on the schematic with vcmi at 0.29 V
-and no mismatch. The +0.25 FS figures and the -0.25 FS figure at tt are from
-``signoff run signoff/hued.toml`` in ``.ci/run`` on a clean clone of commit
-3e31694. The -0.25 FS figures at ss_cold and ff_hot are from ``signoff sim
-signoff/hued.toml modulator_dc_negative --corner ss_cold,ff_hot -j 2`` on the
-same circuit. The input comes from a source behind 200 ohm on each pin.
+The table below gives ``dc_error_fs`` of the mended first integrator,
+drawn and extracted, without mismatch, from ``signoff run
+signoff/hued.toml`` in the clean-clone ``.ci/run`` of 520b246, where
+``model_dc`` runs each level (the -0.25 FS level at tt alone). Each input
+comes from a source behind 200 ohm on each pin. The figures are in ppm of
+full scale, so 1 mV is 1000 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -187,40 +193,31 @@ same circuit. The input comes from a source behind 200 ohm on each pin.
      - tt
      - ss_cold
      - ff_hot
-   * - +0.25 FS, ``dc_error_fs``
-     - +99e-6
-     - +105e-6
-     - +63e-6
-   * - -0.25 FS, ``dc_error_fs``
-     - -106e-6
-     - -105e-6
-     - -62e-6
-   * - offset, half the sum
-     - -3.5e-6
-     - 0
-     - +0.5e-6
-   * - gain error, the difference over 0.5 FS
-     - +410 ppm
-     - +420 ppm
-     - +250 ppm
+   * - +0.25 FS
+     - -2
+     - -12
+     - -72
+   * - -0.25 FS
+     - +80
+     - not run
+     - not run
+   * - +0.85 FS
+     - -193
+     - -66
+     - -296
 
-The error changes sign with the input, so without mismatch it is a gain
-error of 250 to 420 ppm and the offset is below 5 ppm of full scale. Both
-bitstream means are exactly +/-0.25 FS, so the rows see none of this. The
-cause of the gain error was not isolated by a run. A hand estimate from the
-netlists, not checked here, puts the code-dependent channel charge of the
-top-plate switches at about 500 ppm of gain at tt, and the reference's
-signal-dependent charge through the bench's 20 ohm sources would act the
-same way. A two-point calibration (section 4) removes it at the temperature where it is made.
+The transfer is not a straight line. At tt a gain and offset fitted to the
+readings at +/-0.25 FS (-164 ppm of the input and +39 ppm of full scale)
+predict -100 ppm at +0.85 FS, where -193 ppm is read, so a two-point
+calibration (section 4) at +/-0.25 FS leaves 93 ppm at +0.85 FS, and more
+beyond it. The bitstream means are within one code of the inputs, so the
+rows on them see none of this. The model, which carries the first
+integrator's measured transfer, reads the same inputs within 23 ppm
+(rows ``model_reading`` and ``model_reading_negative``).
 
-With the first integrator drawn and extracted (the clean-clone run of
-7ac3dc4), ``dc_error_fs`` at +0.25 FS is +358e-6, +121e-6 and +165e-6 at
-tt, ss_cold and ff_hot, and at -0.25 FS at tt -458e-6. At tt that is a gain
-error of about 1630 ppm with an offset of -50 ppm of full scale, four times
-the schematic's gain error. The -0.25 FS run was not made at ss_cold and
-ff_hot, and the cause of the larger error, which the drawn summing nodes'
-320 fF of wiring and the smaller first amplifier both touch, was not
-isolated. The bitstream means are still exactly +/-0.25 FS.
+Before the first integrator's charge per cycle was mended, the same run
+read +358 ppm at +0.25 FS and -458 ppm at -0.25 FS at tt (the clean-clone
+run of 7ac3dc4, ``doc/failures.rst`` section 11).
 
 6. Chopping the first amplifier
 ===============================

@@ -365,3 +365,22 @@ phase. The spec check took 2431 s against 2232 s at 3e31694 and the fault
 check 472 s against 328 s. Why the fault check grew was not studied. CI
 stays over the 30 minutes aimed at, and a run-time mend that reaches them
 is not built.
+
+8. With the measured transfer
+=============================
+
+The mend of the first integrator's charge per cycle added a forced-code
+run of the first integrator to every ``model`` and ``model_dc`` run
+(``benches/model_transfer1.sp``, 129 cycles with the quantizer as a load),
+whose time was not logged apart. The lock's DC,
+power and agreement rows now read ``model_dc``, whose seven whole-modulator
+runs (+0.25 and +0.85 FS at every corner, -0.25 FS at tt) take the place of
+``modulator_dc`` and ``modulator_dc_negative``. The +0.85 FS runs belong to
+the project's own rows, so they start after the locked rows' runs and set
+the end of the spec phase.
+
+``.ci/run`` on a clean clone of 520b246 with an empty HOME exited 0 in
+60 min 22 s and used 288 minutes of CPU, with every configuration at
+SIGNOFF PASS. The hued spec check took 2695 s and its fault check 857 s.
+The load was not logged during this run. CI stays over the 30 minutes
+aimed at, and a run-time mend that reaches them is not built.

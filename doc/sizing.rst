@@ -515,3 +515,67 @@ that drew the first integrator.
 
 The power goal and the SNDR goal are met at every corner on the extracted
 first integrator.
+
+7. Output stage for the charge per cycle
+========================================
+
+A -6 dBFS sine through the transistor modulator gave HD3 of -67.5 dBc at tt
+on the design of section 6 (``doc/failures.rst`` section 11). At ss_cold
+the phase-2 step of a +1 or -1 code still slewed when phase 2 ended, with
+its rising output on 160 uA, and the error of the step grew to 1% of the
+step. Variants of the schematic amplifier were run at ss_cold on the
+forced-code step bench that became ``benches/model_transfer1.sp`` (eight
+levels of 24 cycles, outside the project's configurations), on the
+extracted network with the other two mends of that section made in its
+netlist (the dac_n coupling to top_p removed and the vrefp PMOS tripled).
+The table gives the HD3 at -6 dBFS that each gives, from the ideal loop run
+with the measured error of each step by level and code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Variant at ss_cold
+     - HD3 (dBc)
+     - Added current at tt
+   * - as in section 6
+     - -62.5
+     - none
+   * - output sources doubled, 320 uA each
+     - -72.6
+     - 320 uA
+   * - the same with Cc cut to 1.2 pF
+     - -72.9
+     - 320 uA
+   * - every bias current 1.5 times
+     - -71.2
+     - 480 uA
+   * - output sources doubled and input switches doubled
+     - -87.0
+     - 320 uA
+
+The output sources M22 and M23 now carry 320 uA each, drawn as 8 x 8
+fingers of 10/2 um like the rest of the ibias mirror, and the input
+switches four units a half. A smaller Cc or more bias current everywhere
+added nothing that the output sources did not give. The extracted
+amplifier draws 1.27 mA at tt, against 0.95 mA, and its phase margins
+rise at tt and ff_hot and fall at ss_cold, where the doubled output
+current moves the phase-1 crossover out (``signoff sim
+signoff/integrator1.toml integrator1_loop --corner tt,ss_cold,ff_hot -j 3``
+on cf171c8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (line)
+     - Before, 7ac3dc4
+     - After, cf171c8
+   * - phase-1 margin, extracted (at least 55 deg)
+     - 75.2 / 81.0 / 64.3
+     - 86.1 / 65.0 / 79.4
+   * - common-mode margin, extracted (at least 55 deg)
+     - 66.9 / 72.7 / 60.4
+     - 70.9 / 76.3 / 64.4
+   * - integrator1 supply current at tt (mA)
+     - 0.95
+     - 1.27

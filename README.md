@@ -54,78 +54,78 @@ and `signoff/integrator1.toml`, and each names its run.
 <!-- results: written by hued/datasheet.py -->
 <!-- from build/signoff/hued/spec/values.csv and build/signoff/quantizer/spec/values.csv and build/signoff/clockgen/spec/values.csv and build/signoff/dac_logic/spec/values.csv and build/signoff/integrator1/spec/values.csv; do not edit by hand -->
 
-The table below holds the specification's rows of `signoff run signoff/hued.toml` (run hued) at commit 7ac3dc4, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/hued.toml` (run hued) at commit 520b246, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| model_agreement (FS) | at most 0.01 | model against modulator_dc | 0 | 0 | 0 | met |
-| dc_mean_typical (FS) | at most 0.02 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 |  |  | met |
+| model_agreement (FS) | at most 0.01 | model against the transistor modulator | 0.00391 | 0 | 0 | met |
+| dc_mean_typical (FS) | at most 0.02 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0.00391 (worst of 2) |  |  | met |
 | dc_mean (FS) | at most 0.02 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 | 0 | 0 | met |
-| power (mW) | at most 5 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 3.40 |  |  | met |
-| startup | at most 20 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 9 (worst of 2) | 10 (worst of 2) | 8 (worst of 2) | met |
-| startup_late_bias | at most 20 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 8 | 4 | 9 | met |
-| input_common_mode | at most 20 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | met |
-| sndr (dB) | at least 78 | model | 85.1 | 85.9 | 84.4 | met |
-| sndr_stretch (dB) | at least 84 (stretch) | model | 85.1 | 85.9 | 84.4 | stretch, met |
+| power (mW) | at most 5 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 3.99 |  |  | met |
+| startup | at most 20 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 8 (worst of 2) | 10 (worst of 2) | 7 (worst of 2) | met |
+| startup_late_bias | at most 20 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 8 | 7 | 9 | met |
+| input_common_mode | at most 20 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 (worst of 2) | 2 (worst of 2) | 0 (worst of 2) | met |
+| sndr (dB) | at least 78 | model | 84.6 | 83.9 | 84.4 | met |
+| sndr_stretch (dB) | at least 84 (stretch) | model | 84.6 | 83.9 | 84.4 | stretch, not met |
 | decimator_bench | at most 0 | RTL simulation | 0 |  |  | met |
 | decimator_reset | at most 0 | RTL simulation | 0 |  |  | met |
 | decimator_setup_slack (ns) | at least 0 | routed flow | 13.4 |  |  | met |
 | decimator_hold_slack (ns) | at least 0 | routed flow | 0.189 |  |  | met |
 | decimator_route | at most 0 | routed flow | 0 |  |  | met |
-| decision_time (ns) | at most 4 | extracted | 2.08 | 2.95 | 1.86 | met |
 | offset_sigma_upper (mV) | at most 8 | extracted | 6.01 (sigma of 30 samples) |  |  | met |
 | offset_sigma_lower (mV) | at most 8 | extracted | 4.04 (sigma of 30 samples) |  |  | met |
-| integrator1_phase_margin (deg) | at least 55 | extracted | 75.2 | 81.0 | 64.3 | met |
-| integrator1_cm_phase_margin (deg) | at least 55 | extracted | 66.9 | 72.8 | 60.4 | met |
+| integrator1_phase_margin (deg) | at least 55 | extracted | 86.1 | 65.0 | 79.4 | met |
+| integrator1_cm_phase_margin (deg) | at least 55 | extracted | 70.9 | 76.3 | 64.4 | met |
 | integrator2_phase_margin (deg) | at least 55 | schematic | 81.5 | 87.3 | 78.4 | met |
 | integrator2_cm_phase_margin (deg) | at least 55 | schematic | 65.6 | 67.5 | 63.7 | met |
 
-- dc_mean_typical is judged at tt alone (the main function on transistors at the typical corner alone).
+- dc_mean_typical is judged at tt alone (the main function on transistors at the typical corner alone, at both signs of the input).
 - power is judged at tt alone (the specification states power at 1.8 V and 27 C).
 - decimator_bench and decimator_reset are judged at tt alone (logic bench, no analog corner bears on it).
 - decimator_setup_slack and decimator_hold_slack are judged at tt alone (the flow times its own slow and fast corners with a 5% derate).
 - decimator_route is judged at tt alone (the flow's routing checks are corner independent).
 - offset_sigma_upper and offset_sigma_lower are the sigma of 30 mismatch samples at tt.
 
-The table below holds the project's own rows of `signoff run signoff/hued.toml` (run hued) at commit 7ac3dc4, whose last line was SIGNOFF PASS.
+The table below holds the project's own rows of `signoff run signoff/hued.toml` (run hued) at commit 520b246, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| ota1_offset_sigma (mV) | none (stretch) | extracted | 0.939 (sigma of 30 samples) |  |  | stretch, measured |
-| ota1_offset_mean (mV) | none (stretch) | extracted | 0.458 (mean of 30 samples) |  |  | stretch, measured |
-| switch_input_ron (ohm) | at most 2000 | extracted | 492 | 1679 | 339 | met |
+| ota1_offset_sigma (mV) | none (stretch) | extracted | 1.14 (sigma of 30 samples) |  |  | stretch, measured |
+| ota1_offset_mean (mV) | none (stretch) | extracted | 0.346 (mean of 30 samples) |  |  | stretch, measured |
+| switch_input_ron (ohm) | at most 2000 | extracted | 246 | 839 | 170 | met |
 | switch_x1_ron (ohm) | at most 10000 | extracted | 1970 | 6715 | 1356 | met |
 | switch_x2_ron (ohm) | at most 10000 | extracted | 1970 | 6715 | 1356 | met |
-| loop_decisions | at most 0 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 | 0 | 0 | met |
-| dc_mean_negative (FS) | at most 0.02 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 |  |  | met |
+| loop_decisions | at most 0 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | met |
+| model_reading (ppm) | at most 50 | model against the transistor modulator | 7.70 (worst of 2) | 1.40 (worst of 2) | 13.7 (worst of 2) | met |
+| model_reading_negative (ppm) | at most 50 | model against the transistor modulator | 22.5 |  |  | met |
 
 - ota1_offset_sigma is the sigma of 30 mismatch samples at tt.
 - ota1_offset_mean is the mean of 30 mismatch samples at tt.
-- dc_mean_negative is judged at tt alone (mirror of dc_mean_typical through the -1 code).
+- model_reading_negative is judged at tt alone (the -0.25 FS run that the lock makes at tt alone).
 
-The table below holds the specification's rows of `signoff run signoff/quantizer.toml` (run quantizer) at commit 7ac3dc4, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/quantizer.toml` (run quantizer) at commit 520b246, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | decision_time (ns) | at most 4 | extracted | 2.08 | 2.95 | 1.86 | met |
 
-The table below holds the specification's rows of `signoff run signoff/clockgen.toml` (run clockgen) at commit 7ac3dc4, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/clockgen.toml` (run clockgen) at commit 520b246, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | clock_gap (ns) | at least 0.3 | extracted | 0.752 | 1.10 | 0.585 | met |
 
-The table below holds the specification's rows of `signoff run signoff/dac_logic.toml` (run dac_logic) at commit 7ac3dc4, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/dac_logic.toml` (run dac_logic) at commit 520b246, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | dac_decode_errors | at most 0 | extracted | 0 | 0 | 0 | met |
 
-The table below holds the specification's rows of `signoff run signoff/integrator1.toml` (run integrator1) at commit 7ac3dc4, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/integrator1.toml` (run integrator1) at commit 520b246, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| integrator1_phase_margin (deg) | at least 55 | extracted | 75.2 | 81.0 | 64.3 | met |
+| integrator1_phase_margin (deg) | at least 55 | extracted | 86.1 | 65.0 | 79.4 | met |
 
 <!-- end of results -->
 
@@ -146,9 +146,11 @@ it on extracted netlists alone. On the schematic, before the layout, the
 decision took 1.09, 1.29 and 1.06 ns. The clock generator's delay chains are
 sized against its drawn wiring: its extracted phases are at least 22.26 ns
 wide at ss_cold and its p1d lag is 0.48 ns at ff_hot, where the schematic
-alone gives 0.21 ns (doc/layout.rst, section 3.2). The states and codes of a tt run are plotted in
-[doc/modulator_dc_tt.png](doc/modulator_dc_tt.png), which `make plots`
-(`hued/plot_states.py`) writes from the waveform that `make` leaves.
+alone gives 0.21 ns (doc/layout.rst, section 3.2). The states and codes of
+the +0.25 FS run at tt of the clean-clone CI of 520b246 (`model_dc`) are
+plotted in [doc/modulator_dc_tt.png](doc/modulator_dc_tt.png) by
+`hued/plot_states.py`, which `make plots` runs on the waveform that `make`
+leaves.
 
 Each block's shortest bench was also run at the crossings of the supply,
 temperature and R and C ranges, outside CI, by `make crossings`, and
@@ -159,30 +161,52 @@ The common-mode phase margins are confirmed by a second method in
 The modulator's noise is not simulated in transient. The first amplifier's
 noise is an estimate from `.noise` in [doc/noise.rst](doc/noise.rst). Its
 own amplifier cell, `hued_ota1`, was cut to 0.95 mA for power
-([doc/sizing.rst](doc/sizing.rst)), which brings the modulator from 4.68 to
-3.40 mW. Its folded thermal noise is now over the plan's budget line of
-0.7e-10 V^2, at worst 1.05e-10 V^2 at ff_hot, and its flicker at the line,
-but the model carries both into the SNDR, which stays above the 84 dB goal
-at every corner. Its offset reaches the converter's input one for one. Over
-30 mismatch samples at tt it is 0.939 mV sigma, or 939 ppm of full scale,
-against the project's goal of 1.67 mV (the clean-clone run of 7ac3dc4, on
-the extracted amplifier). `hued.bitstream` also gives the DC input to well
-below one code from the bitstream mean and the first integrator's change
-over the window (`input_estimate_fs`), which shows a gain error of 480 to
-1830 ppm at +/-0.25 FS without mismatch in the same run. What a system
-must calibrate, and what chopping would bring, are in
-[doc/offset.rst](doc/offset.rst).
+([doc/sizing.rst](doc/sizing.rst)), and its output sources were then
+doubled to 320 uA for the phase-2 settling at ss_cold, so it draws 1.27 mA
+and the modulator 3.99 mW at tt. The model carries its thermal and flicker
+noise into the SNDR. Its offset reaches the converter's input one for one.
+Over 30 mismatch samples at tt it is 1.14 mV sigma, or 1140 ppm of full
+scale, against the project's goal of 1.67 mV (the clean-clone run of
+520b246, on the extracted amplifier). What a system must calibrate, and
+what chopping would bring, are in [doc/offset.rst](doc/offset.rst).
+
+`hued.bitstream` also gives the DC input to well below one code from the
+bitstream mean and the first integrator's change over the window
+(`input_estimate_fs`). Without mismatch, in the same run, the reading error
+at tt is -2 ppm of full scale at +0.25 FS, +80 ppm at -0.25 FS and -193 ppm
+at +0.85 FS. The DC transfer is not a straight line, so a gain and offset
+calibration leaves a residual that grows toward the ends of the range: a
+line through the two readings at +/-0.25 FS predicts -100 ppm at +0.85 FS,
+93 ppm from the reading ([doc/datasheet.rst](doc/datasheet.rst),
+section 6).
 
 SNDR comes from the behavioural model (`hued/model.py`,
 [doc/model.rst](doc/model.rst)). The `model` bench simulates the amplifiers
 with their integrator loads, the drawn quantizer, the clock generator and the
 DAC capacitors at each corner, writes the model's parameters from them, and
-runs the model on a -6 dBFS sine. Its noise terms are estimates from
-`.noise`, the thermal ones integrated across the sampling capacitors in
-phase 2. Since the noise is drawn at random, the `sndr` figure averages the
-signal and in-band noise powers of 32 seeded draws, and the bench prints the
-lowest draw and the sigma beside it. The `model_dc` bench reruns the `modulator_dc` stimulus and the
-model from the same states and compares the two bitstream means. The model's
+runs the model on a -6 dBFS sine. The first integrator's charge per cycle
+depends on the code and the input level, so the model steps it by its
+transfer measured on the extracted integrator at the same corner
+(`benches/model_transfer1.sp`), with forced codes at seven DC levels. Its
+noise terms are estimates from `.noise`, the thermal ones integrated across
+the sampling capacitors in phase 2. Since the noise is drawn at random, the
+`sndr` figure averages the signal and in-band noise powers of 32 seeded
+draws, and the bench prints the lowest draw and the sigma beside it. The
+`model_dc` bench reruns the `modulator_dc` stimulus and the model from the
+same states, and compares the two bitstream means and the two readings finer
+than one code, which agree within 22.5 ppm of full scale against the
+50 ppm of the rows `model_reading` and `model_reading_negative`.
+
+The transistor modulator was run on a -6 dBFS sine over one period at each
+corner, outside CI (`make sine`, [doc/sine.rst](doc/sine.rst)). Its codes'
+HD2 and HD3 leave 84.5 dB at tt and 84.0 dB at ss_cold, where before the
+mend of the first integrator's charge per cycle they left 66.6 and 70.5 dB
+([doc/failures.rst](doc/failures.rst) section 11). At ff_hot they leave only
+77.4 dB, but not from the integrators, whose states leave 107.6 dB there. At
+ss_cold the first integrator's own HD3 read from its states is -82.0 dBc,
+about 8 dB above what the model gives. Both finds stand in
+`signoff/pending`, so the model's sndr figures are borne out at tt and not
+yet at ss_cold and ff_hot. The model's
 spectrum and SNDR against input level are plotted in
 [doc/model_spectrum.png](doc/model_spectrum.png) and
 [doc/model_sndr_level.png](doc/model_sndr_level.png) by `make sndr-sweep`.
@@ -196,11 +220,11 @@ After a supply ramp of 50 ns or 2 us the `startup` bench counts the cycles
 until both integrators' output common modes stay within 0.1 V of vcm. vcmi
 comes from a follower in `hued_bias`, and each amplifier has a start-up kick
 on its bias, so the count is at most 10 against 20 (ss_cold, 50 ns, the
-clean-clone run of 7ac3dc4). With the bench current arriving 2 us after a
+clean-clone run of 520b246). With the bench current arriving 2 us after a
 50 ns ramp it is at most 9 (ff_hot). vcmi sits at 0.29 V, so the first
 integrator's summing nodes stay inside its amplifier's input range for an
 input common mode of vcm +/- 0.25 V, and with the inputs' common mode at
-0.65 or 1.15 V the count is 0 at every corner. The causes, the
+0.65 or 1.15 V the count is at most 2 (ss_cold, 0.65 V). The causes, the
 attempts, the crossings and a 20 us ramp are in
 [doc/startup.rst](doc/startup.rst).
 
@@ -277,12 +301,19 @@ The design documents are [doc/datasheet.rst](doc/datasheet.rst),
 ## 6. Open items
 
 Every row that is not met stands in `signoff/pending` with its reason, and CI
-prints that list. Every row of the modulator is met. The locked limits of
+prints that list. Every row of the modulator is met, and the stretch row
+`sndr_stretch` is missed at ss_cold by 0.1 dB. The locked limits of
 the second integrator and of the bias stand there as not built, because
 those blocks are not drawn yet. The first amplifier's slew rate misses the
 project's 60 V/us line at three hot crossing corners outside CI, at worst
 50.7 V/us at ff_hot with high R and C at 1.62 V (`make crossings` on
-7ac3dc4, doc/failures.rst section 10.8), and stands there too. Five planted faults stand in
+7ac3dc4, doc/failures.rst section 10.8), and stands there too. The
+crossing record ([doc/crossings.rst](doc/crossings.rst)) and the overload
+record ([doc/overload.rst](doc/overload.rst)) are of 7ac3dc4 and earlier,
+before the mend of the first integrator, and were not run again. The two
+finds of the -6 dBFS sine record, the codes' harmonics at ff_hot and the
+model's first-integrator distortion at ss_cold, stand in `signoff/pending`
+as well (section 2). Five planted faults stand in
 `tests/faults/` and are run by `signoff run`: the first amplifier's
 nulling resistors shorted in its schematic and layout (phase margin, also in
 `signoff/integrator1.toml`), its input pair specified and drawn at minimum
@@ -290,8 +321,9 @@ fingers (model SNDR), a swapped finger in the quantizer layout
 (LVS), and in the decimator code 11 read as +1 and a data word that changes
 between words (decimator bench).
 
-`.ci/run` takes about 50 minutes on 8 cores (49 min 34 s on the clean clone of
-7ac3dc4), over the 30 minutes aimed at. Its 256 minutes of CPU are mostly the
-locked rows' whole-modulator runs, and the project's -0.25 FS run starts
-only after them; what was tried is in [doc/runtime.rst](doc/runtime.rst),
-sections 6 and 7.
+`.ci/run` takes about an hour on 8 cores (60 min 22 s on the clean clone of
+520b246), over the 30 minutes aimed at. Its 288 minutes of CPU are mostly the
+seven whole-modulator runs of `model_dc` and the measured transfer that each
+model run makes, and the +0.85 FS runs of the project's own rows start only
+after the locked rows' runs; what was tried is in
+[doc/runtime.rst](doc/runtime.rst), sections 6 to 8.
