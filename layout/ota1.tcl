@@ -57,8 +57,8 @@ set sizes {
     M39  nfet_01v8      0.5    0.5   1   1
     R1   res_high_po    0.35   50    1   1
     R2   res_high_po    0.35   50    1   1
-    R3   res_high_po    2.85   7.5   1   1
-    R4   res_high_po    2.85   7.5   1   1
+    R3   res_high_po    2.85   4     1   1
+    R4   res_high_po    2.85   4     1   1
     C1   cap_mim_m3_1   28     28    1   1
     C2   cap_mim_m3_1   28     28    1   1
     C3   cap_mim_m3_1   20.85  4.85  1   1

@@ -209,13 +209,13 @@ C {sky130_fd_pr/res_high_po.sym} 800 1100 0 0 {name=R2 W=0.35 L=50 model=res_hig
 C {devices/lab_pin.sym} 800 1070 0 0 {name=l128 lab=outn}
 C {devices/lab_pin.sym} 800 1130 0 0 {name=l129 lab=sense}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l130 lab=vss}
-T {nulling resistor near 980 ohm, zero past the output pole with the drawn output wiring, for both margins at ff_hot; 2.85 um is a width the kit draws} 1240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1100 0 0 {name=R3 W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
+T {nulling resistor near 600 ohm: longer lowers the Miller zero until the phase-1 loop gain above it levels off near unity at ss_cold, shorter costs margin at ff_hot; 2.85 um is a width the kit draws} 1240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1100 0 0 {name=R3 W=2.85 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1070 0 0 {name=l131 lab=zero1}
 C {devices/lab_pin.sym} 1200 1130 0 0 {name=l132 lab=x1}
 C {devices/lab_pin.sym} 1180 1100 0 0 {name=l133 lab=vss}
 T {nulling resistor} 1640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1100 0 0 {name=R4 W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1100 0 0 {name=R4 W=2.85 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 1070 0 0 {name=l134 lab=zero2}
 C {devices/lab_pin.sym} 1600 1130 0 0 {name=l135 lab=x2}
 C {devices/lab_pin.sym} 1580 1100 0 0 {name=l136 lab=vss}
