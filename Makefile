@@ -201,6 +201,7 @@ signoff: netlist layout
 datasheet:
 	$(PYTHON) -m hued.datasheet $(BUILD)/signoff/hued $(BUILD)/signoff/quantizer \
 	    $(BUILD)/signoff/clockgen $(BUILD)/signoff/dac_logic $(BUILD)/signoff/integrator1 \
+	    $(BUILD)/signoff/integrator1_schematic \
 	    --template doc/datasheet.rst.in --output doc/datasheet.rst --readme README.md
 
 clean:

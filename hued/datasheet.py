@@ -53,6 +53,12 @@ SOURCES = {
     "decimator_flow":        "routed flow",
 }
 
+# Sources of a run whose configuration simulates a drawn block's schematic in
+# place of its extraction, by the run's name and then as SOURCES.
+RUN_SOURCES = {
+    "integrator1_schematic": {"integrator1_loop": "schematic"},
+}
+
 
 class DatasheetError(Exception):
     pass
@@ -71,6 +77,7 @@ class Row:
     samples: int = 0
     statistic: str = "worst"
     own: bool = False
+    run: str = ""
 
     @property
     def bench(self):
@@ -78,7 +85,8 @@ class Row:
 
     @property
     def source(self):
-        return SOURCES.get(self.figure, SOURCES.get(self.bench))
+        sources = {**SOURCES, **RUN_SOURCES.get(self.run, {})}
+        return sources.get(self.figure, sources.get(self.bench))
 
     @property
     def label(self):
@@ -154,7 +162,7 @@ def read_config(path, root):
             rows.append(Row(entry["name"], entry["figure"], entry.get("unit", ""), entry.get("min"),
                             entry.get("max"), bool(entry.get("stretch", False)), tuple(entry.get("corners", ())),
                             entry.get("reason", ""), int(entry.get("samples", 0)),
-                            entry.get("statistic", "worst"), own))
+                            entry.get("statistic", "worst"), own, Path(path).stem))
 
     rows.sort(key=lambda row: row.own)
     for row in rows:

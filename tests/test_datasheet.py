@@ -153,6 +153,15 @@ def test_offset_rows_of_project():
     assert minimum is None and maximum is not None
 
 
+def test_sources_of_project_loop_runs():
+    project = Path(__file__).parents[1]
+    sources = {}
+    for name in ("hued", "integrator1_schematic"):
+        _, rows = datasheet.read_config(project / "signoff" / f"{name}.toml", project)
+        sources[name] = {row.source for row in rows if row.bench == "integrator1_loop"}
+    assert sources == {"hued": {"extracted"}, "integrator1_schematic": {"schematic"}}
+
+
 # -----------------------------------------------------------------------------
 # Inputs that must fail
 # -----------------------------------------------------------------------------
