@@ -324,3 +324,9 @@ for none, and the test or run that covers it.
      - DAC track coupling, unequal reference paths, input switches and
        output sources mended.
      - ``make sine``, ``model_reading``.
+   * - 31
+     - With its output sources doubled, ``hued_ota1``'s phase-1 margin on
+       its schematic was 38 deg at ss_cold; margin rows ran only extracted.
+     - serious
+     - Nulling resistors shortened from 7.5 to 4 um.
+     - ``signoff/integrator1_schematic.toml``.

@@ -562,3 +562,32 @@ network's schematic, and the model's first-integrator parameters and
 ``model_dc``'s transistor run held no drawn network. Both lists now hold
 it, and ``hued.spice`` keeps the joining level ``hued_integrator1`` of an
 include whose network the netlist holds.
+
+12. First amplifier's margins on its schematic
+==============================================
+
+12.1 Phase-1 margin on the schematic at ss_cold
+-----------------------------------------------
+The specification holds each amplifier's margins on the schematic, but once
+the first integrator was drawn its margin rows ran only on the extracted
+amplifier and network. After its output sources were doubled to 320 uA
+(section 11.1), the loop bench on ``hued_ota1``'s schematic and the
+network's subcircuit gave 38.1 deg in phase 1 at ss_cold, with the loop
+crossing near 600 MHz, while the extracted netlists gave 65.0 deg at
+316 MHz.
+
+Above the Miller zero the loop gain levels off near beta gm1 (Rz - 1/gm2)
+until the output pole. The nulling resistors had been lengthened to
+2.85/7.5 um (about 1 kohm) for the extracted margins at ff_hot (section
+10.6). With 1/gm2 halved by the larger output current, that level rose to
+2 to 3 dB above unity from 150 to 400 MHz in phase 1 at ss_cold, where gm1
+and the high-R resistance are largest, and the loop crossed where the phase
+had fallen. The extraction's wiring lowered the output pole and hid it.
+
+The nulling resistors are now 2.85/4 um (about 600 ohm at tt), chosen from
+a sweep of their length that read both the margin at the crossing and the
+gain margin beyond it (``doc/sizing.rst`` section 8). The configuration
+``signoff/integrator1_schematic.toml`` holds each phase's differential and
+common-mode margin on the schematic at the three corners; on the circuit
+before the mend it missed the phase-1 row at ss_cold with 38.1 deg. The
+design review's row 31 records the case.

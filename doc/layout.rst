@@ -585,8 +585,8 @@ signoff/integrator1.toml``. The two sides agree within 3%.
      - 88.9
      - 87.5
    * - driver gate (x1, x2)
-     - 51.4
-     - 50.1
+     - 51.7
+     - 50.4
 
 The coupling between sump and sumn is 76 fF. The first extraction cost the
 loop 7 to 10 deg of margin at ff_hot, where the phase-1 margin fell from
@@ -596,11 +596,14 @@ showed that the amplifier's wiring cost 3.4 deg and the network's 3.5 deg
 of the phase-1 margin, and that the amplifier's common-mode and bias nodes
 cost the common-mode margin. The nulling resistors were lengthened to
 2.85/7.5 um (about 980 ohm) and the bypass capacitors enlarged to
-20.85/4.85 um (about 210 fF), which restores both (``doc/failures.rst``
-section 10.6). The table gives the margins on the schematic before the
-layout (2a2f8bd) and on the extracted leaves of the design as it is now,
-with the output sources doubled (``doc/sizing.rst`` section 7), from the
-clean-clone ``.ci/run`` of 520b246.
+20.85/4.85 um (about 210 fF), which restored both (``doc/failures.rst``
+section 10.6). Once the output sources were doubled, the longer resistors
+cost the schematic its phase-1 margin at ss_cold, and they are now
+2.85/4 um (``doc/sizing.rst`` section 8). The table gives the margins of
+the design as it is now, the worse of the two phases, on the schematic
+(``signoff run signoff/integrator1_schematic.toml``) and on the extracted
+leaves (the ``stability_loops`` run of ``doc/stability.rst`` section 2),
+both at 5fe4c2a.
 
 .. list-table::
    :header-rows: 1
@@ -610,22 +613,22 @@ clean-clone ``.ci/run`` of 520b246.
      - tt
      - ss_cold
      - ff_hot
-   * - phase-1 margin, schematic (at least 55 deg)
-     - 73.6
-     - 87.8
-     - 62.3
-   * - phase-1 margin, extracted (at least 55 deg)
-     - 86.1
-     - 65.0
-     - 79.4
+   * - differential margin, schematic (at least 55 deg)
+     - 84.5
+     - 97.2
+     - 74.7
+   * - differential margin, extracted (at least 55 deg)
+     - 75.8
+     - 86.8
+     - 67.2
    * - common-mode margin, schematic (at least 55 deg)
-     - 65.7
-     - 70.7
-     - 60.5
+     - 72.7
+     - 77.0
+     - 67.8
    * - common-mode margin, extracted (at least 55 deg)
-     - 70.9
-     - 76.3
-     - 64.4
+     - 64.9
+     - 69.2
+     - 59.5
 
 5.6 Merged netlist
 ------------------

@@ -579,3 +579,76 @@ on cf171c8).
    * - integrator1 supply current at tt (mA)
      - 0.95
      - 1.27
+
+8. Nulling resistors for the 320 uA output stage
+================================================
+
+With the output sources at 320 uA, the phase-1 margin of ``hued_ota1`` on
+its schematic fell to 38.1 deg at ss_cold (``doc/failures.rst`` section
+12.1). Above the Miller zero the loop gain levels off near
+beta gm1 (Rz - 1/gm2) until the output pole, and the 2.85/7.5 um nulling
+resistors put that level above unity at ss_cold. A shorter resistor lowers
+the level but raises the zero, which then does less for the output pole at
+ff_hot, where gm2 is smallest.
+
+The length of R3 and R4 was swept on the loop decks that ``signoff sim
+signoff/hued.toml integrator1_loop --corner CORNER`` writes, with and
+without ``--schematic``, with the resistors' l edited in each deck's
+``cells.spice`` and the decks run by ngspice outside the project's
+configurations. The extracted decks are those of the 7.5 um layout, so only
+the resistors differ. Each loop was read for its margin at the first
+crossing and for its gain margin: how far the loop gain stays under unity
+beyond the crossing wherever the margin there is under 45 deg. The table
+gives the least of each over both phases, both loops and the three
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 22 22 26
+
+   * - R3, R4 (um)
+     - R at tt (ohm)
+     - least margin, schematic (deg)
+     - least margin, extracted (deg)
+     - least gain margin (dB)
+   * - 2.85/7.5
+     - 997
+     - 38.0
+     - 64.7
+     - 0.5 (schematic, phase 1, ss_cold)
+   * - 2.85/5
+     - 713
+     - 69.3
+     - 61.3
+     - 4.0 (schematic, phase 1, ss_cold)
+   * - 2.85/4
+     - 599
+     - 68.0
+     - 59.9
+     - 6.0 (schematic, phase 1, ss_cold)
+   * - 2.85/3.5
+     - 542
+     - 67.3
+     - 59.2
+     - 6.3 (extracted, phase 1, ff_hot)
+   * - 2.85/3
+     - 485
+     - 66.6
+     - 58.5
+     - 5.9 (extracted, phase 1, ff_hot)
+
+Every least margin at 5 um and below is a common-mode margin at ff_hot. At
+5 um the schematic's phase-1 loop gain at ss_cold stays within 2 dB of unity
+from 200 to 400 MHz, so a few dB more gain would move its crossing out to
+where the phase has gone; at 4 um the gain stays 6 dB or more under unity
+wherever the margin is under 45 deg. Below 4 um the
+common-mode margin falls and the gain margin at ff_hot shrinks. At the five
+crossing corners of ``signoff/crossings/crossings.toml``, on decks of the
+same kind from the 5 um layout, 4 um gives at least 68.8 deg on the
+schematic, 59.2 deg extracted (common mode, ss_cold_lowrc_high) and 7.2 dB
+of gain margin.
+
+R3 and R4 are 2.85/4 um. The output sources stay at 320 uA. The extracted
+phase-2 crossing at ss_cold moves from 141 to 87 MHz, above tt's 75 MHz, so
+the slow corner still settles faster than the typical one. The figures of
+the drawn design are in ``doc/stability.rst`` section 2.

@@ -45,11 +45,14 @@ The column "from" says whether a figure is from the behavioural model, the
 extracted layout, the schematic, RTL simulation or the routed flow. The
 quantizer, the clock generator, the DAC decoder and the first integrator are
 drawn, so every bench that holds them simulates their extracted netlists, and
-the other blocks are schematics. The tables are written by `make datasheet`
+the other blocks are schematics, except in
+`signoff/integrator1_schematic.toml`, which holds the first integrator's
+margins on its schematic. The tables are written by `make datasheet`
 (`hued/datasheet.py`) from the values that `signoff run` leaves for
-`signoff/hued.toml` (run hued) and for the drawn blocks'
+`signoff/hued.toml` (run hued), for the drawn blocks'
 `signoff/quantizer.toml`, `signoff/clockgen.toml`, `signoff/dac_logic.toml`
-and `signoff/integrator1.toml`, and each names its run.
+and `signoff/integrator1.toml`, and for `signoff/integrator1_schematic.toml`,
+and each names its run.
 
 <!-- results: written by hued/datasheet.py -->
 <!-- from build/signoff/hued/spec/values.csv and build/signoff/quantizer/spec/values.csv and build/signoff/clockgen/spec/values.csv and build/signoff/dac_logic/spec/values.csv and build/signoff/integrator1/spec/values.csv; do not edit by hand -->
@@ -135,9 +138,12 @@ kit's KLayout deck and in Magic's full rules, and their LVS matches
 (`signoff run` of `signoff/quantizer.toml`, `signoff/clockgen.toml`,
 `signoff/dac_logic.toml` and `signoff/integrator1.toml`,
 [doc/layout.rst](doc/layout.rst)). The first integrator's phase margins are
-judged on its extracted amplifier and network. Its drawn wiring first cost
-up to 10 degrees of margin at ff_hot, which longer nulling resistors and
-larger sense bypass capacitors restored (doc/layout.rst, section 5.5). The
+judged both on its extracted amplifier and network and, by
+`signoff/integrator1_schematic.toml`, on its schematic in each phase. Its
+drawn wiring costs it 5 to 10 degrees. Its nulling resistors are set
+so that neither view leans on the other: on the schematic alone the loop
+gain stays 6 dB or more under unity wherever its phase has gone (doc/sizing.rst,
+section 8, and doc/stability.rst, section 2). The
 whole-modulator benches simulate its extraction with each device's fingers
 merged, which runs twice as fast as Magic's finger-by-finger netlist and
 gives the same margins. The quantizer's
