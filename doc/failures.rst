@@ -590,4 +590,6 @@ gain margin beyond it (``doc/sizing.rst`` section 8). The configuration
 ``signoff/integrator1_schematic.toml`` holds each phase's differential and
 common-mode margin on the schematic at the three corners; on the circuit
 before the mend it missed the phase-1 row at ss_cold with 38.1 deg. The
-design review's row 31 records the case.
+-6 dBFS sine on the mended circuit (``make sine`` on 5fe4c2a) leaves 92.2,
+82.6 and 108.7 dB from the integrators' states at tt, ss_cold and ff_hot.
+The design review's row 31 records the case.

@@ -535,12 +535,14 @@ table in place of the measured transfer, the same parameter files give
 run, outside CI), so the measured transfer costs the most at ss_cold, where
 the error's slope against the input differs most between the codes.
 
-The transistor modulator's -6 dBFS sine (``doc/sine.rst``) reads the first
-integrator's own HD3 from its states at -92.8, -82.0 and -110.5 dBc. The
-model without noise, on the same input and read the same way over three
-starting phases, gives -94 to -96, -90 and -91 to -112 dBc. At ss_cold the measured steps and the sine's agree within about
-20 uV of full scale at each code, which is not fine enough at that level,
-so the model's SNDR at ss_cold may be up to 4 dB high. This stands in
+The transistor modulator's -6 dBFS sine (``doc/sine.rst``, ``make sine``
+on 5fe4c2a) reads the first integrator's own HD3 from its states at -92.3,
+-83.2 and -110.2 dBc. The model without noise, on the same input and read
+the same way over three starting phases, with the parameter files of
+@MODELRUN@, gives -90.9 to -94.3, -91.9 to -94.8 and -98.7 to -118.9 dBc.
+At ss_cold the measured steps and the sine's agree within about 20 uV of
+full scale at each code, which is not fine enough at that level, so the
+model's SNDR at ss_cold may be some 3 dB high. This stands in
 ``signoff/pending``.
 
 9. Planted fault
