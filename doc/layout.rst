@@ -21,8 +21,8 @@ channels and columns, are in ``layout/common.tcl``. ``make layout`` runs the
 scripts and writes ``build/gds/hued_<block>.gds``. The GDS files are built,
 never committed. The table lists the drawn cells, from ``signoff run`` of
 each block's configuration (section 7). The figures of the first integrator
-are from ``signoff run signoff/integrator1.toml`` in the clean-clone
-``.ci/run`` of 520b246, after the mend of its charge per cycle.
+are from ``signoff run signoff/integrator1.toml`` at 5fe4c2a, with the
+nulling resistors at 2.85/4 um.
 
 .. list-table::
    :header-rows: 1

@@ -372,12 +372,13 @@ the window, and the bench prints the difference of the two bitstream means.
 ==========
 
 The parameters and model figures below are those of ``signoff run
-signoff/hued.toml`` in the clean-clone ``.ci/run`` of 520b246, where the
+signoff/hued.toml`` in the clean-clone ``.ci/run`` of 5bb8dc5, where the
 ``model`` and ``model_dc`` benches simulate the extracted first integrator,
-quantizer, clock generator and DAC decoder at each corner. Noise terms are
-estimates from ``.noise``. ``tests/cases/model_params_tt.json`` is the tt
-file of the ``model`` bench on the same circuit, made before that run with
-the same code.
+quantizer, clock generator and DAC decoder at each corner; the ``model_dc``
+figures at +0.85 FS are from the ``make signoff`` run of 5fe4c2a, on the
+same circuit. Noise terms are estimates from ``.noise``.
+``tests/cases/model_params_tt.json`` is the tt file of the ``model`` bench
+of the 5bb8dc5 run.
 
 .. list-table::
    :header-rows: 1
@@ -395,23 +396,23 @@ the same code.
      - 95.6
      - 83.8
    * - integrator1 tau (ns) / slew (V/us), not used beside the measured transfer
-     - 2.11 / 130
-     - 2.10 / 116
-     - 1.99 / 144
+     - 1.82 / 136
+     - 1.92 / 122
+     - 1.69 / 147
    * - integrator1 swing (V)
      - 1.76
      - 1.40
      - 1.86
    * - integrator1 amplifier noise across Cs1, phase 2 (V^2)
-     - 1.03e-8
-     - 7.56e-9
-     - 1.40e-8
+     - 8.75e-9
+     - 5.79e-9
+     - 1.31e-8
    * - integrator1 flicker, 1 Hz to 78 kHz (V^2)
      - 6.80e-11
      - 5.87e-11
      - 7.33e-11
    * - integrator1 toggle term (uV of full scale)
-     - 633
+     - 634
      - 557
      - 726
    * - integrator2 DC gain (dB)
@@ -443,10 +444,10 @@ the same code.
      - 22.4
      - 23.6
 
-The first integrator's amplifier noise is about twice that of the earlier
-runs, which ran on the network's schematic (``doc/failures.rst`` section
-11.2) and before the output sources were doubled. Which of the two raised
-it was not isolated by a run. The measured transfer at tt is listed below, in uV of
+The first integrator's amplifier noise is below that of the 2.85/7.5 um
+nulling resistors (1.03e-8, 7.56e-9 and 1.40e-8 V^2 in the clean-clone run
+of 520b246) and above that of the runs on the network's schematic before
+the output sources were doubled (``doc/noise.rst`` section 7). The measured transfer at tt is listed below, in uV of
 full scale of x1, beyond 0.5 (u - v), with the toggle term taken out.
 
 .. list-table::
@@ -457,33 +458,33 @@ full scale of x1, beyond 0.5 (u - v), with the toggle term taken out.
      - zero code
      - +1 code
    * - -0.85
-     - +418
-     - -1549
-     - -3515
+     - +423
+     - -1573
+     - -3549
    * - -0.50
-     - +1036
-     - -918
-     - -2862
+     - +1052
+     - -936
+     - -2893
    * - -0.25
-     - +1492
-     - -459
-     - -2395
+     - +1516
+     - -469
+     - -2424
    * - 0
-     - +1967
-     - +14
-     - -1929
+     - +1992
+     - +15
+     - -1956
    * - +0.25
-     - +2441
-     - +488
-     - -1462
+     - +2468
+     - +495
+     - -1487
    * - +0.50
-     - +2916
-     - +951
-     - -1007
+     - +2943
+     - +968
+     - -1027
    * - +0.85
-     - +3580
-     - +1585
-     - -385
+     - +3609
+     - +1613
+     - -391
 
 Most of it is a gain of about 0.38% on u - v, which the loop reads as a
 gain of the converter. The drawn wiring adds about 82 fF to each side's
@@ -500,49 +501,49 @@ model's figures at -6 dBFS and the DC agreement are listed below.
      - ss_cold
      - ff_hot
    * - in-band noise and distortion, with integrator1 flicker, mean of 32 draws (V^2)
-     - 4.32e-10
-     - 5.12e-10
-     - 4.52e-10
+     - 4.35e-10
+     - 4.11e-10
+     - 4.51e-10
    * - SNDR at -6 dBFS, from the mean powers of 32 draws (dB)
-     - 84.63
-     - 83.90
-     - 84.44
+     - 84.60
+     - 84.85
+     - 84.45
    * - lowest draw (dB)
-     - 84.22
-     - 83.21
-     - 83.81
+     - 83.98
+     - 84.45
+     - 83.67
    * - sigma of the draws (dB)
-     - 0.25
+     - 0.32
+     - 0.23
      - 0.31
-     - 0.36
    * - model_dc reading agreement at +0.25 / +0.85 FS (ppm of full scale)
-     - 4.7 / 7.7
-     - 1.4 / 0.8
-     - 3.0 / 13.7
+     - 0.4 / 10.5
+     - 3.3 / 2.9
+     - 0.1 / 14.1
    * - model_dc reading agreement at -0.25 FS (ppm of full scale)
-     - 22.5
+     - 24.9
      - not run
      - not run
    * - model_dc delta_fs at +0.25 FS (FS)
-     - 0.0039
+     - 0
      - 0
      - 0
 
-SNDR meets 78 dB at every corner and the 84 dB stretch at tt and ff_hot.
+SNDR meets 78 dB and the 84 dB stretch at every corner.
 A difference of 0.0039 FS in delta_fs is one code in 256. With a zero
 table in place of the measured transfer, the same parameter files give
-85.17, 85.75 and 84.36 dB (``hued.model.run_seeds`` on the files of that
-run, outside CI), so the measured transfer costs the most at ss_cold, where
+85.38, 86.10 and 84.49 dB (``hued.model.run_seeds`` on the files of that
+run with the table and the toggle term set to zero, outside CI), so the measured transfer costs the most at ss_cold, where
 the error's slope against the input differs most between the codes.
 
 The transistor modulator's -6 dBFS sine (``doc/sine.rst``, ``make sine``
 on 5fe4c2a) reads the first integrator's own HD3 from its states at -92.3,
 -83.2 and -110.2 dBc. The model without noise, on the same input and read
 the same way over three starting phases, with the parameter files of
-@MODELRUN@, gives -90.9 to -94.3, -91.9 to -94.8 and -98.7 to -118.9 dBc.
+the clean-clone ``.ci/run`` of 5bb8dc5, gives -90.9 to -94.3, -91.9 to -94.8 and -98.7 to -118.9 dBc.
 At ss_cold the measured steps and the sine's agree within about 20 uV of
 full scale at each code, which is not fine enough at that level, so the
-model's SNDR at ss_cold may be some 3 dB high. This stands in
+model's SNDR at ss_cold may be some 4 dB high. This stands in
 ``signoff/pending``.
 
 9. Planted fault

@@ -324,11 +324,13 @@ goal at every corner (``doc/sizing.rst`` section 6).
 The figures of section 6 came from model benches that simulated the first
 integrator's network from its schematic (``doc/failures.rst`` section
 11.2). On the drawn network, with the output sources doubled for the
-phase-2 settling (``doc/sizing.rst`` section 7), the amplifier's noise
-across Cs1 at the end of phase 2 is 1.03e-8, 7.56e-9 and 1.40e-8 V^2 at
-tt, ss_cold and ff_hot, about twice the earlier figures. Whether the drawn
-network or the doubled output sources raised it was not isolated by a run.
-Its in-band share
-is 8.1e-11, 5.9e-11 and 1.1e-10 V^2, and the ``sndr`` figure is 84.63,
-83.90 and 84.44 dB (``doc/model.rst`` section 8, the clean-clone run of
-520b246). The ``ota_noise`` bench of section 3 was not run again.
+phase-2 settling (``doc/sizing.rst`` section 7) and the nulling resistors
+at 2.85/4 um (``doc/sizing.rst`` section 8), the amplifier's noise across
+Cs1 at the end of phase 2 is 8.75e-9, 5.79e-9 and 1.31e-8 V^2 at tt,
+ss_cold and ff_hot. With the 2.85/7.5 um resistors it was 1.03e-8, 7.56e-9
+and 1.40e-8 V^2 (the clean-clone run of 520b246); a longer nulling resistor
+widens the noise bandwidth (``doc/failures.rst`` section 2.10), which is
+the likely cause of the fall, though no run isolated it. Its in-band share
+is 6.8e-11, 4.5e-11 and 1.0e-10 V^2, and the ``sndr`` figure is 84.60,
+84.85 and 84.45 dB (``doc/model.rst`` section 8, the clean-clone run of
+5bb8dc5). The ``ota_noise`` bench of section 3 was not run again.

@@ -180,8 +180,10 @@ specification defines them.
 
 The table below gives ``dc_error_fs`` of the mended first integrator,
 drawn and extracted, without mismatch, from ``signoff run
-signoff/hued.toml`` in the clean-clone ``.ci/run`` of 520b246, where
-``model_dc`` runs each level (the -0.25 FS level at tt alone). Each input
+signoff/hued.toml`` in the clean-clone ``.ci/run`` of 5bb8dc5 at +/-0.25 FS
+and in the ``make signoff`` run of 5fe4c2a at +0.85 FS, on the same
+circuit, where ``model_dc`` runs each level (the -0.25 FS level at tt
+alone). Each input
 comes from a source behind 200 ohm on each pin. The figures are in ppm of
 full scale, so 1 mV is 1000 ppm.
 
@@ -194,25 +196,25 @@ full scale, so 1 mV is 1000 ppm.
      - ss_cold
      - ff_hot
    * - +0.25 FS
-     - -2
-     - -12
-     - -72
+     - +1
+     - 0
+     - -69
    * - -0.25 FS
-     - +80
+     - +78
      - not run
      - not run
    * - +0.85 FS
-     - -193
-     - -66
-     - -296
+     - -197
+     - -74
+     - -298
 
 The transfer is not a straight line. At tt a gain and offset fitted to the
-readings at +/-0.25 FS (-164 ppm of the input and +39 ppm of full scale)
-predict -100 ppm at +0.85 FS, where -193 ppm is read, so a two-point
-calibration (section 4) at +/-0.25 FS leaves 93 ppm at +0.85 FS, and more
+readings at +/-0.25 FS (-154 ppm of the input and +40 ppm of full scale)
+predict -91 ppm at +0.85 FS, where -197 ppm is read, so a two-point
+calibration (section 4) at +/-0.25 FS leaves 106 ppm at +0.85 FS, and more
 beyond it. The bitstream means are within one code of the inputs, so the
 rows on them see none of this. The model, which carries the first
-integrator's measured transfer, reads the same inputs within 23 ppm
+integrator's measured transfer, reads the same inputs within 25 ppm
 (rows ``model_reading`` and ``model_reading_negative``).
 
 Before the first integrator's charge per cycle was mended, the same run

@@ -132,6 +132,19 @@ The table below holds the specification's rows of `signoff run signoff/integrato
 
 <!-- end of results -->
 
+The tables above are of 520b246, whose nulling resistors in the first
+amplifier were 2.85/7.5 um. On its schematic, which no configuration then
+ran, the phase-1 differential margin at ss_cold was 38.1 degrees, under the
+55 of the specification. Since 5fe4c2a the resistors are 2.85/4 um, and
+`signoff/integrator1_schematic.toml` holds each phase's margins on the
+schematic: at least 74.7 degrees differential and 67.8 common mode, and on
+the extracted netlists 67.2 and 59.5, all at ff_hot (runs at 5fe4c2a,
+doc/stability.rst, section 2). The model's sndr on the
+present circuit is 84.60, 84.85 and 84.45 dB at tt, ss_cold and ff_hot,
+which meets the 84 dB stretch at every corner (the clean-clone run of
+5bb8dc5, doc/model.rst, section 8). These tables have not yet been
+written from a whole run of the present circuit.
+
 The quantizer, the clock generator, the DAC decoder and the first
 integrator's amplifier, network and switch unit have zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, and their LVS matches
@@ -200,19 +213,22 @@ the sampling capacitors in phase 2. Since the noise is drawn at random, the
 draws, and the bench prints the lowest draw and the sigma beside it. The
 `model_dc` bench reruns the `modulator_dc` stimulus and the model from the
 same states, and compares the two bitstream means and the two readings finer
-than one code, which agree within 22.5 ppm of full scale against the
+than one code, which agree within 24.9 ppm of full scale against the
 50 ppm of the rows `model_reading` and `model_reading_negative`.
 
 The transistor modulator was run on a -6 dBFS sine over one period at each
-corner, outside CI (`make sine`, [doc/sine.rst](doc/sine.rst)). Its codes'
-HD2 and HD3 leave 84.5 dB at tt and 84.0 dB at ss_cold, where before the
-mend of the first integrator's charge per cycle they left 66.6 and 70.5 dB
-([doc/failures.rst](doc/failures.rst) section 11). At ff_hot they leave only
-77.4 dB, but not from the integrators, whose states leave 107.6 dB there. At
-ss_cold the first integrator's own HD3 read from its states is -82.0 dBc,
-about 8 dB above what the model gives. Both finds stand in
-`signoff/pending`, so the model's sndr figures are borne out at tt and not
-yet at ss_cold and ff_hot. The model's
+corner, outside CI (`make sine` on 5fe4c2a, [doc/sine.rst](doc/sine.rst)).
+Read from the integrators' states, which hold no quantization noise, HD2
+and HD3 leave 92.2, 82.6 and 108.7 dB at tt, ss_cold and ff_hot, where
+before the mend of the first integrator's charge per cycle the codes left
+66.6 and 70.5 dB at tt and ss_cold ([doc/failures.rst](doc/failures.rst)
+section 11). The codes' own HD2 and HD3 leave 96.8 dB at tt, 75.8 dB at
+ss_cold and 77.4 dB at ff_hot; one period of codes does not resolve a
+harmonic within about 10 dB of -80 dBc, and at ff_hot they come from
+neither integrator. At ss_cold the first integrator's own HD3 read from its
+states is -83.2 dBc, some 10 dB above what the model gives. These finds
+stand in `signoff/pending`, so the model's sndr figures are borne out at tt
+and not yet at ss_cold and ff_hot. The model's
 spectrum and SNDR against input level are plotted in
 [doc/model_spectrum.png](doc/model_spectrum.png) and
 [doc/model_sndr_level.png](doc/model_sndr_level.png) by `make sndr-sweep`.
@@ -307,8 +323,10 @@ The design documents are [doc/datasheet.rst](doc/datasheet.rst),
 ## 6. Open items
 
 Every row that is not met stands in `signoff/pending` with its reason, and CI
-prints that list. Every row of the modulator is met, and the stretch row
-`sndr_stretch` is missed at ss_cold by 0.1 dB. The locked limits of
+prints that list. Every row of the modulator is met in the runs named
+above, and the stretch row `sndr_stretch`, missed at ss_cold by 0.1 dB in
+the run of 520b246, is met at every corner on the present circuit. The
+locked limits of
 the second integrator and of the bias stand there as not built, because
 those blocks are not drawn yet. The first amplifier's slew rate misses the
 project's 60 V/us line at three hot crossing corners outside CI, at worst
@@ -316,9 +334,11 @@ project's 60 V/us line at three hot crossing corners outside CI, at worst
 7ac3dc4, doc/failures.rst section 10.8), and stands there too. The
 crossing record ([doc/crossings.rst](doc/crossings.rst)) and the overload
 record ([doc/overload.rst](doc/overload.rst)) are of 7ac3dc4 and earlier,
-before the mend of the first integrator, and were not run again. The two
-finds of the -6 dBFS sine record, the codes' harmonics at ff_hot and the
-model's first-integrator distortion at ss_cold, stand in `signoff/pending`
+before the mend of the first integrator and the shorter nulling resistors,
+and were not run again; the first integrator's margins at the crossing
+corners were (doc/stability.rst, section 2). The three
+finds of the -6 dBFS sine record, the codes' harmonics at ff_hot and at
+ss_cold and the model's first-integrator distortion at ss_cold, stand in `signoff/pending`
 as well (section 2). Five planted faults stand in
 `tests/faults/` and are run by `signoff run`: the first amplifier's
 nulling resistors shorted in its schematic and layout (phase margin, also in
