@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlist layout layout-png modulator plots records check test signoff clean
+.PHONY: all setup netlist layout gds layout-png modulator plots records check test signoff clean
 
 # -----------------------------------------------------------------------------
 # Default: netlist every leaf, then the modulator at tt
@@ -47,14 +47,26 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := quantizer clockgen dac_logic ota1 integrator1_network tgate
 GDS     := $(DRAWN:%=$(BUILD)/gds/hued_%.gds)
 
-# Leaves that every whole-modulator bench holds, extracted with their parallel
-# fingers merged into one device each, which halves a whole-modulator run
-MERGED  := $(BUILD)/merged/hued_ota1.spice $(BUILD)/merged/hued_integrator1_network.spice
+# Every drawn leaf but the switch unit, extracted by the configuration that
+# signs it off and with its parallel fingers merged into one device each, as
+# every whole-modulator bench holds it. Merging the amplifier and network
+# halved a whole-modulator run; merging the quantizer, clock generator and
+# DAC decoder as well took a model_dc run at tt from 1127 to 868 s.
+MERGED  := ota1 integrator1_network quantizer clockgen dac_logic
+EXTRACT_ota1                := integrator1
+EXTRACT_integrator1_network := integrator1
+EXTRACT_quantizer           := quantizer
+EXTRACT_clockgen            := clockgen
+EXTRACT_dac_logic           := dac_logic
 
-layout: $(GDS) $(MERGED)
+layout: $(GDS) $(MERGED:%=$(BUILD)/merged/hued_%.spice)
+
+# The layouts alone, without the merged netlists, whose extraction stops at
+# a layout that does not match its schematic
+gds: $(GDS)
 
 $(BUILD)/merged/hued_%.spice: $(BUILD)/gds/hued_%.gds hued/parallel.py | netlist
-	signoff extract signoff/integrator1.toml hued_$*
+	signoff extract signoff/$(EXTRACT_$*).toml hued_$*
 	$(PYTHON) -m hued.parallel $(BUILD)/extracted/hued_$*.spice $@
 
 $(BUILD)/gds/hued_%.gds: layout/%.tcl layout/common.tcl

@@ -649,6 +649,15 @@ each matches its schematic and holds at least half of Magic's capacitance.
 gives the same margins with both netlists, within 0.01 deg, in 4.9 s
 against 15.9 s.
 
+The quantizer, the clock generator and the DAC decoder are merged the same
+way, each extracted by its own configuration: 190 devices fall to 110, 198
+to 102 and 96 to 88. A ``model_dc`` run at tt at +0.25 FS, repeated from a
+whole signoff run's folder with the three netlists swapped for the merged
+ones, gave the same codes and an input estimate 0.3 ppm of full scale apart,
+in 868 s of ngspice time against 1127 s (``doc/runtime.rst`` section 9).
+Extraction stops at a layout that does not match its schematic, so ``make
+gds`` draws the layouts alone, for the quantizer's planted layout fault.
+
 6. Pictures
 ===========
 
@@ -701,8 +710,10 @@ The commands below build and check the layouts.
    * - Command
      - What it does
    * - ``make layout``
-     - runs the scripts in Magic, writes the GDS files and the first
-       integrator's merged netlists
+     - runs the scripts in Magic, writes the GDS files and the merged
+       netlists of every leaf but the switch unit
+   * - ``make gds``
+     - runs the scripts in Magic and writes the GDS files alone
    * - ``make layout-png``
      - writes the pictures from the GDS files
    * - ``signoff extract signoff/BLOCK.toml hued_BLOCK``

@@ -3,11 +3,17 @@
 # =============================================================================
 """Simulates the blocks that the behavioural model stands for at the corner
 that signoff gives, writes the model's parameter file and prints the model's
-SNDR. Nothing is cached, so every run makes its own parameters."""
+SNDR. The block runs of a corner are made once in a signoff run and shared
+by the model bench and every level of model_dc at that corner (shared_folder
+below); nothing outlives the signoff run that made it."""
 
 import argparse
+import concurrent.futures
+import fcntl
+import hashlib
 import json
 import math
+import os
 import re
 import shutil
 import sys
@@ -107,22 +113,98 @@ def measure_transfer(environment, folder):
         raise SpiceError(f"model_transfer1: {error}") from None
 
 
-def simulate_blocks(environment, folder):
-    figures = {}
-    for block, (deck, wanted) in DECKS.items():
-        path = prepare_deck(deck, environment["SIGNOFF_HEADER"],
-                            environment["SIGNOFF_NETLIST"], folder)
-        figures[block] = run_deck(path, wanted)
-        if block.startswith("phase2_noise"):
-            # A pseudo-transient operating point left the summing nodes
-            # unsettled and the noise wrong, so only a converged one is taken.
-            if "Transient op started" in path.with_suffix(".log").read_text():
-                raise SpiceError(f"{path.name}: the noise run fell back to a transient operating point")
-            amplifier = int(block[-1])
-            figures[block]["thermal_sampled_v2"] = amplifier_noise(
-                Path(folder) / f"phase2_noise_{amplifier}.txt", AMPLIFIERS[amplifier])
-    figures["transfer1"] = measure_transfer(environment, folder)
+def run_block(block, environment, folder):
+    """The figures of one block run, made in folder."""
+    if block == "transfer1":
+        return measure_transfer(environment, folder).as_dict()
+    deck, wanted = DECKS[block]
+    path = prepare_deck(deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], folder)
+    figures = run_deck(path, wanted)
+    if block.startswith("phase2_noise"):
+        # A pseudo-transient operating point left the summing nodes
+        # unsettled and the noise wrong, so only a converged one is taken.
+        if "Transient op started" in path.with_suffix(".log").read_text():
+            raise SpiceError(f"{path.name}: the noise run fell back to a transient operating point")
+        amplifier = int(block[-1])
+        figures["thermal_sampled_v2"] = amplifier_noise(
+            Path(folder) / f"phase2_noise_{amplifier}.txt", AMPLIFIERS[amplifier])
     return figures
+
+
+# -----------------------------------------------------------------------------
+# Block runs shared within a signoff run
+# -----------------------------------------------------------------------------
+# The model bench and the three levels of model_dc at a corner need the same
+# block runs. Each is made once, in a folder beside the benches' own run
+# folders, so a new signoff run, which empties its output, makes them again.
+# The folder is named by the corner and a digest of the header and netlist,
+# without their comment lines, the run folder's own path and the DC level of
+# model_dc, which no block deck reads (a block deck that read it would fail
+# in the model bench, which has none). Benches that start together share the
+# work: each takes the runs that no other holds, longest first, then waits for
+# the rest. A run that failed leaves no figures, so the next bench makes it
+# again and reports its own failure.
+BLOCKS = ("transfer1", *DECKS)
+LEVEL_PARAMETER = re.compile(r"^\s*\.param\s+dc_fs\s*=", re.IGNORECASE)
+
+# Two runs at a time: the transfer run takes about as long as all the others
+# together, so a bench alone at its corner (a planted fault's) ends with it.
+BLOCK_WORKERS = 2
+
+
+def corner_digest(environment):
+    run = str(Path(environment["SIGNOFF_DIR"]).resolve())
+    digest = hashlib.sha256()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        for line in Path(environment[name]).read_text().splitlines():
+            if line.startswith("*") or LEVEL_PARAMETER.match(line):
+                continue
+            digest.update(line.replace(run, "RUN").encode() + b"\n")
+    return digest.hexdigest()[:16]
+
+
+def shared_folder(environment):
+    """<out>/spec/model_blocks/<corner>_<digest> beside <out>/spec/<bench>/<variant>."""
+    run = Path(environment["SIGNOFF_DIR"]).resolve()
+    return run.parents[1] / "model_blocks" / f"{environment['SIGNOFF_CORNER']}_{corner_digest(environment)}"
+
+
+def shared_figures(block, environment, folder, wait):
+    """The block's figures, made in folder unless a bench has made them
+    already; None if another bench holds the block and wait is False."""
+    result = folder / f"{block}.json"
+    with open(folder / f"{block}.lock", "a") as lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX if wait else fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return None
+        if result.is_file():
+            return json.loads(result.read_text())
+        figures = run_block(block, environment, folder)
+        partial = folder / f"{block}.json.{os.getpid()}"
+        partial.write_text(json.dumps(figures, indent=2) + "\n")
+        os.replace(partial, result)
+        return figures
+
+
+def simulate_blocks(environment):
+    """Every block figure at the corner, and the folder of the runs."""
+    folder = shared_folder(environment)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def take(block):
+        return block, shared_figures(block, environment, folder, wait=False)
+
+    figures, held = {}, []
+    with concurrent.futures.ThreadPoolExecutor(BLOCK_WORKERS) as pool:
+        for block, found in pool.map(take, BLOCKS):
+            if found is None:
+                held.append(block)
+            else:
+                figures[block] = found
+    for block in held:
+        figures[block] = shared_figures(block, environment, folder, wait=True)
+    return {block: figures[block] for block in BLOCKS}, folder
 
 
 def sampled_noise(loop, phase2):
@@ -178,7 +260,7 @@ def build_parameters(environment, figures):
             "lower": {"trip_after_asserted_v": comparators["lower_after_asserted_v"],
                       "trip_after_released_v": comparators["lower_after_released_v"]},
         },
-        "integrator1_transfer_extracted": figures["transfer1"].as_dict(),
+        "integrator1_transfer_extracted": figures["transfer1"],
     }
 
 
@@ -194,10 +276,10 @@ def write_parameters(parameters, folder):
 
 def make_parameters():
     environment = corner_environment()
-    folder = Path(environment["SIGNOFF_DIR"])
-    figures = simulate_blocks(environment, folder)
+    figures, blocks = simulate_blocks(environment)
+    print(f"block runs in {blocks}")
     parameters = build_parameters(environment, figures)
-    return write_parameters(parameters, folder)
+    return write_parameters(parameters, Path(environment["SIGNOFF_DIR"]))
 
 
 # -----------------------------------------------------------------------------

@@ -9,6 +9,7 @@ lines, and with every relative include made absolute."""
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 from hued.config import finite_value
@@ -102,8 +103,12 @@ def prepare_deck(deck, header, netlist, folder, parameters=None):
                 out.append(f"* {line.strip()} : held by the netlist")
                 continue
             if held:
+                # Benches that share a folder write the same copy, each whole
+                # under its own name first, so that no run reads half of one.
                 copy = Path(folder) / f"{target.stem}.rest{target.suffix}"
-                copy.write_text("\n".join(without_cells(target, held)) + "\n")
+                partial = copy.with_name(f"{copy.name}.{os.getpid()}.{threading.get_ident()}")
+                partial.write_text("\n".join(without_cells(target, held)) + "\n")
+                os.replace(partial, copy)
                 out.append(f"* {line.strip()} : {', '.join(sorted(held))} held by the netlist")
                 target = copy.resolve()
             line = f".include {target}"

@@ -3,11 +3,13 @@
 # =============================================================================
 
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hued import model
+from hued import model_bench
 from hued.model_bench import amplifier_noise, build_parameters
 from hued.transfer import Transfer
 from hued.model_dc import Start, model_reading, stated_level, window_start
@@ -34,7 +36,8 @@ def block_figures():
         "mismatch":    {"integrator1_half_sigma": 2e-4, "integrator2_half_sigma": 5e-4},
         "clock":       {"p2_width_ns": 23.0},
         "transfer1":   Transfer(a1=0.5, levels_fs=(-0.5, 0.5), minus_fs=(1e-4, 2e-4), zero_fs=(3e-4, 4e-4),
-                                plus_fs=(-1e-4, -2e-4), toggle_fs=5e-4, measured_on="extracted cells"),
+                                plus_fs=(-1e-4, -2e-4), toggle_fs=5e-4,
+                                measured_on="extracted cells").as_dict(),
     }
 
 
@@ -160,6 +163,82 @@ def test_short_noise_run_fails():
     figures["phase2_noise1"]["noise_top_hz"] = 1e9
     with pytest.raises(SpiceError):
         build_parameters(ENVIRONMENT, figures)
+
+
+# -----------------------------------------------------------------------------
+# Block runs shared within a signoff run
+# -----------------------------------------------------------------------------
+def run_environment(tmp_path, bench, variant, level=None):
+    """A run folder as signoff lays it out, <out>/spec/<bench>/<variant>,
+    with its header and a netlist that includes the header by its path."""
+    folder = tmp_path / "out" / "spec" / bench / variant
+    folder.mkdir(parents=True)
+    header = folder / "header.spice"
+    header.write_text(f"* tt{'' if level is None else ' dc_fs=' + level}\n.temp 27\n.param vdd=1.8\n"
+                      + ("" if level is None else f".param dc_fs={level}\n"))
+    netlist = folder / "cells.spice"
+    netlist.write_text(f"* The cells of bench {bench}\n.include {header}\n.subckt a x\n.ends a\n")
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_CORNER": "tt"}
+
+
+def test_benches_of_one_corner_share_a_folder(tmp_path):
+    model_run = run_environment(tmp_path, "model", "tt")
+    dc_run = run_environment(tmp_path, "model_dc", "tt_dc_fs_0.85", level="0.85")
+    folder = model_bench.shared_folder(model_run)
+    assert folder == model_bench.shared_folder(dc_run)
+    assert folder.parent == tmp_path / "out" / "spec" / "model_blocks"
+    assert folder.name.startswith("tt_")
+
+
+def test_another_netlist_gets_another_folder(tmp_path):
+    clean = run_environment(tmp_path, "model", "tt")
+    planted = run_environment(tmp_path, "model_dc", "tt_dc_fs_0.25", level="0.25")
+    Path(planted["SIGNOFF_NETLIST"]).write_text(Path(planted["SIGNOFF_NETLIST"]).read_text()
+                                                .replace(".subckt a x", ".subckt a x y"))
+    assert model_bench.shared_folder(clean) != model_bench.shared_folder(planted)
+
+
+def test_each_block_runs_once_for_every_bench(tmp_path, monkeypatch):
+    made = []
+
+    def run_block(block, environment, folder):
+        made.append(block)
+        return {"figure": len(made)}
+
+    monkeypatch.setattr(model_bench, "run_block", run_block)
+    first, folder = model_bench.simulate_blocks(run_environment(tmp_path, "model", "tt"))
+    second, again = model_bench.simulate_blocks(run_environment(tmp_path, "model_dc", "tt_dc_fs_0.25", "0.25"))
+    assert sorted(made) == sorted(model_bench.BLOCKS)
+    assert first == second and again == folder
+    assert set(first) == set(model_bench.BLOCKS)
+
+
+def test_a_held_block_is_left_to_its_holder(tmp_path, monkeypatch):
+    import fcntl
+    monkeypatch.setattr(model_bench, "run_block", lambda block, environment, folder: {"figure": 1})
+    environment = run_environment(tmp_path, "model", "tt")
+    folder = model_bench.shared_folder(environment)
+    folder.mkdir(parents=True)
+    with open(folder / "transfer1.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        assert model_bench.shared_figures("transfer1", environment, folder, wait=False) is None
+    assert model_bench.shared_figures("transfer1", environment, folder, wait=False) == {"figure": 1}
+
+
+def test_a_failed_block_is_made_again_by_the_next_bench(tmp_path, monkeypatch):
+    environment = run_environment(tmp_path, "model", "tt")
+    folder = model_bench.shared_folder(environment)
+    folder.mkdir(parents=True)
+
+    def fails(block, environment, folder):
+        raise SpiceError("no convergence")
+
+    monkeypatch.setattr(model_bench, "run_block", fails)
+    with pytest.raises(SpiceError):
+        model_bench.shared_figures("swing", environment, folder, wait=True)
+    monkeypatch.setattr(model_bench, "run_block", lambda block, environment, folder: {"swing_v1": 1.7})
+    assert model_bench.shared_figures("swing", environment, folder, wait=True) == {"swing_v1": 1.7}
 
 
 # -----------------------------------------------------------------------------

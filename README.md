@@ -287,8 +287,9 @@ listed in `signoff/pending`.
 | `make sine` | runs the transistor modulator on a -6 dBFS sine over one coherent period at tt, ss_cold and ff_hot, outside CI (`signoff/sine/sine.toml`), and writes its harmonics and integrator states to `doc/sine.rst` |
 | `make decimator`, `make flow` | run the decimator's Icarus testbenches, and its stock OpenROAD flow with timing at the slow and fast corners |
 | `make datasheet` | writes `doc/datasheet.rst` and the results tables of this file from the last `signoff run` of every configuration |
-| `make layout` | draws the quantizer, the clock generator and the DAC decoder in Magic (`layout/quantizer.tcl`, `layout/clockgen.tcl`, `layout/dac_logic.tcl`, sharing `layout/common.tcl`) and writes their GDS files to `build/gds/` |
-| `make layout-png` | writes `doc/quantizer_layout.png`, `doc/clockgen_layout.png` and `doc/dac_logic_layout.png` from the built GDS files (`hued/plot_layout.py`) |
+| `make layout` | draws every block in Magic (`layout/*.tcl`, sharing `layout/common.tcl`), writes their GDS files to `build/gds/`, and writes the extracted netlists of every leaf but the switch unit, with parallel fingers merged, to `build/merged/` |
+| `make gds` | draws the blocks and writes their GDS files alone |
+| `make layout-png` | writes `doc/BLOCK_layout.png` for each drawn block from the built GDS files (`hued/plot_layout.py`) |
 | `make crossings` | runs each block's shortest bench at the crossing corners of `signoff/crossings/crossings.toml`, outside CI, and writes `doc/crossings.rst` |
 | `make records` | runs the benches that print figures for the record with no row (amplifier gain and slew, noise estimate, clock timing, bias, DAC decode) at the three corners |
 | `signoff sim signoff/hued.toml BENCH --corner tt` | one bench at one corner |
