@@ -361,12 +361,21 @@ phase-2 path alone, the tracking switches and Cx of both threshold networks
 with their top plates held at vrefp, copied from
 ``spice/hued_quantizer.spice`` without its wiring.
 
-``model_dc`` (``hued/model_dc.py``) makes its own parameters the same way,
-runs ``benches/model_dc.sp``, which is the ``modulator_dc`` stimulus at
-+0.25 FS with the DAC toggle saved as well, and reads x1, x2, the previous
-up and dn and the toggle at the first decision of the 256-cycle window. The
-model then runs the same 256 cycles from those states on the mean input of
-the window, and the bench prints the difference of the two bitstream means.
+The block runs of a corner are made once in a signoff run, in
+``spec/model_blocks/`` of the run's output, and the ``model`` bench and
+every level of ``model_dc`` at that corner read their figures from there.
+Each run is held by a file lock while it is made, so benches that start
+together split the runs between them and then wait for the rest, and the
+folder's name holds a digest of the corner's header and netlist, so a
+planted fault's netlist never meets the figures of the circuit without it.
+``model_dc`` (``hued/model_dc.py``) writes its parameters from the same
+block figures and runs ``benches/model_dc.sp``, which is the
+``modulator_dc`` stimulus at the level that signoff gives (+0.25 and
++0.85 FS at every corner, -0.25 FS at tt) with the DAC toggle saved as
+well. It reads x1, x2, the previous up and dn and the toggle at the first
+decision of the 256-cycle window. The model then runs the same 256 cycles
+from those states on the mean input of the window, and the bench prints the
+difference of the two bitstream means and of the two input estimates.
 
 8. Results
 ==========
