@@ -593,3 +593,34 @@ before the mend it missed the phase-1 row at ss_cold with 38.1 deg. The
 -6 dBFS sine on the mended circuit (``make sine`` on 5fe4c2a) leaves 92.2,
 82.6 and 108.7 dB from the integrators' states at tt, ss_cold and ff_hot.
 The design review's row 31 records the case.
+
+13. Run time
+============
+
+13.1 CI past its two hours
+--------------------------
+A clean-clone ``.ci/run`` of 54de75f did not end within the two hours that
+CI allows. The ``model`` bench and each of ``model_dc``'s seven levels made
+the block runs of their corner themselves, the forced-code transfer run
+among them, so a whole signoff run made ten sets where three differ, and
+each ``model_dc`` level made its set before its own whole-modulator run.
+The +0.85 FS levels belong to the project's own rows, so they start after
+the locked rows' runs, and on this machine they were still running 82
+minutes into a clean-clone run of 5bb8dc5.
+
+The block runs of a corner are now made once in a signoff run and shared
+by the ``model`` bench and every ``model_dc`` level at that corner, and the
+quantizer, clock generator and DAC decoder are simulated with their
+parallel fingers merged (aa441f4, ``doc/runtime.rst`` section 9). Merged
+extraction stops at a layout that fails LVS, so the quantizer's planted
+layout fault now builds with ``make gds``, which draws the layouts alone.
+
+13.2 Decision-time runs past signoff's time-out
+-----------------------------------------------
+In the clean-clone run of aa441f4 the quantizer configuration's three
+``quantizer_decision`` runs passed signoff's default time-out of 30
+minutes. They share the machine with the modulator configuration's runs,
+and in that run also with a ``signoff sim`` of eight more. Each bisects
+both trip points over 24 short transients on the extracted quantizer,
+clock generator and DAC decoder before its timed decisions, and took 22
+minutes in the run of 5bb8dc5. They are now allowed 60 minutes (b2e9b77).

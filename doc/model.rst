@@ -381,13 +381,12 @@ difference of the two bitstream means and of the two input estimates.
 ==========
 
 The parameters and model figures below are those of ``signoff run
-signoff/hued.toml`` in the clean-clone ``.ci/run`` of 5bb8dc5, where the
+signoff/hued.toml`` in the clean-clone ``.ci/run`` of aa441f4, where the
 ``model`` and ``model_dc`` benches simulate the extracted first integrator,
-quantizer, clock generator and DAC decoder at each corner; the ``model_dc``
-figures at +0.85 FS are from the ``make signoff`` run of 5fe4c2a, on the
-same circuit. Noise terms are estimates from ``.noise``.
+quantizer, clock generator and DAC decoder, each with its parallel fingers
+merged, at each corner. Noise terms are estimates from ``.noise``.
 ``tests/cases/model_params_tt.json`` is the tt file of the ``model`` bench
-of the 5bb8dc5 run.
+of that run.
 
 .. list-table::
    :header-rows: 1
@@ -421,7 +420,7 @@ of the 5bb8dc5 run.
      - 5.87e-11
      - 7.33e-11
    * - integrator1 toggle term (uV of full scale)
-     - 634
+     - 633
      - 557
      - 726
    * - integrator2 DC gain (dB)
@@ -467,32 +466,32 @@ full scale of x1, beyond 0.5 (u - v), with the toggle term taken out.
      - zero code
      - +1 code
    * - -0.85
-     - +423
-     - -1573
-     - -3549
+     - +424
+     - -1574
+     - -3552
    * - -0.50
-     - +1052
-     - -936
-     - -2893
+     - +1054
+     - -937
+     - -2895
    * - -0.25
      - +1516
      - -469
-     - -2424
+     - -2425
    * - 0
      - +1992
-     - +15
+     - +13
      - -1956
    * - +0.25
      - +2468
-     - +495
+     - +497
      - -1487
    * - +0.50
      - +2943
-     - +968
+     - +966
      - -1027
    * - +0.85
-     - +3609
-     - +1613
+     - +3610
+     - +1607
      - -391
 
 Most of it is a gain of about 0.38% on u - v, which the loop reads as a
@@ -510,31 +509,31 @@ model's figures at -6 dBFS and the DC agreement are listed below.
      - ss_cold
      - ff_hot
    * - in-band noise and distortion, with integrator1 flicker, mean of 32 draws (V^2)
-     - 4.35e-10
-     - 4.11e-10
-     - 4.51e-10
+     - 4.47e-10
+     - 4.15e-10
+     - 4.46e-10
    * - SNDR at -6 dBFS, from the mean powers of 32 draws (dB)
-     - 84.60
-     - 84.85
-     - 84.45
+     - 84.48
+     - 84.81
+     - 84.49
    * - lowest draw (dB)
-     - 83.98
-     - 84.45
-     - 83.67
+     - 83.64
+     - 84.08
+     - 83.38
    * - sigma of the draws (dB)
+     - 0.41
      - 0.32
-     - 0.23
-     - 0.31
+     - 0.36
    * - model_dc reading agreement at +0.25 / +0.85 FS (ppm of full scale)
-     - 0.4 / 10.5
-     - 3.3 / 2.9
-     - 0.1 / 14.1
+     - 14.7 / 7.7
+     - 3.1 / 3.8
+     - 0.3 / 14.4
    * - model_dc reading agreement at -0.25 FS (ppm of full scale)
-     - 24.9
+     - 24.2
      - not run
      - not run
    * - model_dc delta_fs at +0.25 FS (FS)
-     - 0
+     - 0.0039
      - 0
      - 0
 
@@ -546,10 +545,12 @@ run with the table and the toggle term set to zero, outside CI), so the measured
 the error's slope against the input differs most between the codes.
 
 The transistor modulator's -6 dBFS sine (``doc/sine.rst``, ``make sine``
-on 5fe4c2a) reads the first integrator's own HD3 from its states at -92.3,
+on 5fe4c2a, whose quantizer, clock generator and DAC decoder were not yet
+merged) reads the first integrator's own HD3 from its states at -92.3,
 -83.2 and -110.2 dBc. The model without noise, on the same input and read
-the same way over three starting phases, with the parameter files of
-the clean-clone ``.ci/run`` of 5bb8dc5, gives -90.9 to -94.3, -91.9 to -94.8 and -98.7 to -118.9 dBc.
+the same way over three starting phases, with the parameter files of the
+clean-clone ``.ci/run`` of aa441f4, gives -90.7 to -93.5, -91.4 to -95.1
+and -104.9 to -116.4 dBc.
 At ss_cold the measured steps and the sine's agree within about 20 uV of
 full scale at each code, which is not fine enough at that level, so the
 model's SNDR at ss_cold may be some 4 dB high. This stands in
@@ -562,11 +563,11 @@ model's SNDR at ss_cold may be some 4 dB high. This stands in
 input pair of ``hued_ota1`` with 12 fingers of 0.42/0.35 um a side instead
 of 22 fingers of 10/1 um, so the schematic and the layout still match. The
 model bench still measures every parameter, its flicker estimate rises with
-the smaller gate area, and the model gives 77.11 / 57.29 /
-77.15 dB at tt / ss_cold / ff_hot (``signoff sim signoff/hued.toml model
---corner tt,ss_cold,ff_hot`` on a copy of the tree of the commit that drew
-the first integrator, with the patch applied and ``make netlist layout``
-rerun), so the ``sndr`` row fails at every corner. The earlier fault of
+the smaller gate area, and the model gives 77.02 / 33.53 /
+76.82 dB at tt / ss_cold / ff_hot (the fault check of the clean-clone
+``.ci/run`` of aa441f4, on a copy of the tree with the patch applied and
+``make netlist layout`` rerun), so the ``sndr`` row fails at every corner.
+Why ss_cold falls so far below the others was not studied. The earlier fault of
 this section drew both compensation capacitors ten times too large in the
 schematic alone. Once the amplifier was drawn, such a change only breaks
 LVS, and the kit's MIM generator takes sides of at most 30 um.

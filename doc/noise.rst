@@ -331,6 +331,7 @@ ss_cold and ff_hot. With the 2.85/7.5 um resistors it was 1.03e-8, 7.56e-9
 and 1.40e-8 V^2 (the clean-clone run of 520b246); a longer nulling resistor
 widens the noise bandwidth (``doc/failures.rst`` section 2.10), which is
 the likely cause of the fall, though no run isolated it. Its in-band share
-is 6.8e-11, 4.5e-11 and 1.0e-10 V^2, and the ``sndr`` figure is 84.60,
-84.85 and 84.45 dB (``doc/model.rst`` section 8, the clean-clone run of
-5bb8dc5). The ``ota_noise`` bench of section 3 was not run again.
+is 6.8e-11, 4.5e-11 and 1.0e-10 V^2, and the ``sndr`` figure is 84.48,
+84.81 and 84.49 dB (``doc/model.rst`` section 8, the clean-clone run of
+aa441f4, whose quantizer, clock generator and DAC decoder carry merged
+fingers). The ``ota_noise`` bench of section 3 was not run again.

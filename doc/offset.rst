@@ -180,10 +180,8 @@ specification defines them.
 
 The table below gives ``dc_error_fs`` of the mended first integrator,
 drawn and extracted, without mismatch, from ``signoff run
-signoff/hued.toml`` in the clean-clone ``.ci/run`` of 5bb8dc5 at +/-0.25 FS
-and in the ``make signoff`` run of 5fe4c2a at +0.85 FS, on the same
-circuit, where ``model_dc`` runs each level (the -0.25 FS level at tt
-alone). Each input
+signoff/hued.toml`` in the clean-clone ``.ci/run`` of aa441f4, where
+``model_dc`` runs each level (the -0.25 FS level at tt alone). Each input
 comes from a source behind 200 ohm on each pin. The figures are in ppm of
 full scale, so 1 mV is 1000 ppm.
 
@@ -196,22 +194,22 @@ full scale, so 1 mV is 1000 ppm.
      - ss_cold
      - ff_hot
    * - +0.25 FS
-     - +1
+     - -12
      - 0
      - -69
    * - -0.25 FS
-     - +78
+     - +77
      - not run
      - not run
    * - +0.85 FS
-     - -197
+     - -196
      - -74
      - -298
 
 The transfer is not a straight line. At tt a gain and offset fitted to the
-readings at +/-0.25 FS (-154 ppm of the input and +40 ppm of full scale)
-predict -91 ppm at +0.85 FS, where -197 ppm is read, so a two-point
-calibration (section 4) at +/-0.25 FS leaves 106 ppm at +0.85 FS, and more
+readings at +/-0.25 FS (-178 ppm of the input and +33 ppm of full scale)
+predict -119 ppm at +0.85 FS, where -196 ppm is read, so a two-point
+calibration (section 4) at +/-0.25 FS leaves 77 ppm at +0.85 FS, and more
 beyond it. The bitstream means are within one code of the inputs, so the
 rows on them see none of this. The model, which carries the first
 integrator's measured transfer, reads the same inputs within 25 ppm

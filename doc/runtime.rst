@@ -384,3 +384,53 @@ the end of the spec phase.
 SIGNOFF PASS. The hued spec check took 2695 s and its fault check 857 s.
 The load was not logged during this run. CI stays over the 30 minutes
 aimed at, and a run-time mend that reaches them is not built.
+
+9. Shared block runs and merged leaves
+======================================
+
+A clean-clone ``.ci/run`` of 54de75f did not end within the two hours that
+CI allows. A clean-clone run of 5bb8dc5 on this machine showed why: the
+``model`` bench and each of ``model_dc``'s seven levels made the block runs
+of their corner themselves, so a whole run made ten sets of them where
+three differ. Each set took 18 to 28 minutes under the run's load, 11 to
+15 of them in the forced-code transfer run, and each ``model_dc`` level
+made its set before its whole-modulator run, which then took 23 to 34
+minutes. The +0.85 FS levels, which start after the locked rows' runs,
+were still in their whole-modulator runs 82 minutes in, and the planted
+input-pair fault then runs the ``model`` bench at three corners again.
+
+Two changes followed in aa441f4.
+
+- The block runs of a corner are made once in a signoff run, in
+  ``spec/model_blocks/`` of its output, and the ``model`` bench and every
+  ``model_dc`` level at that corner read their figures from there
+  (``hued/model_bench.py``, ``doc/model.rst`` section 7). Each run is held
+  by a file lock while it is made; benches that start together split the
+  runs, the transfer run first, two at a time, and wait for the rest.
+- ``signoff/hued.toml`` simulates the quantizer, the clock generator and the
+  DAC decoder, like the first integrator's leaves, with their parallel
+  fingers merged (``doc/layout.rst`` section 5.6). A ``model_dc`` run at tt
+  at +0.25 FS, repeated outside CI from the folder of the 5bb8dc5 run, two
+  copies side by side on an otherwise idle machine, took 868 s with the
+  merged netlists against 1127 s with Magic's own, and gave the same codes
+  and an input estimate 0.3 ppm of full scale apart.
+
+``.ci/run`` on a clean clone of aa441f4 with an empty HOME took 80 min 35 s
+and exited 2. For its first 17 minutes a ``signoff sim`` of the ``model``
+and ``model_dc`` benches at three corners, eight ngspice runs, shared the
+machine. The hued configuration ended SIGNOFF PASS, with its spec check at
+3531 s and its fault check at 1130 s. Its block runs of the three corners
+ended 22 minutes into the spec check, the four locked ``model_dc`` runs 45
+minutes in, and the three +0.85 FS runs, which started 38 minutes in, at
+59 minutes. The fault check then took 19 minutes, most of it the planted
+input pair's ``model`` bench, which signoff gives two of its eight cores,
+so two corners ran together and the third after them. The quantizer
+configuration failed: its three ``quantizer_decision`` runs, which had had
+11 minutes of CPU each after 24 minutes, on a machine that held up to 27
+ngspice runs, passed signoff's default time-out of 30 minutes. They are now
+allowed 60 (b2e9b77, ``signoff/quantizer.toml``).
+
+Two parts of the run still leave cores idle: the +0.85 FS runs, which
+belong to the project's own rows and so start after the locked rows' runs,
+end the spec check alone, and the fault check runs the planted input
+pair's three corners in two rounds. Neither is changed.

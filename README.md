@@ -132,19 +132,6 @@ The table below holds the specification's rows of `signoff run signoff/integrato
 
 <!-- end of results -->
 
-The tables above are of 520b246, whose nulling resistors in the first
-amplifier were 2.85/7.5 um. On its schematic, which no configuration then
-ran, the phase-1 differential margin at ss_cold was 38.1 degrees, under the
-55 of the specification. Since 5fe4c2a the resistors are 2.85/4 um, and
-`signoff/integrator1_schematic.toml` holds each phase's margins on the
-schematic: at least 74.7 degrees differential and 67.8 common mode, and on
-the extracted netlists 67.2 and 59.5, all at ff_hot (runs at 5fe4c2a,
-doc/stability.rst, section 2). The model's sndr on the
-present circuit is 84.60, 84.85 and 84.45 dB at tt, ss_cold and ff_hot,
-which meets the 84 dB stretch at every corner (the clean-clone run of
-5bb8dc5, doc/model.rst, section 8). These tables have not yet been
-written from a whole run of the present circuit.
-
 The quantizer, the clock generator, the DAC decoder and the first
 integrator's amplifier, network and switch unit have zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, and their LVS matches
@@ -159,7 +146,8 @@ gain stays 6 dB or more under unity wherever its phase has gone (doc/sizing.rst,
 section 8, and doc/stability.rst, section 2). The
 whole-modulator benches simulate its extraction with each device's fingers
 merged, which runs twice as fast as Magic's finger-by-finger netlist and
-gives the same margins. The quantizer's
+gives the same margins, and they simulate the quantizer, the clock generator
+and the DAC decoder merged the same way. The quantizer's
 decision time is measured with all three blocks extracted, so signoff judges
 it on extracted netlists alone. On the schematic, before the layout, the
 decision took 1.09, 1.29 and 1.06 ns. The clock generator's delay chains are
@@ -186,17 +174,17 @@ and the modulator 3.99 mW at tt. The model carries its thermal and flicker
 noise into the SNDR. Its offset reaches the converter's input one for one.
 Over 30 mismatch samples at tt it is 1.14 mV sigma, or 1140 ppm of full
 scale, against the project's goal of 1.67 mV (the clean-clone run of
-520b246, on the extracted amplifier). What a system must calibrate, and
+aa441f4, on the extracted amplifier). What a system must calibrate, and
 what chopping would bring, are in [doc/offset.rst](doc/offset.rst).
 
 `hued.bitstream` also gives the DC input to well below one code from the
 bitstream mean and the first integrator's change over the window
 (`input_estimate_fs`). Without mismatch, in the same run, the reading error
-at tt is -2 ppm of full scale at +0.25 FS, +80 ppm at -0.25 FS and -193 ppm
+at tt is -12 ppm of full scale at +0.25 FS, +77 ppm at -0.25 FS and -196 ppm
 at +0.85 FS. The DC transfer is not a straight line, so a gain and offset
 calibration leaves a residual that grows toward the ends of the range: a
-line through the two readings at +/-0.25 FS predicts -100 ppm at +0.85 FS,
-93 ppm from the reading ([doc/datasheet.rst](doc/datasheet.rst),
+line through the two readings at +/-0.25 FS predicts -119 ppm at +0.85 FS,
+77 ppm from the reading ([doc/datasheet.rst](doc/datasheet.rst),
 section 6).
 
 SNDR comes from the behavioural model (`hued/model.py`,
@@ -213,7 +201,7 @@ the sampling capacitors in phase 2. Since the noise is drawn at random, the
 draws, and the bench prints the lowest draw and the sigma beside it. The
 `model_dc` bench reruns the `modulator_dc` stimulus and the model from the
 same states, and compares the two bitstream means and the two readings finer
-than one code, which agree within 24.9 ppm of full scale against the
+than one code, which agree within 24.2 ppm of full scale against the
 50 ppm of the rows `model_reading` and `model_reading_negative`.
 
 The transistor modulator was run on a -6 dBFS sine over one period at each
@@ -242,8 +230,8 @@ After a supply ramp of 50 ns or 2 us the `startup` bench counts the cycles
 until both integrators' output common modes stay within 0.1 V of vcm. vcmi
 comes from a follower in `hued_bias`, and each amplifier has a start-up kick
 on its bias, so the count is at most 10 against 20 (ss_cold, 50 ns, the
-clean-clone run of 520b246). With the bench current arriving 2 us after a
-50 ns ramp it is at most 9 (ff_hot). vcmi sits at 0.29 V, so the first
+clean-clone run of aa441f4). With the bench current arriving 2 us after a
+50 ns ramp it is at most 10 (ff_hot). vcmi sits at 0.29 V, so the first
 integrator's summing nodes stay inside its amplifier's input range for an
 input common mode of vcm +/- 0.25 V, and with the inputs' common mode at
 0.65 or 1.15 V the count is at most 2 (ss_cold, 0.65 V). The causes, the
@@ -326,7 +314,8 @@ The design documents are [doc/datasheet.rst](doc/datasheet.rst),
 Every row that is not met stands in `signoff/pending` with its reason, and CI
 prints that list. Every row of the modulator is met in the runs named
 above, and the stretch row `sndr_stretch`, missed at ss_cold by 0.1 dB in
-the run of 520b246, is met at every corner on the present circuit. The
+the run of 520b246, is met at every corner on the present circuit (84.48 dB
+at worst, the clean-clone run of aa441f4). The
 locked limits of
 the second integrator and of the bias stand there as not built, because
 those blocks are not drawn yet. The first amplifier's slew rate misses the
