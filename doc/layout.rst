@@ -273,7 +273,11 @@ its run (the clean-clone run of e0ca95d), ``quantizer_offset`` gives offset sigm
 6.01 mV (upper) and 4.04 mV (lower) over 30 samples
 against 3.68 and 3.19 mV on the schematic (limit 8 mV), and ``modulator_dc``
 gives a mean error of 0 FS at +0.25 FS at every corner and at -0.25 FS at
-tt, with no code that disagrees with x2.
+tt, with no code that disagrees with x2. With the three blocks' fingers
+merged (section 5.6) the same 30 samples draw each merged device's mismatch
+once, scaled by its multiplier, in place of each finger's, so the draws
+differ: the clean-clone run of aa441f4 gives 5.60 and 4.69 mV, changes of
+-7% and +16% against the 13% standard error of a sigma from 30 samples.
 
 The extracted comparator is slower than the schematic because its internal
 nodes carry 6 to 23 fF of wiring against the schematic's 2 fF estimates. The

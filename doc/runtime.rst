@@ -430,6 +430,18 @@ configuration failed: its three ``quantizer_decision`` runs, which had had
 ngspice runs, passed signoff's default time-out of 30 minutes. They are now
 allowed 60 (b2e9b77, ``signoff/quantizer.toml``).
 
+``.ci/run`` on a clean clone of b2e9b77 with an empty HOME, which shared
+the machine only with a 3-minute run of the tests near its start, exited 0
+in 76 min 14 s, with every configuration at
+SIGNOFF PASS and the same figures as the run of aa441f4. The hued spec
+check took 3393 s and its fault check 1010 s. Its block runs ended about 18
+minutes into the spec check, at the ss_cold and ff_hot transfer runs; the
+four locked ``model_dc`` runs ended about 41 minutes in, and the three
++0.85 FS runs started 33 minutes in and ended the spec check. From about
+45 minutes in, no more than three ngspice runs were left on the eight
+cores. The quantizer configuration's spec check took 1575 s. The load was
+not logged.
+
 Two parts of the run still leave cores idle: the +0.85 FS runs, which
 belong to the project's own rows and so start after the locked rows' runs,
 end the spec check alone, and the fault check runs the planted input

@@ -5,7 +5,8 @@
 that signoff gives, writes the model's parameter file and prints the model's
 SNDR. The block runs of a corner are made once in a signoff run and shared
 by the model bench and every level of model_dc at that corner (shared_folder
-below); nothing outlives the signoff run that made it."""
+below); no later signoff run reads them, since each empties its output
+first."""
 
 import argparse
 import concurrent.futures

@@ -55,30 +55,30 @@ and `signoff/integrator1.toml`, and for `signoff/integrator1_schematic.toml`,
 and each names its run.
 
 <!-- results: written by hued/datasheet.py -->
-<!-- from build/signoff/hued/spec/values.csv and build/signoff/quantizer/spec/values.csv and build/signoff/clockgen/spec/values.csv and build/signoff/dac_logic/spec/values.csv and build/signoff/integrator1/spec/values.csv; do not edit by hand -->
+<!-- from build/signoff/hued/spec/values.csv and build/signoff/quantizer/spec/values.csv and build/signoff/clockgen/spec/values.csv and build/signoff/dac_logic/spec/values.csv and build/signoff/integrator1/spec/values.csv and build/signoff/integrator1_schematic/spec/values.csv; do not edit by hand -->
 
-The table below holds the specification's rows of `signoff run signoff/hued.toml` (run hued) at commit 520b246, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/hued.toml` (run hued) at commit b2e9b77, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | model_agreement (FS) | at most 0.01 | model against the transistor modulator | 0.00391 | 0 | 0 | met |
 | dc_mean_typical (FS) | at most 0.02 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0.00391 (worst of 2) |  |  | met |
-| dc_mean (FS) | at most 0.02 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 | 0 | 0 | met |
+| dc_mean (FS) | at most 0.02 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0.00391 | 0 | 0 | met |
 | power (mW) | at most 5 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 3.99 |  |  | met |
 | startup | at most 20 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 8 (worst of 2) | 10 (worst of 2) | 7 (worst of 2) | met |
-| startup_late_bias | at most 20 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 8 | 7 | 9 | met |
+| startup_late_bias | at most 20 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 8 | 7 | 10 | met |
 | input_common_mode | at most 20 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 (worst of 2) | 2 (worst of 2) | 0 (worst of 2) | met |
-| sndr (dB) | at least 78 | model | 84.6 | 83.9 | 84.4 | met |
-| sndr_stretch (dB) | at least 84 (stretch) | model | 84.6 | 83.9 | 84.4 | stretch, not met |
+| sndr (dB) | at least 78 | model | 84.5 | 84.8 | 84.5 | met |
+| sndr_stretch (dB) | at least 84 (stretch) | model | 84.5 | 84.8 | 84.5 | stretch, met |
 | decimator_bench | at most 0 | RTL simulation | 0 |  |  | met |
 | decimator_reset | at most 0 | RTL simulation | 0 |  |  | met |
 | decimator_setup_slack (ns) | at least 0 | routed flow | 13.4 |  |  | met |
 | decimator_hold_slack (ns) | at least 0 | routed flow | 0.189 |  |  | met |
 | decimator_route | at most 0 | routed flow | 0 |  |  | met |
-| offset_sigma_upper (mV) | at most 8 | extracted | 6.01 (sigma of 30 samples) |  |  | met |
-| offset_sigma_lower (mV) | at most 8 | extracted | 4.04 (sigma of 30 samples) |  |  | met |
-| integrator1_phase_margin (deg) | at least 55 | extracted | 86.1 | 65.0 | 79.4 | met |
-| integrator1_cm_phase_margin (deg) | at least 55 | extracted | 70.9 | 76.3 | 64.4 | met |
+| offset_sigma_upper (mV) | at most 8 | extracted | 5.60 (sigma of 30 samples) |  |  | met |
+| offset_sigma_lower (mV) | at most 8 | extracted | 4.69 (sigma of 30 samples) |  |  | met |
+| integrator1_phase_margin (deg) | at least 55 | extracted | 75.8 | 86.8 | 67.2 | met |
+| integrator1_cm_phase_margin (deg) | at least 55 | extracted | 64.9 | 69.2 | 59.5 | met |
 | integrator2_phase_margin (deg) | at least 55 | schematic | 81.5 | 87.3 | 78.4 | met |
 | integrator2_cm_phase_margin (deg) | at least 55 | schematic | 65.6 | 67.5 | 63.7 | met |
 
@@ -89,7 +89,7 @@ The table below holds the specification's rows of `signoff run signoff/hued.toml
 - decimator_route is judged at tt alone (the flow's routing checks are corner independent).
 - offset_sigma_upper and offset_sigma_lower are the sigma of 30 mismatch samples at tt.
 
-The table below holds the project's own rows of `signoff run signoff/hued.toml` (run hued) at commit 520b246, whose last line was SIGNOFF PASS.
+The table below holds the project's own rows of `signoff run signoff/hued.toml` (run hued) at commit b2e9b77, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -99,36 +99,45 @@ The table below holds the project's own rows of `signoff run signoff/hued.toml` 
 | switch_x1_ron (ohm) | at most 10000 | extracted | 1970 | 6715 | 1356 | met |
 | switch_x2_ron (ohm) | at most 10000 | extracted | 1970 | 6715 | 1356 | met |
 | loop_decisions | at most 0 | extracted quantizer, clock generator, DAC decoder and first integrator, other blocks schematic | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | met |
-| model_reading (ppm) | at most 50 | model against the transistor modulator | 7.70 (worst of 2) | 1.40 (worst of 2) | 13.7 (worst of 2) | met |
-| model_reading_negative (ppm) | at most 50 | model against the transistor modulator | 22.5 |  |  | met |
+| model_reading (ppm) | at most 50 | model against the transistor modulator | 14.7 (worst of 2) | 3.80 (worst of 2) | 14.4 (worst of 2) | met |
+| model_reading_negative (ppm) | at most 50 | model against the transistor modulator | 24.2 |  |  | met |
 
 - ota1_offset_sigma is the sigma of 30 mismatch samples at tt.
 - ota1_offset_mean is the mean of 30 mismatch samples at tt.
 - model_reading_negative is judged at tt alone (the -0.25 FS run that the lock makes at tt alone).
 
-The table below holds the specification's rows of `signoff run signoff/quantizer.toml` (run quantizer) at commit 520b246, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/quantizer.toml` (run quantizer) at commit b2e9b77, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | decision_time (ns) | at most 4 | extracted | 2.08 | 2.95 | 1.86 | met |
 
-The table below holds the specification's rows of `signoff run signoff/clockgen.toml` (run clockgen) at commit 520b246, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/clockgen.toml` (run clockgen) at commit b2e9b77, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | clock_gap (ns) | at least 0.3 | extracted | 0.752 | 1.10 | 0.585 | met |
 
-The table below holds the specification's rows of `signoff run signoff/dac_logic.toml` (run dac_logic) at commit 520b246, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/dac_logic.toml` (run dac_logic) at commit b2e9b77, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | dac_decode_errors | at most 0 | extracted | 0 | 0 | 0 | met |
 
-The table below holds the specification's rows of `signoff run signoff/integrator1.toml` (run integrator1) at commit 520b246, whose last line was SIGNOFF PASS.
+The table below holds the specification's rows of `signoff run signoff/integrator1.toml` (run integrator1) at commit b2e9b77, whose last line was SIGNOFF PASS.
 
 | row | limit | from | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| integrator1_phase_margin (deg) | at least 55 | extracted | 86.1 | 65.0 | 79.4 | met |
+| integrator1_phase_margin (deg) | at least 55 | extracted | 75.8 | 86.8 | 67.2 | met |
+
+The table below holds the project's own rows of `signoff run signoff/integrator1_schematic.toml` (run integrator1_schematic) at commit b2e9b77, whose last line was SIGNOFF PASS.
+
+| row | limit | from | tt | ss_cold | ff_hot | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| integrator1_schematic_phase1_margin (deg) | at least 55 | schematic | 84.5 | 97.2 | 74.7 | met |
+| integrator1_schematic_phase2_margin (deg) | at least 55 | schematic | 89.3 | 99.4 | 81.1 | met |
+| integrator1_schematic_cm_phase1_margin (deg) | at least 55 | schematic | 73.5 | 77.9 | 68.5 | met |
+| integrator1_schematic_cm_phase2_margin (deg) | at least 55 | schematic | 72.7 | 77.0 | 67.8 | met |
 
 <!-- end of results -->
 
@@ -337,9 +346,11 @@ fingers (model SNDR), a swapped finger in the quantizer layout
 (LVS), and in the decimator code 11 read as +1 and a data word that changes
 between words (decimator bench).
 
-`.ci/run` takes about an hour on 8 cores (60 min 22 s on the clean clone of
-520b246), over the 30 minutes aimed at. Its 288 minutes of CPU are mostly the
-seven whole-modulator runs of `model_dc` and the measured transfer that each
-model run makes, and the +0.85 FS runs of the project's own rows start only
-after the locked rows' runs; what was tried is in
-[doc/runtime.rst](doc/runtime.rst), sections 6 to 8.
+`.ci/run` takes about 76 minutes on 8 cores (76 min 14 s on the clean clone
+of b2e9b77), over the 30 minutes aimed at. Most of its CPU is the seven
+whole-modulator runs of `model_dc` and the 15 of `startup`. The block runs
+of each corner, the measured transfer among them, are made once and shared
+by the `model` and `model_dc` benches. The +0.85 FS runs of the project's
+own rows still start only after the locked rows' runs, and the planted
+input pair's three corners run in two rounds; what was tried is in
+[doc/runtime.rst](doc/runtime.rst), sections 6 to 9.
