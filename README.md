@@ -347,8 +347,9 @@ fingers (model SNDR), a swapped finger in the quantizer layout
 between words (decimator bench).
 
 `.ci/run` takes about 76 minutes on 8 cores (76 min 14 s on the clean clone
-of b2e9b77), over the 30 minutes aimed at. Most of its CPU is the seven
-whole-modulator runs of `model_dc` and the 15 of `startup`. The block runs
+of b2e9b77), over the 30 minutes aimed at. Its longest runs are the seven
+whole-modulator runs of `model_dc`, each well over 10 minutes of CPU, and
+the 15 of `startup`. The block runs
 of each corner, the measured transfer among them, are made once and shared
 by the `model` and `model_dc` benches. The +0.85 FS runs of the project's
 own rows still start only after the locked rows' runs, and the planted
