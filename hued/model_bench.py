@@ -14,14 +14,13 @@ import fcntl
 import hashlib
 import json
 import math
-import os
 import re
 import shutil
 import sys
 from pathlib import Path
 
 from hued import transfer
-from hued.spice import ROOT, SpiceError, corner_environment, prepare_deck, run_deck
+from hued.spice import ROOT, SpiceError, corner_environment, prepare_deck, run_deck, write_whole
 
 CLOCK_HZ = 20e6
 
@@ -182,9 +181,7 @@ def shared_figures(block, environment, folder, wait):
         if result.is_file():
             return json.loads(result.read_text())
         figures = run_block(block, environment, folder)
-        partial = folder / f"{block}.json.{os.getpid()}"
-        partial.write_text(json.dumps(figures, indent=2) + "\n")
-        os.replace(partial, result)
+        write_whole(result, json.dumps(figures, indent=2) + "\n")
         return figures
 
 

@@ -65,6 +65,16 @@ def without_cells(path, cells):
     return kept
 
 
+def write_whole(path, text):
+    """Writes text to path under a name of this thread's first, then renames
+    it, so that another process reading path sees the old file or the new
+    one, never half of one."""
+    path = Path(path)
+    partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
 def prepare_deck(deck, header, netlist, folder, parameters=None):
     """Writes deck into folder behind the header and netlist includes. A
     subcircuit of an included file that the netlist also defines is left
@@ -103,12 +113,9 @@ def prepare_deck(deck, header, netlist, folder, parameters=None):
                 out.append(f"* {line.strip()} : held by the netlist")
                 continue
             if held:
-                # Benches that share a folder write the same copy, each whole
-                # under its own name first, so that no run reads half of one.
+                # Benches that share a folder write the same copy.
                 copy = Path(folder) / f"{target.stem}.rest{target.suffix}"
-                partial = copy.with_name(f"{copy.name}.{os.getpid()}.{threading.get_ident()}")
-                partial.write_text("\n".join(without_cells(target, held)) + "\n")
-                os.replace(partial, copy)
+                write_whole(copy, "\n".join(without_cells(target, held)) + "\n")
                 out.append(f"* {line.strip()} : {', '.join(sorted(held))} held by the netlist")
                 target = copy.resolve()
             line = f".include {target}"
